@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------------
+# verilog.py: behavioural Verilog models of the cell families
+# ----------------------------------------------------------------------------
+
+from .table import SUPPLIES, TableError
+
+# family body
+BODIES = {
+    "rf_rdpd": [
+        "assign RBL = (A & RWL) ? 1'b0 : 1'bz;",
+    ],
+    "rf_rmerge4": [
+        "reg XD;",
+        "",
+        "always @* begin",
+        "    if (!PCHB)",
+        "        XD = 1'b0;",
+        "    else if (N | E | W | S | M)",
+        "        XD = 1'b1;",
+        "end",
+        "",
+        "assign Y = !EVALB & U & XD;",
+    ],
+}
+
+# ports each body is written for
+PORTS = {
+    "rf_rdpd": ["A", "RWL", "VGND", "VNB", "VPB", "VPWR", "RBL"],
+    "rf_rmerge4": ["N", "E", "W", "S", "M", "U", "PCHB", "EVALB",
+                   "VGND", "VNB", "VPB", "VPWR", "Y"],
+}
+
+
+def write(table, command):
+    """Verilog text of one drive; command is the line that made it."""
+    family = table.family
+    if family not in BODIES:
+        raise TableError(f"family {family} has no Verilog model")
+    if table.ports != PORTS[family]:
+        raise TableError(f"{family}: ports {' '.join(table.ports)} differ from the "
+                         f"model's {' '.join(PORTS[family])}")
+
+    # supplies are inputs, as in sky130_fd_sc_hd's power-aware models
+    kinds = {port: "input" for port in table.inputs + list(SUPPLIES)}
+    kinds.update({port: "inout" for port in table.inouts})
+    kinds.update({port: "output" for port in table.outputs})
+
+    width = max(len(kind) for kind in kinds.values())
+    lines = [
+        f"// {command}",
+        "",
+        f"module {table.cell} (",
+    ]
+    for index, port in enumerate(table.ports):
+        comma = "," if index < len(table.ports) - 1 else ""
+        lines.append(f"    {kinds[port]:<{width}} wire {port}{comma}")
+    lines.append(");")
+    lines.append("")
+    lines.extend(f"    {line}" if line else "" for line in BODIES[family])
+    lines.append("")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
