@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------------
+# cli.py: the furrow command
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+
+from . import magic, views
+from .table import TableError
+
+DRAWN = 0
+NOT_DRAWN = 1
+BAD_INPUT = 2
+
+
+class Parser(argparse.ArgumentParser):
+    """Usage errors as one line, with the bad-input exit code."""
+
+    def error(self, message):
+        say(f"{self.prog}: {message}")
+        sys.exit(BAD_INPUT)
+
+
+def say(message):
+    print(" ".join(str(message).split()), file=sys.stderr)
+
+
+def gen(arguments):
+    try:
+        sized = views.lookup(arguments.family, arguments.drive)
+        magic.find()
+        out = views.writable(arguments.out)
+    except (views.BadInput, magic.MagicError) as error:
+        say(f"furrow gen: {error}")
+        return BAD_INPUT
+
+    try:
+        made = views.make(sized)
+        views.place(views.flat(made, out))
+    except (TableError, magic.MagicError, OSError) as error:
+        say(f"furrow gen: {sized.cell}: {error}")
+        return NOT_DRAWN
+    print(f"furrow gen: {sized.cell} written to {out}")
+    return DRAWN
+
+
+def library(arguments):
+    try:
+        magic.find()
+        out = views.writable(arguments.out)
+        gds = views.writable(arguments.gds)
+    except (views.BadInput, magic.MagicError) as error:
+        say(f"furrow views: {error}")
+        return BAD_INPUT
+
+    failed = []
+    for family, drive in views.CELLS:
+        cell = f"{family}_{drive}"
+        try:
+            sized = views.lookup(family, str(drive))
+            made = views.make(sized)
+            views.place(views.library(made, out, gds))
+        except (views.BadInput, TableError, magic.MagicError, OSError) as error:
+            say(f"furrow views: {cell}: {error}")
+            failed.append(cell)
+            continue
+        print(f"furrow views: {cell} written to {out}")
+    if failed:
+        say(f"furrow views: not written {' '.join(failed)}")
+        return NOT_DRAWN
+    return DRAWN
+
+
+def parser():
+    top = Parser(prog="furrow")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    one = commands.add_parser("gen", help="write the views of one cell")
+    one.add_argument("family", help="cell family, such as rf_rdpd")
+    one.add_argument("--drive", required=True, help="drive strength, a whole number from 1")
+    one.add_argument("--out", required=True, help="folder for CELL.mag .cdl .v .lef")
+    one.set_defaults(run=gen)
+
+    every = commands.add_parser("views", help="write the views of every library cell")
+    every.add_argument("--out", default="build/views", help="folder for mag cdl lef verilog")
+    every.add_argument("--gds", default="build/gds", help="folder for CELL.gds")
+    every.set_defaults(run=library)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    return arguments.run(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

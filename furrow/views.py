@@ -1,0 +1,122 @@
+# ----------------------------------------------------------------------------
+# views.py: every view of a cell, written all or none
+# ----------------------------------------------------------------------------
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cdl, magic, table, verilog
+from .layout import cell as layout_cell
+from .recipes import recipe
+
+# library cells
+CELLS = [
+    ("rf_rdpd", 1),
+    ("rf_rmerge4", 1),
+]
+
+# view folders under --out
+FOLDERS = {
+    "mag": "mag",
+    "cdl": "cdl",
+    "lef": "lef",
+    "v": "verilog",
+}
+
+
+class BadInput(Exception):
+    """A request that names no cell this package can make."""
+
+
+@dataclass
+class Views:
+    cell: str
+    texts: dict
+    gds: bytes
+
+
+def command(family, drive):
+    return f"furrow gen {family} --drive {drive}"
+
+
+def lookup(family, drive_text):
+    """The table of one family at one drive, or BadInput naming the input."""
+    try:
+        found, drive = table.family_of(family)
+    except table.TableError as error:
+        raise BadInput(str(error))
+    if drive is not None:
+        raise BadInput(f"{family} is a cell, not a family")
+    try:
+        drive = table.parse_drive(drive_text)
+        return table.at_drive(found, drive)
+    except table.TableError as error:
+        raise BadInput(str(error))
+
+
+def make(sized):
+    """Layout, schematic, model and LEF of one sized table.
+
+    TableError when the cell cannot be drawn, MagicError when Magic fails."""
+    line = command(sized.family, sized.drive)
+    plan = recipe(sized.family)
+    layout = layout_cell.build(sized, plan.columns(sized), plan.PROBES)
+    mag_text = layout.mag_text()
+    texts = {
+        "mag": mag_text,
+        "cdl": cdl.write(sized, line),
+        "v": verilog.write(sized, line),
+    }
+    texts["lef"], gds = magic.views(sized.cell, mag_text, line)
+    return Views(sized.cell, texts, gds)
+
+
+def writable(folder):
+    """Create folder if needed, or BadInput naming it."""
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        probe = folder / f".furrow-probe-{os.getpid()}"
+        probe.write_bytes(b"")
+        probe.unlink()
+    except OSError as error:
+        raise BadInput(f"--out {folder} cannot be written ({error.strerror or error})")
+    return folder
+
+
+def place(files):
+    """Write each path's bytes under a temporary name, then rename them all.
+
+    On any failure no path of files is left new or partial."""
+    staged = []
+    done = []
+    try:
+        for path, data in files.items():
+            path = Path(path)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            temporary = path.with_name(f".{path.name}.{os.getpid()}.part")
+            staged.append(temporary)
+            temporary.write_bytes(data)
+        for temporary, path in zip(staged, files):
+            os.replace(temporary, path)
+            done.append(Path(path))
+    except BaseException:
+        for path in staged + done:
+            path.unlink(missing_ok=True)
+        raise
+
+
+def flat(views, folder):
+    """The four views side by side in one folder, as furrow gen writes them."""
+    folder = Path(folder)
+    return {folder / f"{views.cell}.{ext}": views.texts[ext].encode() for ext in FOLDERS}
+
+
+def library(views, folder, gds_folder):
+    """The views in mag cdl lef verilog folders, with the GDS beside them."""
+    folder = Path(folder)
+    files = {folder / FOLDERS[ext] / f"{views.cell}.{ext}": views.texts[ext].encode()
+             for ext in FOLDERS}
+    files[Path(gds_folder) / f"{views.cell}.gds"] = views.gds
+    return files
