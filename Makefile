@@ -1,0 +1,28 @@
+# ----------------------------------------------------------------------------
+# Makefile: views, tests and the project's venv
+# ----------------------------------------------------------------------------
+
+PYTHON3 ?= python3.11
+VENV    := .venv
+FURROW  := $(VENV)/bin/furrow
+
+.PHONY: views update-views test install
+
+# views of the library cells
+views: $(FURROW)
+	$(FURROW) views --out build/views
+
+# committed views, rewritten in place
+update-views: $(FURROW)
+	$(FURROW) views --out views
+
+test:
+	bash .ci/run
+
+install:
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+
+$(FURROW): pyproject.toml
+	$(MAKE) install
+	touch $@
