@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------------
+# test_gen.py: furrow gen outputs, site widths and bad inputs
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+
+import pytest
+
+from furrow import table
+from furrow.layout import cell
+from furrow.recipes import recipe
+
+from conftest import CASES
+
+VIEWS = ("mag", "cdl", "v", "lef")
+
+# unithd site width at magscale 1 2
+SITE = 92
+
+
+def test_gen_twice_is_byte_equal(furrow, tmp_path):
+    for run in ("first", "second"):
+        done = furrow("gen", "rf_rdpd", "--drive", "1", "--out", tmp_path / run)
+        assert done.returncode == 0, done.stderr
+    for ext in VIEWS:
+        first = (tmp_path / "first" / f"rf_rdpd_1.{ext}").read_bytes()
+        second = (tmp_path / "second" / f"rf_rdpd_1.{ext}").read_bytes()
+        assert first == second, ext
+
+
+def test_gen_first_lines(furrow, tmp_path):
+    done = furrow("gen", "rf_rdpd", "--drive", "1", "--out", tmp_path)
+    assert done.returncode == 0, done.stderr
+    first = {ext: (tmp_path / f"rf_rdpd_1.{ext}").read_text().splitlines()[0] for ext in VIEWS}
+    assert first["mag"] == "magic"
+    assert first["v"] == "// furrow gen rf_rdpd --drive 1"
+    assert first["lef"] == "# furrow gen rf_rdpd --drive 1"
+    assert first["cdl"].startswith("* furrow gen rf_rdpd --drive 1")
+
+
+@pytest.mark.parametrize("family", ["rf_rdpd", "rf_rmerge4"])
+@pytest.mark.parametrize("drive", [1, 2])
+def test_width_on_site_grid(family, drive):
+    found, _ = table.family_of(family)
+    sized = table.at_drive(found, drive)
+    plan = recipe(family)
+    try:
+        layout = cell.build(sized, plan.columns(sized), plan.PROBES)
+    except table.TableError as error:
+        pytest.skip(f"{sized.cell} is not drawn: {error}")
+    text = layout.mag_text()
+    assert "magscale 1 2" in text
+    box = re.search(r"^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", text, re.M)
+    x0, _, x1, _ = map(int, box.groups())
+    assert x0 == 0
+    assert x1 > 0 and x1 % SITE == 0
+
+
+def without_magic():
+    folders = os.environ["PATH"].split(os.pathsep)
+    kept = [f for f in folders if not shutil.which("magic", path=f)]
+    return dict(os.environ, PATH=os.pathsep.join(kept))
+
+
+@pytest.mark.parametrize("family, drive, named", [
+    ("rf_nope", "1",   "rf_nope"),
+    ("rf_rdpd", "0",   "'0'"),
+    ("rf_rdpd", "1.5", "'1.5'"),
+    ("rf_rdpd", "x",   "'x'"),
+])
+def test_bad_request(furrow, tmp_path, family, drive, named):
+    out = tmp_path / "out"
+    done = furrow("gen", family, "--drive", drive, "--out", out)
+    assert done.returncode == 2
+    assert named in done.stderr
+    assert len(done.stderr.splitlines()) == 1
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_out_under_a_file(furrow, tmp_path):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("")
+    done = furrow("gen", "rf_rdpd", "--drive", "1", "--out", blocker / "out")
+    assert done.returncode == 2
+    assert "--out" in done.stderr
+    assert len(done.stderr.splitlines()) == 1
+    assert blocker.read_text() == ""
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["blocker"]
+
+
+def test_magic_missing(furrow, tmp_path):
+    out = tmp_path / "out"
+    done = furrow("gen", "rf_rdpd", "--drive", "1", "--out", out, env=without_magic())
+    assert done.returncode == 2
+    assert "magic" in done.stderr
+    assert len(done.stderr.splitlines()) == 1
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_not_drawn_leaves_nothing(furrow, tmp_path):
+    out = tmp_path / "out"
+    env = dict(os.environ, FURROW_CELLS=str(CASES))
+    done = furrow("gen", "nand2", "--drive", "1", "--out", out, env=env)
+    assert done.returncode == 1
+    assert len(done.stderr.splitlines()) == 1
+    assert not out.exists() or not any(out.iterdir())
