@@ -1,0 +1,104 @@
+# furrow-latch
+
+## 1. Description
+
+furrow-latch is a Python package that generates SKY130 standard cells for the
+2.72 um rows of sky130_fd_sc_hd. Each cell family is a topology table under
+cells/. The `furrow` command turns a table and a drive strength into a Magic
+layout, a CDL netlist, a LEF abstract and a behavioural Verilog model.
+
+## 2. Set-up
+
+On a fresh machine two commands build the views and run every test. The first
+creates the project's venv at .venv when it is missing.
+
+```
+make views
+make test
+```
+
+`make install` creates the venv alone. `make test` runs .ci/run, which is also
+the CI script.
+
+## 3. Commands
+
+The commands below are installed in the venv as `furrow`.
+
+| command                                 | writes                                                 |
+|-----------------------------------------|--------------------------------------------------------|
+| `furrow gen FAMILY --drive N --out DIR` | DIR/CELL.mag, CELL.cdl, CELL.v and CELL.lef            |
+| `furrow views --out DIR`                | DIR/mag, cdl, lef and verilog, and build/gds/CELL.gds  |
+
+CELL is FAMILY_N, such as rf_rdpd_1. `furrow gen` writes its four files under
+temporary names and renames them only when all four are ready, so a failed run
+leaves no CELL file in DIR. `furrow views` makes every library cell listed in
+furrow/views.py and goes on past a cell that fails.
+
+The exit codes are the same for both commands.
+
+| code | meaning                                                                  |
+|------|--------------------------------------------------------------------------|
+| 0    | every view written                                                       |
+| 1    | a cell cannot be drawn, or Magic failed or wrote no view                 |
+| 2    | a bad input, named in one line on stderr                                 |
+
+A bad input is an unknown family, a drive that is not a whole number from 1,
+a drive that the table cannot scale to, an --out folder that cannot be written,
+or Magic missing from PATH.
+
+## 4. Views
+
+The committed views live under views/ in one folder per kind. `make views`
+writes the same tree under build/views for comparison, and `make update-views`
+rewrites views/ in place.
+
+| folder         | view                       | written by             |
+|----------------|----------------------------|------------------------|
+| views/mag      | Magic layout               | furrow/layout          |
+| views/cdl      | CDL netlist                | furrow/cdl.py          |
+| views/lef      | LEF abstract               | Magic `lef write`      |
+| views/verilog  | behavioural Verilog model  | furrow/verilog.py      |
+| build/gds      | GDS, not committed         | Magic `gds write`      |
+
+Every generated file names the command that wrote it on its first line, as a
+comment in its own syntax. The .mag files are the exception. Magic reads
+`magic` as the first line of a layout, so a .mag file carries no comment.
+
+The LEF takes its class CORE, site unithd and symmetry X Y from the properties
+of the .mag file.
+
+## 5. Sign-off
+
+The project's sign-off tool is the machine's `signoff` command, run on
+signoff/furrow.toml. A library is signed off only when the last line of
+`signoff run signoff/furrow.toml` is SIGNOFF PASS. Items not met yet are rows
+of signoff/pending, and while they stand the verdict is SIGNOFF OPEN, which
+.ci/run accepts. .ci/run prints signoff/pending last.
+
+## 6. Machine tools
+
+The project uses the tools below from the machine and installs none of them.
+
+| tool          | used for                                      |
+|---------------|-----------------------------------------------|
+| Magic 8.3     | LEF and GDS from each .mag file               |
+| netgen        | LVS, run by `signoff`                         |
+| ngspice       | the benches, run by `signoff`                 |
+| `signoff`     | every sign-off check                          |
+| $PDK_ROOT     | the sky130A kit and its Magic start-up file   |
+
+Magic runs in batch with the kit's start-up file
+$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc.
+
+## 7. Python packages
+
+The package needs Python 3.11. Its dependencies come from PyPI at the pinned
+versions below.
+
+| package         | version |
+|-----------------|---------|
+| numpy           | 2.4.6   |
+| rich            | 15.0.0  |
+| matplotlib      | 3.11.2  |
+| liberty-parser  | 0.0.29  |
+| pytest (test)   | 9.2.0   |
