@@ -9,7 +9,7 @@ from . import mag
 from . import rules as R
 from .mag import Label, Rect
 from .place import place
-from .route import Board, route, square, via_pad
+from .route import Board, bridge as _bridge, route, square, via_pad
 
 PORT_KIND = {
     "VGND": ("ground", "bidirectional abutment"),
@@ -86,6 +86,44 @@ def _terminals(placement, xs, ys):
     for pad in placement.pads:
         found.setdefault(pad.net, []).append({(pad.x, pad.y)})
     return found
+
+
+def _covered(rect, shapes):
+    parts = []
+    for other in shapes:
+        x0, y0 = max(rect.x0, other.x0), max(rect.y0, other.y0)
+        x1, y1 = min(rect.x1, other.x1), min(rect.y1, other.y1)
+        if x0 < x1 and y0 < y1:
+            parts.append(Rect(x0, y0, x1, y1))
+    return bool(parts) and _union_area(parts) == rect.area
+
+
+def _fill_notches(drawn, layer, cell):
+    """Close the gap between two pieces of one net closer than the spacing rule."""
+    space = R.SPACING[layer]
+    for _ in range(200):
+        shapes = [(r, n) for l, r, n in drawn if l == layer]
+        found = None
+        for i, (a, net_a) in enumerate(shapes):
+            for b, net_b in shapes[i + 1:]:
+                if net_a != net_b or a.touches(b) or a.gap(b) >= space:
+                    continue
+                bridge = _bridge(a, b)
+                if bridge is None:
+                    raise TableError(f"{cell}: {layer} of {net_a} has two corners too close at {a} {b}")
+                if not _covered(bridge, [r for r, n in shapes if n == net_a]):
+                    found = (bridge, net_a)
+                    break
+            if found:
+                break
+        if found is None:
+            return
+        bridge, net = found
+        for other, owner in shapes:
+            if owner != net and (other.touches(bridge) or other.gap(bridge) < space):
+                raise TableError(f"{cell}: {layer} of {net} leaves a notch that cannot be filled at {bridge} next to {owner} {other}")
+        drawn.append((layer, bridge, net))
+    raise TableError(f"{cell}: {layer} notches do not close")
 
 
 def _islands(shapes):
@@ -175,6 +213,8 @@ def build(table, order, probes=()):
         error.width = width
         raise
     drawn.extend((layer, rect, net) for layer, rect, net in router.wires)
+    for layer in ("li", "met1"):
+        _fill_notches(drawn, layer, table.cell)
 
     for layer, limit in (("li", R.LI_AREA), ("met1", R.MET1_AREA)):
         nets_here = {n for l, _, n in drawn if l == layer}

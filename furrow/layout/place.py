@@ -79,7 +79,10 @@ def expand(table, order):
             fingers[name] = Finger(name, device)
     used = set()
     columns = []
-    for n_name, p_name in order:
+    options = []
+    for entry in order:
+        n_name, p_name = entry[:2]
+        extra = dict(entry[2]) if len(entry) > 2 else {}
         n = fingers.get(n_name) if n_name else None
         p = fingers.get(p_name) if p_name else None
         for finger, row in ((n, "n"), (p, "p")):
@@ -91,21 +94,34 @@ def expand(table, order):
                 used.add(finger.name)
         if n or p or (n_name is None and p_name is None):
             columns.append([n, p])
+            options.append(extra)
     missing = sorted(set(fingers) - used)
     if missing:
         raise TableError(f"{table.cell}: the recipe places no {' '.join(missing)}")
-    return columns
+    return columns, options
 
 
-def _orient(sequence):
-    """Orientation of each finger in a row, fewest diffusion breaks."""
+def _orient(sequence, facing=None):
+    """Orientation of each finger in a row: fewest diffusion breaks, then the
+    most slots whose net matches the other row's (facing: slot -> net)."""
     if not sequence:
         return
+    facing = facing or {}
+
+    def unary(i, option):
+        j = sequence[i][0]
+        left, right = option
+        score = 0
+        for slot, net in ((j - 1, left), (j, right)):
+            if facing.get(slot) == net and net not in ("VGND", "VPWR"):
+                score -= 1
+        return score
+
     options = []
     for _, finger in sequence:
         device = finger.device
         options.append([(device.s, device.d), (device.d, device.s)])
-    cost = [[0, 0]]
+    cost = [[unary(0, options[0][0]), unary(0, options[0][1])]]
     back = []
     for i in range(1, len(sequence)):
         row = []
@@ -114,7 +130,7 @@ def _orient(sequence):
             best = None
             for q in (0, 1):
                 shared = _can_share(sequence[i - 1], sequence[i], options[i - 1][q][1], options[i][o][0])
-                value = cost[i - 1][q] + (0 if shared else 1)
+                value = cost[i - 1][q] + (0 if shared else 100) + unary(i, options[i][o])
                 if best is None or value < best[0]:
                     best = (value, q)
             row.append(best[0])
@@ -125,8 +141,16 @@ def _orient(sequence):
     for links in reversed(back):
         choice.append(links[choice[-1]])
     choice.reverse()
-    for (_, finger), o in zip(sequence, choice):
-        finger.left, finger.right = options[sequence.index((_, finger))][o]
+    for i, ((_, finger), o) in enumerate(zip(sequence, choice)):
+        finger.left, finger.right = options[i][o]
+
+
+def _slots(sequence):
+    found = {}
+    for j, finger in sequence:
+        found.setdefault(j - 1, finger.left)
+        found[j] = finger.right
+    return found
 
 
 def _can_share(a, b, net_a, net_b):
@@ -140,21 +164,30 @@ def _pad_width(column):
 
 
 def place(table, order):
-    columns = expand(table, order)
+    columns, options = expand(table, order)
     rows = {"n": [], "p": []}
     for index, (n, p) in enumerate(columns):
         if n:
             rows["n"].append((index, n))
         if p:
             rows["p"].append((index, p))
-    for sequence in rows.values():
-        _orient(sequence)
+    _orient(rows["n"])
+    _orient(rows["p"], _slots(rows["n"]))
+    _orient(rows["n"], _slots(rows["p"]))
 
     shared = {"n": set(), "p": set()}
     for row, sequence in rows.items():
         for a, b in zip(sequence, sequence[1:]):
             if _can_share(a, b, a[1].right, b[1].left):
                 shared[row].add(a[0])
+
+    # a slot with one net in both rows is an output: widen it so li1 can join the rows
+    risers = set()
+    nets_n, nets_p = _slots(rows["n"]), _slots(rows["p"])
+    for j in shared["n"] & shared["p"]:
+        if nets_n[j] == nets_p[j]:
+            risers.add(j + 1)
+    risers |= {j for j, extra in enumerate(options) if extra.get("riser")}
 
     reach = {}
     for row, sequence in rows.items():
@@ -186,6 +219,8 @@ def place(table, order):
             else:
                 k, before = previous
                 gap = R.SHARED_GAP if k in shared[row] and k == j - 1 else R.BREAK_GAP
+                if gap == R.SHARED_GAP and j in risers:
+                    gap += R.RISER_EXTRA
                 need = max(need, centres[k] + before.length / 2 + gap + half)
             last[row] = (j, finger)
         need = max(need, R.LI_EDGE + (R.PAD_HALF_X if any(column) else R.LI_WIDTH // 2))
@@ -222,6 +257,15 @@ def place(table, order):
         pad_n = pad_centre("n", reach[n.name] if n else 0)
         pad_p = pad_centre("p", reach[p.name] if p else 0)
         split = n and p and not (n.device.g == p.device.g and n.length == p.length)
+        wanted = options[j].get("pad")
+        if wanted is not None and not split:
+            y = R.units(wanted)
+            low = pad_n if n else pad_centre("n", 0)
+            high = pad_p if p else pad_centre("p", 0)
+            if not low <= y <= high:
+                raise TableError(f"{table.cell}: a gate contact at {wanted} um in column {j} "
+                                 f"is outside {low * R.UNIT_UM:g} to {high * R.UNIT_UM:g} um")
+            pad_n = pad_p = y
         if split and pad_p - pad_n < 2 * R.PAD_HALF_Y + R.POLY_SPACE:
             raise TableError(f"{table.cell}: {n.name} and {p.name} beside diffusions of "
                              f"{reach[n.name] * R.UNIT_UM:g} and {reach[p.name] * R.UNIT_UM:g} um "
@@ -252,13 +296,23 @@ def place(table, order):
         drawn.append(("licon", Rect(pad.x - half, pad.y - half, pad.x + half, pad.y + half), pad.net))
         pad.li = Rect(pad.x - half, pad.y - R.PAD_LI_HALF_Y, pad.x + half, pad.y + R.PAD_LI_HALF_Y)
         drawn.append(("li", pad.li, pad.net))
+    for j in sorted(risers):
+        edge = centres[j]
+        found = [r for r in regions if r.strap and r.x0 < edge and r.x1 > centres[j - 1]]
+        nets = {r.net for r in found}
+        if len(found) == 2 and len(nets) == 1:
+            low, high = sorted(found, key=lambda r: r.row)
+            if low.strap.x0 == high.strap.x0:
+                drawn.append(("li", Rect(low.strap.x0, low.strap.y0, low.strap.x1, high.strap.y1), low.net))
     return Placement(width, centres, columns, regions, pads, drawn)
 
 
 def pad_centre(row, width):
-    """Gate contacts clear of the diffusion (licon.14) and of its straps (li.3)."""
-    low = max(R.N_BOTTOM + width + R.PAD_CENTRE_FROM_DIFF, R.FIRST_LICON_CENTRE + R.PAD_FROM_LICON)
-    return low if row == "n" else R.HEIGHT - low
+    """Gate contacts clear of the diffusion (licon.14, licon.9) and of its straps (li.3)."""
+    strap = R.FIRST_LICON_CENTRE + R.PAD_FROM_LICON
+    if row == "n":
+        return max(R.N_BOTTOM + width + R.PAD_CENTRE_FROM_DIFF, strap)
+    return min(R.P_TOP - width - R.PAD_CENTRE_FROM_PDIFF, R.HEIGHT - strap)
 
 
 def _column_length(column):

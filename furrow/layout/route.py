@@ -16,20 +16,60 @@ VIA_COST = 80
 VIA_PITCH = R.MCON + R.MCON_SPACE
 
 
-@dataclass
 class Board:
-    """Every shape that routing must respect, by layer, with its net."""
-    shapes: dict = field(default_factory=lambda: {"li": [], "met1": [], "mcon": [], "licon": []})
+    """Every shape that routing must respect, by layer, with its net, in buckets of BUCKET units."""
+
+    BUCKET = 100
+
+    def __init__(self, shapes=None):
+        self.shapes = {"li": [], "met1": [], "mcon": [], "licon": []}
+        self.index = {layer: {} for layer in self.shapes}
+        for layer, items in (shapes or {}).items():
+            for rect, net in items:
+                self.add(layer, rect, net)
 
     def copy(self):
-        return Board({layer: list(shapes) for layer, shapes in self.shapes.items()})
+        return Board(self.shapes)
+
+    def _keys(self, rect, margin=0):
+        size = self.BUCKET
+        for i in range((rect.x0 - margin) // size, (rect.x1 + margin) // size + 1):
+            for j in range((rect.y0 - margin) // size, (rect.y1 + margin) // size + 1):
+                yield i, j
 
     def add(self, layer, rect, net):
         self.shapes[layer].append((rect, net))
+        for key in self._keys(rect):
+            self.index[layer].setdefault(key, []).append((rect, net))
+
+    def remove(self, layer, rect, net):
+        self.shapes[layer].remove((rect, net))
+        for key in self._keys(rect):
+            self.index[layer][key].remove((rect, net))
+
+    def near(self, layer, rect, margin):
+        seen = set()
+        for key in self._keys(rect, margin):
+            for item in self.index[layer].get(key, ()):
+                if id(item) not in seen:
+                    seen.add(id(item))
+                    yield item
+
+    def fillers(self, layer, rect, net):
+        """Bridges to this net's shapes that a new shape comes too close to, or None if one cannot be drawn."""
+        space = R.SPACING[layer]
+        found = []
+        for other, owner in self.near(layer, rect, space):
+            if owner == net and not other.touches(rect) and other.gap(rect) < space:
+                filler = bridge(rect, other)
+                if filler is None or not self.legal(layer, filler, net):
+                    return None
+                found.append((layer, filler))
+        return found
 
     def legal(self, layer, rect, net):
         space = R.SPACING[layer]
-        for other, owner in self.shapes[layer]:
+        for other, owner in self.near(layer, rect, space):
             if layer == "mcon":
                 if other == rect and owner == net:
                     continue
@@ -38,9 +78,20 @@ class Board:
             elif owner != net and (other.touches(rect) or other.gap(rect) < space):
                 return False
         if layer == "mcon":
-            if any(other.overlaps(rect) and other != rect for other, _ in self.shapes["licon"]):
+            if any(other.overlaps(rect) and other != rect for other, _ in self.near("licon", rect, 0)):
                 return False
         return True
+
+
+def bridge(a, b):
+    """The filler between two facing rectangles of one net; None for a corner."""
+    x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
+    y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
+    if x0 < x1:
+        return Rect(x0, min(a.y1, b.y1), x1, max(a.y0, b.y0))
+    if y0 < y1:
+        return Rect(min(a.x1, b.x1), y0, max(a.x0, b.x0), y1)
+    return None
 
 
 def via_pad(x, y):
@@ -61,6 +112,7 @@ class Router:
         self.board = board
         self.width = width
         self.vias = {}
+        self.banned = set()
         self.wires = []
         self.nodes = {}
 
@@ -100,15 +152,20 @@ class Router:
             a, b = i + di, j + dj
             if not (0 <= a < len(self.xs) and 0 <= b < len(self.ys)):
                 continue
+            if ((layer, i, j), (layer, a, b)) in self.banned:
+                continue
             rect = wire((i, j), (a, b))
             if self.inside(rect, name) and self.board.legal(name, rect, net):
+                fillers = self.board.fillers(name, rect, net)
+                if fillers is None:
+                    continue
                 cost = abs(self.xs[a] - self.xs[i]) + abs(self.ys[b] - self.ys[j])
                 keep = last if last and self.near(last, (a, b)) else None
-                moves.append(((layer, a, b, keep), cost, [(name, rect)]))
+                moves.append(((layer, a, b, keep), cost, [(name, rect)] + fillers))
         other = MET1 if layer == LI else LI
         if (i, j) in self.vias and self.vias[(i, j)] == net:
             moves.append(((other, i, j, None), 0, []))
-        elif last is None and self.via_legal((i, j), net):
+        elif last is None and ((layer, i, j), (other, i, j)) not in self.banned and self.via_legal((i, j), net):
             moves.append(((other, i, j, (i, j)), VIA_COST, self.via_shapes((i, j))))
         return moves
 
@@ -163,13 +220,29 @@ class Router:
         return steps
 
     def commit(self, net, steps):
+        """Add a path; a step that comes too close to an earlier part of the same
+        path with no legal filler is returned, and nothing is added."""
+        added = []
         for previous, state, shapes in steps:
+            extra = []
             for layer, rect in shapes:
+                if layer in ("li", "met1"):
+                    fillers = self.board.fillers(layer, rect, net)
+                    if fillers is None:
+                        for item in added:
+                            self.board.remove(item[0], item[1], net)
+                        return previous[:3], state[:3]
+                    extra += fillers
+            for layer, rect in shapes + extra:
                 self.board.add(layer, rect, net)
-                self.wires.append((layer, rect, net))
+                added.append((layer, rect))
+        for layer, rect in added:
+            self.wires.append((layer, rect, net))
+        for previous, state, _ in steps:
             if previous[0] != state[0]:
                 self.vias[(state[1], state[2])] = net
             self.nodes.setdefault(net, set()).update({previous[:3], state[:3]})
+        return None
 
 
 def _attempt(order, terminals, xs, ys, board, width):
@@ -182,10 +255,16 @@ def _attempt(order, terminals, xs, ys, board, width):
         tree = set(groups[0])
         rest = groups[1:]
         while rest:
-            steps = router.connect(net, tree | router.nodes.get(net, set()), set().union(*rest))
-            if steps is None:
+            for _ in range(20):
+                steps = router.connect(net, tree | router.nodes.get(net, set()), set().union(*rest))
+                if steps is None:
+                    return router, net
+                bad = router.commit(net, steps)
+                if bad is None:
+                    break
+                router.banned.add(bad)
+            else:
                 return router, net
-            router.commit(net, steps)
             end = steps[-1][1][:3] if steps else None
             for group in [g for g in rest if end in g]:
                 tree |= group

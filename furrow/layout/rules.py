@@ -35,6 +35,7 @@ LICON_DIFF_SIDE = units(0.04)     # licon.5a
 POLY_LICON_X = units(0.05)        # licon.8
 POLY_LICON_Y = units(0.08)        # licon.8a
 POLY_LICON_TO_DIFF = units(0.19)  # licon.14
+POLY_LICON_TO_PDIFF = units(0.235)  # licon.9 with psdm.5a
 
 # local interconnect
 LI_WIDTH = units(0.17)            # li.1
@@ -60,7 +61,9 @@ BREAK_GAP = 2 * END_REGION + DIFF_SPACE
 PAD_HALF_X = LICON // 2 + POLY_LICON_X
 PAD_HALF_Y = LICON // 2 + POLY_LICON_Y
 PAD_CENTRE_FROM_DIFF = POLY_LICON_TO_DIFF + LICON // 2
+PAD_CENTRE_FROM_PDIFF = POLY_LICON_TO_PDIFF + LICON // 2
 SPACER = units(0.58)              # gate to an empty routing column, clear of its end contacts
+RISER_EXTRA = units(0.23)         # a wider shared slot where met1 or li rises between gate contacts
 PAD_LI_HALF_Y = LICON // 2 + LI_LICON_END + units(0.005)   # li.6 with a grid step to spare
 PAD_FROM_LICON = LICON // 2 + LI_LICON_END + LI_SPACE + PAD_LI_HALF_Y
 FIRST_LICON_CENTRE = units(0.51)  # on the lowest met1 track, so an mcon can stand on it
