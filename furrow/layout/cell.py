@@ -26,9 +26,14 @@ class Layout:
     drawn: list
     labels: list
     placement: object
+    hvt: bool = True
 
     def mag_text(self):
         properties = {"LEFclass": "CORE", "LEFsite": "unithd", "LEFsymmetry": "X Y"}
+        for layer, (y0, y1) in R.IMPLANTS.items():
+            if layer == "HVTP" and not self.hvt:
+                continue
+            properties[f"MASKHINTS_{layer}"] = f"0 {y0} {self.width} {y1}"
         return mag.write(self.drawn, self.labels, self.width, properties)
 
 
@@ -259,4 +264,7 @@ def build(table, order, probes=()):
             layer = "ndiff" if region.row == "n" else "pdiff"
             y0 = R.N_BOTTOM if region.row == "n" else R.P_TOP - region.width
             labels.append(Label(layer, Rect(region.x0, y0, region.x1, y0 + region.width), net))
-    return Layout(table.cell, width, drawn, labels, placement)
+    models = {d.model for d in table.devices if d.polarity == "p"}
+    if models - {"pfet_01v8_hvt"} and "pfet_01v8_hvt" in models:
+        raise TableError(f"{table.cell}: hvt and other pfets in one cell need a local hvtp, not drawn yet")
+    return Layout(table.cell, width, drawn, labels, placement, hvt=models <= {"pfet_01v8_hvt"})

@@ -68,4 +68,11 @@ PAD_LI_HALF_Y = LICON // 2 + LI_LICON_END + units(0.005)   # li.6 with a grid st
 PAD_FROM_LICON = LICON // 2 + LI_LICON_END + LI_SPACE + PAD_LI_HALF_Y
 FIRST_LICON_CENTRE = units(0.51)  # on the lowest met1 track, so an mcon can stand on it
 
+# implant bands across the whole cell, as the rows of sky130_fd_sc_hd carry them
+IMPLANTS = {
+    "NSDM": (units(-0.19), units(1.015)),
+    "PSDM": (units(1.355), units(2.91)),
+    "HVTP": (units(1.25), units(2.72)),
+}
+
 SPACING = {"li": LI_SPACE, "met1": MET1_SPACE, "mcon": MCON_SPACE}
