@@ -9,7 +9,7 @@ from . import mag
 from . import rules as R
 from .mag import Label, Rect
 from .place import place
-from .route import Board, bridge as _bridge, route, square, via_pad
+from .route import Board, area, bridge as _bridge, route, square, via_pad
 
 PORT_KIND = {
     "VGND": ("ground", "bidirectional abutment"),
@@ -26,14 +26,14 @@ class Layout:
     drawn: list
     labels: list
     placement: object
-    hvt: bool = True
+    hvt_spans: list = None
 
     def mag_text(self):
         properties = {"LEFclass": "CORE", "LEFsite": "unithd", "LEFsymmetry": "X Y"}
         for layer, (y0, y1) in R.IMPLANTS.items():
-            if layer == "HVTP" and not self.hvt:
-                continue
-            properties[f"MASKHINTS_{layer}"] = f"0 {y0} {self.width} {y1}"
+            spans = self.hvt_spans if layer == "HVTP" else [(0, self.width)]
+            if spans:
+                properties[f"MASKHINTS_{layer}"] = " ".join(f"{x0} {y0} {x1} {y1}" for x0, x1 in spans)
         return mag.write(self.drawn, self.labels, self.width, properties)
 
 
@@ -100,7 +100,7 @@ def _covered(rect, shapes):
         x1, y1 = min(rect.x1, other.x1), min(rect.y1, other.y1)
         if x0 < x1 and y0 < y1:
             parts.append(Rect(x0, y0, x1, y1))
-    return bool(parts) and _union_area(parts) == rect.area
+    return bool(parts) and area(parts) == rect.area
 
 
 def _fill_notches(drawn, layer, cell):
@@ -113,9 +113,7 @@ def _fill_notches(drawn, layer, cell):
             for b, net_b in shapes[i + 1:]:
                 if net_a != net_b or a.touches(b) or a.gap(b) >= space:
                     continue
-                bridge = _bridge(a, b)
-                if bridge is None:
-                    raise TableError(f"{cell}: {layer} of {net_a} has two corners too close at {a} {b}")
+                bridge = _bridge(a, b, space)
                 if not _covered(bridge, [r for r, n in shapes if n == net_a]):
                     found = (bridge, net_a)
                     break
@@ -144,23 +142,6 @@ def _islands(shapes):
     return pieces
 
 
-def _union_area(rects):
-    xs = sorted({v for r in rects for v in (r.x0, r.x1)})
-    total = 0
-    for x0, x1 in zip(xs, xs[1:]):
-        spans = sorted((r.y0, r.y1) for r in rects if r.x0 <= x0 and r.x1 >= x1)
-        covered, top = 0, None
-        for y0, y1 in spans:
-            if top is None or y0 > top:
-                covered += y1 - y0
-                top = y1
-            elif y1 > top:
-                covered += y1 - top
-                top = y1
-        total += covered * (x1 - x0)
-    return total
-
-
 def _access(net, drawn, board, width):
     """A place where the block's router can drop an mcon on this pin."""
     li = [r for layer, r, n in drawn if layer == "li" and n == net]
@@ -178,6 +159,32 @@ def _access(net, drawn, board, width):
                            for other, owner in board.shapes["met1"]):
                         return via
     return None
+
+
+def _hvt_spans(table, placement):
+    """The hvtp band with a hole over the standard-threshold pfets (hvtp.4 keeps 0.18 um)."""
+    hole = None
+    hvt = []
+    for j, (_, p) in enumerate(placement.columns):
+        if p is None:
+            continue
+        half = p.length // 2 + R.END_REGION
+        span = (placement.centres[j] - half, placement.centres[j] + half)
+        if p.device.model == "pfet_01v8_hvt":
+            hvt.append(span)
+        else:
+            low, high = span[0] - R.HVTP_TO_PFET, span[1] + R.HVTP_TO_PFET
+            hole = (low, high) if hole is None else (min(hole[0], low), max(hole[1], high))
+    if hole is None:
+        return [(0, placement.width)]
+    spans = [(x0, x1) for x0, x1 in ((0, hole[0]), (hole[1], placement.width))
+             if x1 - x0 >= R.HVTP_WIDTH]
+    for x0, x1 in hvt:
+        if not any(a + R.HVTP_TO_PFET <= x0 and x1 <= b - R.HVTP_TO_PFET or
+                   (a == 0 and x1 <= b - R.HVTP_TO_PFET) or (b == placement.width and a + R.HVTP_TO_PFET <= x0)
+                   for a, b in spans):
+            raise TableError(f"{table.cell}: an hvt pfet stands in the standard pfets' hvtp hole")
+    return spans
 
 
 def build(table, order, probes=()):
@@ -226,7 +233,7 @@ def build(table, order, probes=()):
         for net in sorted(nets_here):
             shapes = [r for l, r, n in drawn if l == layer and n == net]
             for piece in _islands(shapes):
-                if _union_area(piece) < limit:
+                if area(piece) < limit:
                     raise TableError(f"{table.cell}: {layer} piece of {net} is under the least area")
 
     labels = []
@@ -264,7 +271,4 @@ def build(table, order, probes=()):
             layer = "ndiff" if region.row == "n" else "pdiff"
             y0 = R.N_BOTTOM if region.row == "n" else R.P_TOP - region.width
             labels.append(Label(layer, Rect(region.x0, y0, region.x1, y0 + region.width), net))
-    models = {d.model for d in table.devices if d.polarity == "p"}
-    if models - {"pfet_01v8_hvt"} and "pfet_01v8_hvt" in models:
-        raise TableError(f"{table.cell}: hvt and other pfets in one cell need a local hvtp, not drawn yet")
-    return Layout(table.cell, width, drawn, labels, placement, hvt=models <= {"pfet_01v8_hvt"})
+    return Layout(table.cell, width, drawn, labels, placement, _hvt_spans(table, placement))

@@ -11,7 +11,7 @@ TIMESTAMP = 1766102400
 # Magic planes: a contact tile stands alone in every plane it joins
 PLANE_ORDER = [
     "nwell", "pwell",
-    "scnmos", "scpmoshvt", "nmoslvt", "pmos", "pmoshvt",
+    "scnmos", "scpmoshvt", "scpmos", "nmoslvt",
     "ndiff", "pdiff", "ndiffc", "pdiffc", "poly", "polycont",
     "locali", "viali", "metal1",
 ]

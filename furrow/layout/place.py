@@ -14,7 +14,7 @@ GATE_TYPE = {
     "nfet_01v8": "scnmos",
     "pfet_01v8_hvt": "scpmoshvt",
     "nfet_01v8_lvt": "nmoslvt",
-    "pfet_01v8": "pmos",
+    "pfet_01v8": "scpmos",
 }
 
 

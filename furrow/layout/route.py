@@ -55,14 +55,27 @@ class Board:
                     seen.add(id(item))
                     yield item
 
+    def covered(self, layer, rect, net):
+        parts = []
+        for other, owner in self.near(layer, rect, 0):
+            if owner == net:
+                x0, y0 = max(rect.x0, other.x0), max(rect.y0, other.y0)
+                x1, y1 = min(rect.x1, other.x1), min(rect.y1, other.y1)
+                if x0 < x1 and y0 < y1:
+                    parts.append(Rect(x0, y0, x1, y1))
+        return bool(parts) and area(parts) == rect.area
+
     def fillers(self, layer, rect, net):
-        """Bridges to this net's shapes that a new shape comes too close to, or None if one cannot be drawn."""
+        """Bridges to this net's shapes that a shape comes too close to, or
+        None where one would touch another net."""
         space = R.SPACING[layer]
         found = []
-        for other, owner in self.near(layer, rect, space):
+        for other, owner in list(self.near(layer, rect, space)):
             if owner == net and not other.touches(rect) and other.gap(rect) < space:
-                filler = bridge(rect, other)
-                if filler is None or not self.legal(layer, filler, net):
+                filler = bridge(rect, other, space)
+                if self.covered(layer, filler, net):
+                    continue
+                if not self.legal(layer, filler, net):
                     return None
                 found.append((layer, filler))
         return found
@@ -83,15 +96,40 @@ class Board:
         return True
 
 
-def bridge(a, b):
-    """The filler between two facing rectangles of one net; None for a corner."""
+def area(rects):
+    """Area of a union of rectangles."""
+    xs = sorted({v for r in rects for v in (r.x0, r.x1)})
+    total = 0
+    for x0, x1 in zip(xs, xs[1:]):
+        spans = sorted((r.y0, r.y1) for r in rects if r.x0 <= x0 and r.x1 >= x1)
+        covered, top = 0, None
+        for y0, y1 in spans:
+            if top is None or y0 > top:
+                covered += y1 - y0
+                top = y1
+            elif y1 > top:
+                covered += y1 - top
+                top = y1
+        total += covered * (x1 - x0)
+    return total
+
+
+def _clip(a, b):
+    return Rect(max(a.x0, b.x0), max(a.y0, b.y0), min(a.x1, b.x1), min(a.y1, b.y1))
+
+
+def bridge(a, b, space=R.LI_SPACE):
+    """The filler between two rectangles of one net: the gap they face across,
+    or for two corners the box of the parts of each near the other."""
     x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
     y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
     if x0 < x1:
         return Rect(x0, min(a.y1, b.y1), x1, max(a.y0, b.y0))
     if y0 < y1:
         return Rect(min(a.x1, b.x1), y0, max(a.x0, b.x0), y1)
-    return None
+    near_a, near_b = _clip(a, b.grow(space)), _clip(b, a.grow(space))
+    return Rect(min(near_a.x0, near_b.x0), min(near_a.y0, near_b.y0),
+                max(near_a.x1, near_b.x1), max(near_a.y1, near_b.y1))
 
 
 def via_pad(x, y):
@@ -156,12 +194,9 @@ class Router:
                 continue
             rect = wire((i, j), (a, b))
             if self.inside(rect, name) and self.board.legal(name, rect, net):
-                fillers = self.board.fillers(name, rect, net)
-                if fillers is None:
-                    continue
                 cost = abs(self.xs[a] - self.xs[i]) + abs(self.ys[b] - self.ys[j])
                 keep = last if last and self.near(last, (a, b)) else None
-                moves.append(((layer, a, b, keep), cost, [(name, rect)] + fillers))
+                moves.append(((layer, a, b, keep), cost, [(name, rect)]))
         other = MET1 if layer == LI else LI
         if (i, j) in self.vias and self.vias[(i, j)] == net:
             moves.append(((other, i, j, None), 0, []))
@@ -220,22 +255,29 @@ class Router:
         return steps
 
     def commit(self, net, steps):
-        """Add a path; a step that comes too close to an earlier part of the same
-        path with no legal filler is returned, and nothing is added."""
+        """Add a path and fill its notches; a step whose notch would touch
+        another net is returned, and nothing is added."""
         added = []
+
+        def undo():
+            for layer, rect in added:
+                self.board.remove(layer, rect, net)
+
         for previous, state, shapes in steps:
-            extra = []
             for layer, rect in shapes:
-                if layer in ("li", "met1"):
-                    fillers = self.board.fillers(layer, rect, net)
-                    if fillers is None:
-                        for item in added:
-                            self.board.remove(item[0], item[1], net)
-                        return previous[:3], state[:3]
-                    extra += fillers
-            for layer, rect in shapes + extra:
                 self.board.add(layer, rect, net)
                 added.append((layer, rect))
+        for previous, state, shapes in steps:
+            for layer, rect in shapes:
+                if layer not in ("li", "met1"):
+                    continue
+                fillers = self.board.fillers(layer, rect, net)
+                if fillers is None:
+                    undo()
+                    return previous[:3], state[:3]
+                for item in fillers:
+                    self.board.add(*item, net)
+                    added.append(item)
         for layer, rect in added:
             self.wires.append((layer, rect, net))
         for previous, state, _ in steps:
@@ -255,7 +297,7 @@ def _attempt(order, terminals, xs, ys, board, width):
         tree = set(groups[0])
         rest = groups[1:]
         while rest:
-            for _ in range(20):
+            for _ in range(8):
                 steps = router.connect(net, tree | router.nodes.get(net, set()), set().union(*rest))
                 if steps is None:
                     return router, net

@@ -75,4 +75,7 @@ IMPLANTS = {
     "HVTP": (units(1.25), units(2.72)),
 }
 
+HVTP_TO_PFET = units(0.18)        # hvtp.4
+HVTP_WIDTH = units(0.38)          # hvtp.1
+
 SPACING = {"li": LI_SPACE, "met1": MET1_SPACE, "mcon": MCON_SPACE}

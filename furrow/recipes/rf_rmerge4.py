@@ -8,43 +8,43 @@ PROBES = ("x",)
 SPACER = [(None, None)]
 
 # gate contact heights, um: each trunk runs through its own contacts
-LOW = 1.03         # inputs and the keeper inverter, under the x trunk
-TRUNK_X = 1.45
-TRUNK_BLOCK = 1.10
+TRUNK_X = 1.10
+TRUNK_BLOCK = 1.525
 
 
 def output_stack(block, x):
-    """Copies of the Y pull-up as B X X B B X, so that each inner node stays local."""
+    """Copies of the Y pull-up as X B B X X B, so that each inner node stays
+    local and the first gate faces the x side."""
     order = []
     for index, (b, d) in enumerate(zip(block, x)):
-        order += [b, d] if index % 2 == 0 else [d, b]
+        order += [d, b] if index % 2 == 0 else [b, d]
     return order
 
 
 def columns(table):
-    """Pull-downs, precharge and keeper on the left, the evaluate and block
-    gates in the middle, the Y stack on the right. Empty columns carry li1
-    between the rows for keep, evaluate, block and Y."""
+    """Keeper, precharge and pull-downs on the left, the Y stack in the middle,
+    the block and evaluate gates on the right. Empty columns carry li1 between
+    the rows for keep, Y, block and evaluate; x stays on the left of the Y
+    stack and block on its right, so their met1 trunks never cross."""
     f = lambda name: fingers(table, name)
-    order = []
+    order = list(SPACER)
 
-    # x: pull-downs under precharge and keeper
+    # x: keeper inverter, then the pull-downs under keeper and precharge
+    order += pair(f("MNKINV"), f("MPKINV"))
     pulldowns = f("MNM") + f("MNN") + f("MNE") + f("MNW") + f("MNS")
-    above = [None] + f("MPPRE") + f("MPKEEP")
-    order += pair(pulldowns, above)
-    order += [(n, p, {"pad": LOW}) for n, p in pair(f("MNKINV"), f("MPKINV"))]
+    order += pair(pulldowns, f("MPKEEP") + f("MPPRE"))
     order += SPACER
-
-    # evaluate and block gates
-    order += [(n, p, {"pad": LOW}) for n, p in pair(f("MNEV"), f("MPEV"))] + SPACER
-    order += [(n, p, {"pad": TRUNK_BLOCK}) for n, p in pair(f("MNBE"), f("MPBE"))]
-    order += [(n, p, {"pad": LOW}) for n, p in pair(f("MNBU"), f("MPBU"))] + SPACER
 
     # Y stack
     p_stage = output_stack(f("MPYB"), f("MPYX"))
-    n_stage = f("MNYB") + f("MNYX")
+    n_stage = f("MNYX") + f("MNYB")
     for n, p in pair(n_stage, p_stage):
-        gate = "block" if (p or n) in f("MPYB") + f("MNYB") else "x"
-        order.append((n, p, {"pad": TRUNK_BLOCK if gate == "block" else TRUNK_X}))
+        block = (p or n) in f("MPYB") + f("MNYB")
+        order.append((n, p, {"pad": TRUNK_BLOCK if block else TRUNK_X}))
     order += SPACER
+
+    # block and evaluate gates
+    order += pair(f("MNBU"), f("MPBU"))
+    order += [(n, p, {"pad": TRUNK_BLOCK}) for n, p in pair(f("MNBE"), f("MPBE"))]
+    order += pair(f("MNEV"), f("MPEV")) + SPACER
     return order
