@@ -261,7 +261,7 @@ def _copies(table, role, devices, drive):
     for device in devices:
         total = device.nf * drive
         for index in range(1, total + 1):
-            rename = lambda net: f"{net}_{index}" if net in inner else net
+            rename = lambda net: f"{net}_{index}" if net in inner and total > 1 else net
             made.append(replace(device, name=f"{device.name}_{index}" if total > 1 else device.name,
                                 d=rename(device.d), s=rename(device.s), nf=1))
     return made

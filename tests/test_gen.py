@@ -40,16 +40,22 @@ def test_gen_first_lines(furrow, tmp_path):
     assert first["cdl"].startswith("* furrow gen rf_rdpd --drive 1")
 
 
-@pytest.mark.parametrize("family", ["rf_rdpd", "rf_rmerge4"])
-@pytest.mark.parametrize("drive", [1, 2])
+# A listed miss: rf_rmerge4_2 is not drawn yet, and stands on the pending list.
+NOT_DRAWN = pytest.mark.xfail(raises=table.TableError, strict=True,
+                              reason="rf_rmerge4_2 is not drawn yet")
+
+
+@pytest.mark.parametrize("family, drive", [
+    ("rf_rdpd", 1),
+    ("rf_rdpd", 2),
+    ("rf_rmerge4", 1),
+    pytest.param("rf_rmerge4", 2, marks=NOT_DRAWN),
+])
 def test_width_on_site_grid(family, drive):
     found, _ = table.family_of(family)
     sized = table.at_drive(found, drive)
     plan = recipe(family)
-    try:
-        layout = cell.build(sized, plan.columns(sized), plan.PROBES)
-    except table.TableError as error:
-        pytest.skip(f"{sized.cell} is not drawn: {error}")
+    layout = cell.build(sized, plan.columns(sized), plan.PROBES)
     text = layout.mag_text()
     assert "magscale 1 2" in text
     box = re.search(r"^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", text, re.M)

@@ -96,6 +96,7 @@ flabel metal1 s 0 496 368 592 0 FreeSans 200 0 0 0 VPWR
 port 6 nsew power bidirectional abutment
 flabel locali s 263 83 297 117 0 FreeSans 200 0 0 0 RBL
 port 7 nsew signal bidirectional
+rlabel ndiff s 151 47 217 131 0 stack
 << properties >>
 string FIXED_BBOX 0 0 368 544
 string LEFclass CORE
