@@ -1,0 +1,172 @@
+.. --------------------------------------------------------------------------
+.. design_review.rst: findings against the plan and their fixes
+.. --------------------------------------------------------------------------
+
+=====================
+furrow design review
+=====================
+
+1. Scope
+========
+
+This table follows every finding raised against the plan of furrow-latch. Section 2 holds the
+first review of the plan and the locked specification, made before any design work. Section 3
+holds the cases of the second review, found by reading the plan and not simulated by their
+author. Section 4 holds the review of the plan as changed in the first landing. A step is a step
+of the order of work in the architecture, section 12. A figure names the run that made it.
+
+2. First review of the plan
+===========================
+
+The first review raised fourteen findings, and each was accepted. The table gives each finding's
+failing case, its severity, the fix and what covers it now or the step that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 0
+     - nfet_01v8 at W 0.36 um, legal under areaid.standardc, has no bin in libs.tech/combined,
+       and ngspice stops with "could not find a valid modelname".
+     - high
+     - The least drawn width is 0.42 um for every device.
+     - The table rule and its test, W 0.41 um refused against 0.42 um.
+   * - 1
+     - rf_rmerge4 with the precharge expression "!PCHB" makes every evaluate state a dead end of
+       sign-off's vector walk, so logic fails on the clean cell.
+     - high
+     - ``precharge = "!PCHB | EVALB"`` with ``legal = "PCHB | EVALB"``.
+     - ``signoff run``, logic of rf_rmerge4_1 at tt_025C_1v80 and ss_n40C_1v60, passing in the
+       first landing.
+   * - 2
+     - Several drivers on one read bitline stop Yosys in ORFS synthesis, and a latch with only
+       clear and preset stops ``read_liberty -wb``.
+     - high
+     - RBL and BL inout in Liberty, Verilog and LEF, XD as a latch with enable and data_in, the
+       hd-only reference block given as a netlist.
+     - RBL of rf_rdpd_1 is inout in its Verilog and LEF now. The synthesis log comes with the
+       block (step 2).
+   * - 3
+     - ORFS global placement removes buffers, so rf_wlbuf_4 and rf_wlbuf_8 would vanish, and
+       repair can swap drives.
+     - high
+     - ``set_dont_touch`` on every rf_* instance, furrow cells in DONT_USE_CELLS.
+     - The instance count per master in the routed block (step 2).
+   * - 4
+     - rf_bit_wl_1 written through one nfet_01v8 reaches 0.75 to 0.78 V at ss_n40C_1v60, and WL to
+       Q takes 0.92 to 6.5 ns against 0.71 ns.
+     - high
+     - A transmission gate or an nfet_01v8_lvt pass, chosen on the schematic.
+     - write_bit on the schematic and then extracted (step 2).
+   * - 5
+     - A 1 written into rf_dlat3t_1 at ss_n40C_1v60 holds below VDD/2, so a node threshold gives
+       no retention.
+     - high
+     - Retention measured by reads, lvt write and read stacks with added storage capacitance.
+     - retention_dlat3t at all three corners (step 5).
+   * - 6
+     - rf_dslv4t_1 at ss_n40C_1v60 keeps Q_N at 1.50 V after a 2 ns GATE pulse, the wrong value.
+     - high
+     - The pass device chosen as for finding 4.
+     - logic of rf_dslv4t_1 at ss and retention_dslv4t (step 5).
+   * - 7
+     - A Y held low only by the EVALB device floats during evaluate and rises past 10% of VDD in
+       2.1 us at ff_125C_1v95.
+     - high
+     - A static Y, Y = NOR(x, block) with block = NAND(U, !EVALB).
+     - hold_rmerge4 with Y unloaded on the extracted rf_rmerge4_1 (first landing), and the fault
+       keeper_removed.
+   * - 8
+     - evaluate_rmerge4 through a three-high hvt stack needs about 3.5 um per device.
+     - medium
+     - The U and EVALB term precomputed, two devices in the critical stack, the stack sized on the
+       schematic first, pfet_01v8 allowed where hvt cannot meet the row.
+     - evaluate_rmerge4 on the schematic and extracted (first landing). The extracted hvt stack
+       missed the row and the stack is now pfet_01v8 (section 4).
+   * - 9
+     - rf_pchg_keep with BL as a three-state output is never judged high, so logic fails.
+     - medium
+     - BL inout with no function, an input to sign-off's logic.
+     - logic of rf_pchg_keep_2 (step 3).
+   * - 10
+     - The recorded rows energy_rmerge4 and chain_rmerge4 on the pending list gave SIGNOFF FAIL,
+       since nothing fails under a recorded row.
+     - medium
+     - Removed from the locked list, with project rows that track their benches.
+     - The first CI run ends in SIGNOFF OPEN.
+   * - 11
+     - The section sf is fast nfet and slow pfet, so the planned sweep corners were the easiest.
+     - medium
+     - Sweep corners fs_n40C_1v60 and sf_125C_1v95 with their own locked limits.
+     - ``make sweep`` (step 7).
+   * - 12
+     - Retention with ngspice's default gmin of 1e-12 S read 378 us at tt against real
+       off-currents of 11 to 22 fA.
+     - medium
+     - Hold and retention benches set ``.option gmin=1e-15``.
+     - hold_rmerge4 sets it now. The hand calculation of C dV / I_off comes with retention
+       (step 4).
+   * - 13
+     - Budgets given for 8 cores only, with sign-off loading the models for each run and a logic
+       fault re-running every cell.
+     - medium
+     - Core-minutes and a 2-core column within 60 minutes, 5 by 5 grids, one cell per fault.
+     - The stage times that ``.ci/run`` prints, read in each closing note.
+
+3. Cases of the second review
+=============================
+
+The second review read the plan and the specification and simulated nothing. Each case below was
+held against the design of the first landing. The table gives the outcome and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Case
+     - Outcome
+     - Fix or reason
+     - Covered by
+   * - 1
+     - A retention bench that leaves WBL or D at the stored value never stresses the pass device,
+       and publishes a retention that an array does not have.
+     - not built yet
+     - Both retention benches hold WBL or D at the opposite value through each wait.
+     - The rule stands in the pending rows of retention_dlat3t and retention_dslv4t (step 5).
+   * - 2
+     - No row bounds the PCHB low time, so a short precharge leaves x or BL low and the next read
+       returns the wrong value with every row passing.
+     - held for x, not built for BL
+     - The bench precharge_rmerge4 records the time from PCHB falling to x at 90% of VDD from a
+       discharged x. Liberty will carry it as min_pulse_width_low on PCHB.
+     - ``signoff run``, row precharge_rmerge4 recorded on the extracted cell: 0.29 ns at
+       ff_125C_1v95, 0.40 ns at tt_025C_1v80 and 0.70 ns at ss_n40C_1v60. Liberty on the pending
+       row of the liberty check.
+   * - 3
+     - Eight rf_rdpd_2 on a bitline double the leakage that hold_pchg tests, and two keepers on one
+       bitline double the contention that evaluate_bitline tests.
+     - not built yet
+     - One rf_pchg_keep per bitline. The hold benches also run eight rf_rdpd_2.
+     - The pending rows of hold_pchg and hold_pchg_noise (step 4).
+   * - 4
+     - A pulse on N E W S or M between PCHB rising and EVALB falling discharges x, and Y then rises
+       with every input low.
+     - held
+     - N E W S and M are low before PCHB rises and rise only while PCHB is high. Liberty will carry
+       their setup to PCHB rising. The sign-off expressions serve the vector walk only.
+     - Schematic run at tt_025C_1v80: a pulse 0.099 ns wide at 50% with 0.079 ns edges leaves x at
+       1.4% of VDD and Y at VDD once EVALB falls. Liberty on the pending row of the liberty check.
+   * - 5
+     - rf_rmerge4_2 keeps rf_rmerge4_1's Y stage and precharge, so at twice the load it is no
+       faster and precharges more slowly.
+     - fixed in the table, cell not drawn yet
+     - Drive multiplies the copies of the Y stack and the Y pull-downs, the precharge width, the
+       pull-down fingers and the keeper width.
+     - Schematic run at ss_n40C_1v60: rf_rmerge4_2 at 0.0082 pF gives 0.131 ns against
+       rf_rmerge4_1's 0.132 ns at 0.0041 pF. The extracted row waits for rf_rmerge4_2 (step 5).
