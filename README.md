@@ -7,7 +7,34 @@ furrow-latch is a Python package that generates SKY130 standard cells for the
 cells/. The `furrow` command turns a table and a drive strength into a Magic
 layout, a CDL netlist, a LEF abstract and a behavioural Verilog model.
 
-## 2. Set-up
+## 2. Cells
+
+The library holds the two cells below so far. Each is generated from its
+topology table in cells/, and its figures come from `signoff run
+signoff/furrow.toml` on the extracted layout, as run by .ci/run in the first
+landing.
+
+| cell         | function                                           | area, um2 | kit cell compared          |
+|--------------|----------------------------------------------------|-----------|----------------------------|
+| rf_rmerge4_1 | x precharged by PCHB, Y = !EVALB & U & (x fell)    | 30.03     | sky130_fd_sc_hd__or4_1, 7.51 |
+| rf_rdpd_1    | RBL pulled low while A and RWL are high            | 5.00      | none                       |
+
+rf_rmerge4_1 meets its specification rows as below.
+
+| row                  | figure       | bound    | corner        |
+|----------------------|--------------|----------|---------------|
+| hold_rmerge4         | 0.042 %      | max 10   | ff_125C_1v95  |
+| hold_rmerge4_noise   | 0.216 %      | max 10   | ff_125C_1v95  |
+| evaluate_rmerge4     | 0.184 ns     | max 0.20 | ss_n40C_1v60  |
+| evaluate_rmerge4_low | 0.0000035 %  | max 10   | ss_n40C_1v60  |
+
+The same run records the least PCHB low time that restores a discharged x to
+90% of VDD: 0.29 ns at ff_125C_1v95, 0.40 ns at tt_025C_1v80 and 0.70 ns at
+ss_n40C_1v60. N E W S and M must be low before PCHB rises and may rise only
+while PCHB is high, since a pulse between PCHB rising and EVALB falling
+discharges x.
+
+## 3. Set-up
 
 On a fresh machine two commands build the views and run every test. The first
 creates the project's venv at .venv when it is missing.
@@ -20,7 +47,7 @@ make test
 `make install` creates the venv alone. `make test` runs .ci/run, which is also
 the CI script.
 
-## 3. Commands
+## 4. Commands
 
 The commands below are installed in the venv as `furrow`.
 
@@ -46,7 +73,7 @@ A bad input is an unknown family, a drive that is not a whole number from 1,
 a drive that the table cannot scale to, an --out folder that cannot be written,
 or Magic missing from PATH.
 
-## 4. Views
+## 5. Views
 
 The committed views live under views/ in one folder per kind. `make views`
 writes the same tree under build/views for comparison, and `make update-views`
@@ -67,7 +94,7 @@ comment in its own syntax. The .mag files are the exception. Magic reads
 The LEF takes its class CORE, site unithd and symmetry X Y from the properties
 of the .mag file.
 
-## 5. Sign-off
+## 6. Sign-off
 
 The project's sign-off tool is the machine's `signoff` command, run on
 signoff/furrow.toml. A library is signed off only when the last line of
@@ -75,7 +102,7 @@ signoff/furrow.toml. A library is signed off only when the last line of
 of signoff/pending, and while they stand the verdict is SIGNOFF OPEN, which
 .ci/run accepts. .ci/run prints signoff/pending last.
 
-## 6. Machine tools
+## 7. Machine tools
 
 The project uses the tools below from the machine and installs none of them.
 
@@ -90,7 +117,7 @@ The project uses the tools below from the machine and installs none of them.
 Magic runs in batch with the kit's start-up file
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc.
 
-## 7. Python packages
+## 8. Python packages
 
 The package needs Python 3.11. Its dependencies come from PyPI at the pinned
 versions below.
