@@ -6,7 +6,7 @@ import argparse
 import sys
 
 from . import magic, views
-from .table import TableError
+from .table import FitError, TableError
 
 DRAWN = 0
 NOT_DRAWN = 1
@@ -37,6 +37,9 @@ def gen(arguments):
     try:
         made = views.make(sized)
         views.place(views.flat(made, out))
+    except FitError as error:
+        say(f"furrow gen: drive {sized.drive} of {sized.family} does not fit: {error}")
+        return BAD_INPUT
     except (TableError, magic.MagicError, OSError) as error:
         say(f"furrow gen: {sized.cell}: {error}")
         return NOT_DRAWN

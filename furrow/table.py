@@ -31,6 +31,10 @@ class TableError(Exception):
     """A table or a request that breaks a rule; the message names it."""
 
 
+class FitError(TableError):
+    """A drive whose devices do not fit the row template."""
+
+
 @dataclass(frozen=True)
 class Device:
     name: str

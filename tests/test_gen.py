@@ -112,3 +112,14 @@ def test_not_drawn_leaves_nothing(furrow, tmp_path):
     assert done.returncode == 1
     assert len(done.stderr.splitlines()) == 1
     assert not out.exists() or not any(out.iterdir())
+
+
+def test_drive_that_does_not_fit(furrow, tmp_path):
+    # A precharge pfet 0.005 um wider than the 0.465 um that fits above a 0.65 um pull-down.
+    out = tmp_path / "out"
+    env = dict(os.environ, FURROW_CELLS=str(CASES))
+    done = furrow("gen", "rf_rmerge4", "--drive", "1", "--out", out, env=env)
+    assert done.returncode == 2
+    assert "does not fit" in done.stderr
+    assert len(done.stderr.splitlines()) == 1
+    assert not out.exists() or not any(out.iterdir())

@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass, field
 
 from ..cdl import finger_names
-from ..table import TableError
+from ..table import FitError, TableError
 from . import rules as R
 from .mag import Rect
 
@@ -263,11 +263,11 @@ def place(table, order):
             low = pad_n if n else pad_centre("n", 0)
             high = pad_p if p else pad_centre("p", 0)
             if not low <= y <= high:
-                raise TableError(f"{table.cell}: a gate contact at {wanted} um in column {j} "
+                raise FitError(f"{table.cell}: a gate contact at {wanted} um in column {j} "
                                  f"is outside {low * R.UNIT_UM:g} to {high * R.UNIT_UM:g} um")
             pad_n = pad_p = y
         if split and pad_p - pad_n < 2 * R.PAD_HALF_Y + R.POLY_SPACE:
-            raise TableError(f"{table.cell}: {n.name} and {p.name} beside diffusions of "
+            raise FitError(f"{table.cell}: {n.name} and {p.name} beside diffusions of "
                              f"{reach[n.name] * R.UNIT_UM:g} and {reach[p.name] * R.UNIT_UM:g} um "
                              f"leave no room for two gate contacts")
         for finger in (n, p):
@@ -389,7 +389,7 @@ def _contacts(region, drawn, reach):
         found.append(y)
         y += R.LICON + R.LICON_SPACE
     if not found:
-        raise TableError(f"a {region.width * R.UNIT_UM:g} um finger leaves no room for a contact")
+        raise FitError(f"a {region.width * R.UNIT_UM:g} um finger leaves no room for a contact")
     if region.row == "p":
         found = [R.HEIGHT - y - R.LICON for y in found]
     found.sort()
