@@ -170,3 +170,65 @@ held against the design of the first landing. The table gives the outcome and wh
        pull-down fingers and the keeper width.
      - Schematic run at ss_n40C_1v60: rf_rmerge4_2 at 0.0082 pF gives 0.131 ns against
        rf_rmerge4_1's 0.132 ns at 0.0041 pF. The extracted row waits for rf_rmerge4_2 (step 5).
+
+4. Review of the changed plan
+=============================
+
+The plan as changed in the first landing was reviewed once more by a reviewer who had no part in
+it and read only the requirements and the plan. The reviewer ran schematic decks of its own at the
+corners named below and Magic's full rules on a test layout. Each finding was accepted. The table
+gives each finding's failing case, its severity, the fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An input rule that lets N E W S or M rise while PCHB is high still allows a pulse, a rise
+       and a fall before EVALB falls. A triangle pulse on N with 0.079 ns edges leaves Y at
+       1.72 V at tt_025C_1v80 with every input low when EVALB falls.
+     - high
+     - The inputs are monotonic while PCHB is high. They are low when PCHB rises, may rise, and once
+       high stay high until PCHB falls. Liberty will carry it as a check that an input falls only
+       after PCHB falls.
+     - The rule in the README's cell section. The Liberty check on the pending row of the liberty
+       check (step 3).
+   * - 2
+     - The precharge figure starts with every input low. An input held high into the precharge
+       fights it, and with PCHB low for 1.0 ns and N falling 0.10 ns before PCHB rises, Y reads 1
+       at the next evaluate at ss_n40C_1v60 with every input low.
+     - high
+     - A second figure, the time from the last input falling to x at 90% of VDD with the input held
+       high 1 ns into the precharge. It is the least time from an input falling to PCHB rising.
+     - ``signoff run``, row release_rmerge4 recorded on the extracted cell: 0.22 ns at
+       ff_125C_1v95, 0.31 ns at tt_025C_1v80 and 0.58 ns at ss_n40C_1v60.
+   * - 3
+     - precharge_rmerge4 is recorded only, so a precharge device 3.4 times weaker passes every
+       bounded row.
+     - medium
+     - The block sets the PCHB low time, and furrow block will hold precharge_rmerge4 and
+       release_rmerge4 to it. BL of rf_pchg_keep_2 gets its precharge bench in the landing of that
+       cell.
+     - furrow block (step 2). The specification names no bound for either figure today.
+   * - 4
+     - The setup and pulse-width checks in Liberty go unchecked in OpenSTA unless PCHB is a clock:
+       driven from a flip-flop, N is an unconstrained endpoint.
+     - medium
+     - In rf8x4, PCHB and EVALB come from the clock network or are generated clocks in its SDC, and
+       furrow block fails when a pin of rf_rmerge4 is unconstrained.
+     - furrow block (step 2).
+   * - 5
+     - An hvt pfet beside a pfet_01v8 at the 0.48 um gate pitch leaves 0.33 um where hvtp.3 and
+       hvtp.4 need 0.36 um. Magic reports hvtp.4 at 0.48 um and nothing at 0.51 um.
+     - medium
+     - The generator opens the hvtp band over the pfet_01v8 devices with 0.18 um to spare and
+       refuses a layout where an hvt pfet falls in that opening, so a change of threshold needs an
+       empty column. Gate columns widen with their gate length, 0.48 um being the least pitch.
+     - The layout test with and without an empty column. rf_rmerge4_1 has an empty column on each
+       side of its Y stack and passes the kit's KLayout deck and Magic's full rules in
+       ``signoff run``.

@@ -73,3 +73,25 @@ def test_a_device_left_out_fails():
     t = sized()
     with pytest.raises(table.TableError, match="places no MPB_2"):
         place.place(t, split(t)[:-1])
+
+
+def mixed():
+    """MPB a standard pfet, MPA an hvt one."""
+    found = table.load(CASES / "inverter.toml")
+    devices = [replace(d, model="pfet_01v8") if d.name == "MPB" else d for d in found.devices]
+    return table.at_drive(replace(found, devices=devices), 1)
+
+
+# the hvtp band needs 0.18 um on each side of a gate that changes threshold (hvtp.3, hvtp.4)
+@pytest.mark.parametrize("spacer, fits", [(False, False), (True, True)])
+def test_threshold_change_needs_an_empty_column(spacer, fits):
+    from furrow.layout.cell import hvt_spans
+    t = mixed()
+    gap = [(None, None)] if spacer else []
+    order = [("MNA", "MPB_1"), (None, "MPB_2")] + gap + [(None, "MPA_1"), (None, "MPA_2")]
+    placed = place.place(t, order)
+    if fits:
+        assert len(hvt_spans(t, placed)) == 1
+    else:
+        with pytest.raises(table.TableError, match="hvtp hole"):
+            hvt_spans(t, placed)

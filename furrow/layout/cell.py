@@ -161,7 +161,7 @@ def _access(net, drawn, board, width):
     return None
 
 
-def _hvt_spans(table, placement):
+def hvt_spans(table, placement):
     """The hvtp band with a hole over the standard-threshold pfets (hvtp.4 keeps 0.18 um)."""
     hole = None
     hvt = []
@@ -189,6 +189,7 @@ def _hvt_spans(table, placement):
 
 def build(table, order, probes=()):
     placement = place(table, order)
+    spans = hvt_spans(table, placement)
     width = placement.width
     drawn = list(placement.drawn)
     board = Board()
@@ -271,4 +272,4 @@ def build(table, order, probes=()):
             layer = "ndiff" if region.row == "n" else "pdiff"
             y0 = R.N_BOTTOM if region.row == "n" else R.P_TOP - region.width
             labels.append(Label(layer, Rect(region.x0, y0, region.x1, y0 + region.width), net))
-    return Layout(table.cell, width, drawn, labels, placement, _hvt_spans(table, placement))
+    return Layout(table.cell, width, drawn, labels, placement, spans)

@@ -28,11 +28,15 @@ rf_rmerge4_1 meets its specification rows as below.
 | evaluate_rmerge4     | 0.184 ns     | max 0.20 | ss_n40C_1v60  |
 | evaluate_rmerge4_low | 0.0000035 %  | max 10   | ss_n40C_1v60  |
 
-The same run records the least PCHB low time that restores a discharged x to
-90% of VDD: 0.29 ns at ff_125C_1v95, 0.40 ns at tt_025C_1v80 and 0.70 ns at
-ss_n40C_1v60. N E W S and M must be low before PCHB rises and may rise only
-while PCHB is high, since a pulse between PCHB rising and EVALB falling
-discharges x.
+The inputs N E W S and M are monotonic while PCHB is high. They are low when
+PCHB rises, may rise, and once high stay high until PCHB falls, since a pulse
+on any of them before EVALB falls discharges x for good. The same run records
+the timing that a block must give the cell, as below.
+
+| figure                                                  | ff_125C_1v95 | tt_025C_1v80 | ss_n40C_1v60 |
+|---------------------------------------------------------|--------------|--------------|--------------|
+| PCHB low time that restores x, ns (precharge_rmerge4)   | 0.29         | 0.40         | 0.70         |
+| last input falling to PCHB rising, ns (release_rmerge4) | 0.22         | 0.31         | 0.58         |
 
 ## 3. Set-up
 
