@@ -105,21 +105,17 @@ def test_magic_missing(furrow, tmp_path):
     assert not out.exists() or not any(out.iterdir())
 
 
-def test_not_drawn_leaves_nothing(furrow, tmp_path):
+# nand2 has no layout recipe. The case rf_rmerge4's precharge pfet is 0.005 um
+# wider than the 0.465 um that fits above a 0.65 um pull-down.
+@pytest.mark.parametrize("family, code, words", [
+    ("nand2",      1, "no layout recipe"),
+    ("rf_rmerge4", 2, "does not fit"),
+])
+def test_case_tables_leave_nothing(furrow, tmp_path, family, code, words):
     out = tmp_path / "out"
     env = dict(os.environ, FURROW_CELLS=str(CASES))
-    done = furrow("gen", "nand2", "--drive", "1", "--out", out, env=env)
-    assert done.returncode == 1
-    assert len(done.stderr.splitlines()) == 1
-    assert not out.exists() or not any(out.iterdir())
-
-
-def test_drive_that_does_not_fit(furrow, tmp_path):
-    # A precharge pfet 0.005 um wider than the 0.465 um that fits above a 0.65 um pull-down.
-    out = tmp_path / "out"
-    env = dict(os.environ, FURROW_CELLS=str(CASES))
-    done = furrow("gen", "rf_rmerge4", "--drive", "1", "--out", out, env=env)
-    assert done.returncode == 2
-    assert "does not fit" in done.stderr
+    done = furrow("gen", family, "--drive", "1", "--out", out, env=env)
+    assert done.returncode == code
+    assert words in done.stderr
     assert len(done.stderr.splitlines()) == 1
     assert not out.exists() or not any(out.iterdir())
