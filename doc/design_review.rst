@@ -174,9 +174,9 @@ held against the design of the first landing. The table gives the outcome and wh
 4. Review of the changed plan
 =============================
 
-The plan as changed in the first landing was reviewed once more by a reviewer who had no part in
-it and read only the requirements and the plan. The reviewer ran schematic decks of its own at the
-corners named below and Magic's full rules on a test layout. Each finding was accepted. The table
+The plan as changed in the first landing went to one more reviewer, who had no part in it and read
+only the requirements and the plan. The reviewer ran schematic decks of its own at the corners
+named below, and Magic's full rules on a test layout. Each finding was accepted. The table
 gives each finding's failing case, its severity, the fix and what covers it.
 
 .. list-table::
