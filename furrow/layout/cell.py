@@ -9,7 +9,7 @@ from . import mag
 from . import rules as R
 from .mag import Label, Rect
 from .place import place
-from .route import Board, area, bridge as _bridge, route, square, via_pad
+from .route import Board, area, bridge as _bridge, covered, route, square, via_pad
 
 PORT_KIND = {
     "VGND": ("ground", "bidirectional abutment"),
@@ -93,16 +93,6 @@ def _terminals(placement, xs, ys):
     return found
 
 
-def _covered(rect, shapes):
-    parts = []
-    for other in shapes:
-        x0, y0 = max(rect.x0, other.x0), max(rect.y0, other.y0)
-        x1, y1 = min(rect.x1, other.x1), min(rect.y1, other.y1)
-        if x0 < x1 and y0 < y1:
-            parts.append(Rect(x0, y0, x1, y1))
-    return bool(parts) and area(parts) == rect.area
-
-
 def _fill_notches(drawn, layer, cell):
     """Close the gap between two pieces of one net closer than the spacing rule."""
     space = R.SPACING[layer]
@@ -114,7 +104,7 @@ def _fill_notches(drawn, layer, cell):
                 if net_a != net_b or a.touches(b) or a.gap(b) >= space:
                     continue
                 bridge = _bridge(a, b, space)
-                if not _covered(bridge, [r for r, n in shapes if n == net_a]):
+                if not covered(bridge, [r for r, n in shapes if n == net_a]):
                     found = (bridge, net_a)
                     break
             if found:
@@ -218,13 +208,7 @@ def build(table, order, probes=()):
         points = [p for group in terminals[net] for p in group]
         return (max(x for x, _ in points) - min(x for x, _ in points), net)
     nets = sorted(terminals, key=span)
-    try:
-        router = route(nets, terminals, xs, ys, board, width)
-    except TableError as error:
-        error.drawn = drawn + getattr(error, "router").wires if hasattr(error, "router") else drawn
-        error.grid = (xs, ys)
-        error.width = width
-        raise
+    router = route(nets, terminals, xs, ys, board, width)
     drawn.extend((layer, rect, net) for layer, rect, net in router.wires)
     for layer in ("li", "met1"):
         _fill_notches(drawn, layer, table.cell)

@@ -56,14 +56,7 @@ class Board:
                     yield item
 
     def covered(self, layer, rect, net):
-        parts = []
-        for other, owner in self.near(layer, rect, 0):
-            if owner == net:
-                x0, y0 = max(rect.x0, other.x0), max(rect.y0, other.y0)
-                x1, y1 = min(rect.x1, other.x1), min(rect.y1, other.y1)
-                if x0 < x1 and y0 < y1:
-                    parts.append(Rect(x0, y0, x1, y1))
-        return bool(parts) and area(parts) == rect.area
+        return covered(rect, [other for other, owner in self.near(layer, rect, 0) if owner == net])
 
     def fillers(self, layer, rect, net):
         """Bridges to this net's shapes that a shape comes too close to, or
@@ -112,6 +105,17 @@ def area(rects):
                 top = y1
         total += covered * (x1 - x0)
     return total
+
+
+def covered(rect, shapes):
+    """True where the shapes cover the whole rectangle."""
+    parts = []
+    for other in shapes:
+        x0, y0 = max(rect.x0, other.x0), max(rect.y0, other.y0)
+        x1, y1 = min(rect.x1, other.x1), min(rect.y1, other.y1)
+        if x0 < x1 and y0 < y1:
+            parts.append(Rect(x0, y0, x1, y1))
+    return bool(parts) and area(parts) == rect.area
 
 
 def _clip(a, b):
@@ -326,7 +330,5 @@ def route(nets, terminals, xs, ys, board, width, attempts=12):
         tried.append(failed)
         order.remove(failed)
         order.insert(0, failed)
-    error = TableError(f"no route after {attempts} orders; last failed {failed}, "
-                       f"failures {' '.join(tried)}")
-    error.router = router
-    raise error
+    raise TableError(f"no route after {attempts} orders; last failed {failed}, "
+                     f"failures {' '.join(tried)}")
