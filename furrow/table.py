@@ -23,7 +23,7 @@ SCALES = ("fingers", "width", "copies", "none")
 COLUMNS = ["name", "model", "d", "g", "s", "b", "w", "l", "nf", "role"]
 
 # widest finger that the row template fits, um
-FINGER_MAX = {"n": 0.65, "p": 0.65}
+FINGER_MAX = {"n": 0.65, "p": 1.0}
 GRID = 0.005
 
 
@@ -202,11 +202,7 @@ def check(table):
     for net in table.internal_nets():
         if counts[net] < 2:
             raise TableError(f"{where}: net {net} is used once")
-    gates = {device.g for device in table.devices}
     channels = {net for device in table.devices for net in (device.d, device.s)}
-    for port in table.inputs:
-        if port not in gates:
-            raise TableError(f"{where}: input {port} drives no gate")
     for port in table.outputs + table.inouts:
         if port not in channels:
             raise TableError(f"{where}: {port} is on no drain or source")

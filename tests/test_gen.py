@@ -50,6 +50,9 @@ NOT_DRAWN = pytest.mark.xfail(raises=table.TableError, strict=True,
     ("rf_rdpd", 2),
     ("rf_rmerge4", 1),
     pytest.param("rf_rmerge4", 2, marks=NOT_DRAWN),
+    ("rf_bit_wl", 1),
+    ("rf_pchg_keep", 2),
+    ("rf_wlbuf", 4),
 ])
 def test_width_on_site_grid(family, drive):
     found, _ = table.family_of(family)
@@ -105,7 +108,7 @@ def test_magic_missing(furrow, tmp_path):
     assert not out.exists() or not any(out.iterdir())
 
 
-# nand2 has no layout recipe. The case rf_rmerge4's precharge pfet is 0.005 um
+# nand2 has no layout recipe. The case rf_rmerge4's keeper pfet is 0.005 um
 # wider than the 0.465 um that fits above a 0.65 um pull-down.
 @pytest.mark.parametrize("family, code, words", [
     ("nand2",      1, "no layout recipe"),

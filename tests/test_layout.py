@@ -57,8 +57,10 @@ def test_copies_of_unequal_stacks_fail():
         sized(nf={"MPB": 2, "MPA": 3})
 
 
-# a requested gate contact height is checked against both rows
-@pytest.mark.parametrize("height, fits", [(1.015, True), (1.01, False), (1.705, True), (1.71, False)])
+# A requested gate contact height is checked against both rows. The last
+# column holds a pfet alone with no nfet beside it, so its contact may come
+# down to 0.51 um (licon.14 from an nfet of no width) and up to 1.705 um.
+@pytest.mark.parametrize("height, fits", [(0.51, True), (0.505, False), (1.705, True), (1.71, False)])
 def test_pad_height_limits(height, fits):
     t = sized()
     order = [("MNA", "MPB_1"), (None, "MPA_1"), (None, "MPA_2"), (None, "MPB_2", {"pad": height})]
@@ -82,16 +84,41 @@ def mixed():
     return table.at_drive(replace(found, devices=devices), 1)
 
 
-# the hvtp band needs 0.18 um on each side of a gate that changes threshold (hvtp.3, hvtp.4)
-@pytest.mark.parametrize("spacer, fits", [(False, False), (True, True)])
-def test_threshold_change_needs_an_empty_column(spacer, fits):
+# A change of threshold between neighbouring pfets keeps hvtp.4's 0.18 um on
+# each side of an opening that ends on a site line.
+def test_threshold_change_keeps_a_site_line_between():
     from furrow.layout.cell import hvt_spans
+    from furrow.layout import rules as R
     t = mixed()
-    gap = [(None, None)] if spacer else []
-    order = [("MNA", "MPB_1"), (None, "MPB_2")] + gap + [(None, "MPA_1"), (None, "MPA_2")]
+    order = [("MNA", "MPB_1"), (None, "MPB_2"), (None, "MPA_1"), (None, "MPA_2")]
     placed = place.place(t, order)
+    spans = hvt_spans(t, placed)
+    assert all(x % R.SITE == 0 for span in spans for x in span)
+
+
+@pytest.mark.parametrize("offset, fits", [(0.18, True), (0.175, False)])
+def test_hvt_gate_beside_an_opening(offset, fits):
+    """An hvt gate 0.005 um inside hvtp.4 of the opening fails."""
+    from furrow.layout.cell import hvt_spans
+    from furrow.layout import rules as R
+    t = mixed()
+    order = [("MNA", "MPB_1"), (None, "MPB_2"), (None, "MPA_1"), (None, "MPA_2")]
+    placed = place.place(t, order)
+    standard = placed.centres[1] + R.units(0.075) + R.HVTP_TO_PFET
+    edge = -(-standard // R.SITE) * R.SITE
+    shift = edge + R.units(offset) + R.units(0.075) - placed.centres[2]
+    placed.centres[2] += shift
+    placed.centres[3] += shift
     if fits:
-        assert len(hvt_spans(t, placed)) == 1
+        hvt_spans(t, placed)
     else:
         with pytest.raises(table.TableError, match="hvtp hole"):
             hvt_spans(t, placed)
+
+
+def test_crossover_needs_one_gate():
+    """A crossover joins an nfet gate to the next column's pfet gate of the same net."""
+    t = sized()
+    order = [("MNA", "MPA_1"), (None, "MPB_1", {"cross": True}), (None, "MPA_2"), (None, "MPB_2")]
+    with pytest.raises(table.TableError, match="crossover"):
+        place.place(t, order)

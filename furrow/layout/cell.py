@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from ..table import SUPPLIES, TableError
-from . import mag
+from . import mag, pins
 from . import rules as R
 from .mag import Label, Rect
 from .place import place
@@ -60,7 +60,7 @@ def _template(width, drawn, board):
 
 
 def _grid(placement, width):
-    xs = set(placement.centres)
+    xs = set(placement.centres) | {pad.x for pad in placement.pads}
     for region in placement.regions:
         if region.strap:
             xs.add(region.strap.x0 + R.LICON // 2)
@@ -69,13 +69,20 @@ def _grid(placement, width):
         steps = (b - a) // R.units(0.24)
         for k in range(1, steps):
             xs.add(a + (b - a) * k // steps)
+    xs.update(range(R.units(0.23), width, R.units(0.23)))
     low = R.units(0.51)
     ys = set(range(low, R.HEIGHT - low + 1, R.units(0.17)))
+    ys.update(RAIL_NODES.values())
     ys.update(pad.y for pad in placement.pads)
     for region in placement.regions:
         for licon in region.licons:
             ys.add(licon.y0 + R.LICON // 2)
     return sorted(xs), sorted(ys)
+
+
+# li1 nodes that touch each rail's li1
+RAIL_NODES = {"VGND": R.RAIL_LI_HALF + R.LI_WIDTH // 2,
+              "VPWR": R.HEIGHT - R.RAIL_LI_HALF - R.LI_WIDTH // 2}
 
 
 def _terminals(placement, xs, ys):
@@ -90,6 +97,19 @@ def _terminals(placement, xs, ys):
         found.setdefault(region.net, []).append(nodes)
     for pad in placement.pads:
         found.setdefault(pad.net, []).append({(pad.x, pad.y)})
+
+    # a gate tied to a supply reaches its rail or any strap of that supply
+    for net in ("VGND", "VPWR"):
+        if net not in found:
+            continue
+        nodes = {(x, RAIL_NODES[net]) for x in xs}
+        for region in placement.regions:
+            if region.strap and region.net == net:
+                x = region.strap.x0 + R.LICON // 2
+                nodes |= {(x, y) for y in ys if region.strap.contains(square(x, y, R.LI_WIDTH // 2))}
+        if not nodes:
+            raise TableError(f"a gate on {net} has no strap of {net} to reach")
+        found[net].append(nodes)
     return found
 
 
@@ -132,49 +152,58 @@ def _islands(shapes):
     return pieces
 
 
-def _access(net, drawn, board, width):
-    """A place where the block's router can drop an mcon on this pin."""
-    li = [r for layer, r, n in drawn if layer == "li" and n == net]
-    half = R.MCON // 2
-    for rect in sorted(li, key=lambda r: (r.y0, r.x0)):
-        for x in range(rect.x0 + half, rect.x1 - half + 1, 2):
-            for y in range(rect.y0 + half, rect.y1 - half + 1, 2):
-                via = square(x, y, half)
-                for pad in (via.grow(R.MET1_MCON_END, R.MET1_MCON), via.grow(R.MET1_MCON, R.MET1_MCON_END)):
-                    if pad.x0 < R.MET1_EDGE or pad.x1 > width - R.MET1_EDGE:
-                        continue
-                    if pad.y0 < R.RAIL_MET1_HALF + R.MET1_SPACE or pad.y1 > R.HEIGHT - R.RAIL_MET1_HALF - R.MET1_SPACE:
-                        continue
-                    if all(owner == net or (other.gap(pad) >= R.MET1_SPACE and not other.touches(pad))
-                           for other, owner in board.shapes["met1"]):
-                        return via
-    return None
-
-
 def hvt_spans(table, placement):
-    """The hvtp band with a hole over the standard-threshold pfets (hvtp.4 keeps 0.18 um)."""
-    hole = None
+    """The hvtp band with holes over the standard-threshold pfet gates: hvtp.4
+    keeps 0.18 um from such a gate, and hvtp.3 0.18 um around an hvt one."""
+    holes = []
     hvt = []
     for j, (_, p) in enumerate(placement.columns):
         if p is None:
             continue
-        half = p.length // 2 + R.END_REGION
-        span = (placement.centres[j] - half, placement.centres[j] + half)
+        half = p.length // 2
+        gate = (placement.centres[j] - half, placement.centres[j] - half + p.length)
         if p.device.model == "pfet_01v8_hvt":
-            hvt.append(span)
+            hvt.append(gate)
         else:
-            low, high = span[0] - R.HVTP_TO_PFET, span[1] + R.HVTP_TO_PFET
-            hole = (low, high) if hole is None else (min(hole[0], low), max(hole[1], high))
-    if hole is None:
-        return [(0, placement.width)]
-    spans = [(x0, x1) for x0, x1 in ((0, hole[0]), (hole[1], placement.width))
-             if x1 - x0 >= R.HVTP_WIDTH]
+            holes.append((gate[0] - R.HVTP_TO_PFET, gate[1] + R.HVTP_TO_PFET))
+    # Openings end on site lines, so that cells abutting in any flip or offset
+    # meet with openings aligned or a site apart (hvtp.2).
+    holes = [(low // R.SITE * R.SITE, -(-high // R.SITE) * R.SITE) for low, high in holes]
+    merged = []
+    for low, high in sorted(holes):
+        if merged and low < merged[-1][1] + R.HVTP_WIDTH:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], high))
+        else:
+            merged.append((low, high))
+    edges = [0] + [v for hole in merged for v in hole] + [placement.width]
+    spans = [(x0, x1) for x0, x1 in zip(edges[::2], edges[1::2]) if x1 - x0 >= R.HVTP_WIDTH]
     for x0, x1 in hvt:
-        if not any(a + R.HVTP_TO_PFET <= x0 and x1 <= b - R.HVTP_TO_PFET or
-                   (a == 0 and x1 <= b - R.HVTP_TO_PFET) or (b == placement.width and a + R.HVTP_TO_PFET <= x0)
-                   for a, b in spans):
+        if not any((a == 0 or a + R.HVTP_TO_PFET <= x0) and
+                   (b == placement.width or x1 <= b - R.HVTP_TO_PFET) for a, b in spans):
             raise TableError(f"{table.cell}: an hvt pfet stands in the standard pfets' hvtp hole")
     return spans
+
+
+def _connect(table, signals, nets, terminals, xs, ys, board, width, pins_first):
+    """Pin places and routed wires, on a copy of the board."""
+    board = board.copy()
+    places = {}
+
+    def choose(on):
+        found = pins.choose(signals, on, width, table.cell)
+        for pin, (spot, _) in found.items():
+            for pad in pins.router_pads(*spot):
+                if on.legal("met1", pad, pin):
+                    on.add("met1", pad, pin)
+                    break
+        return found
+
+    if pins_first:
+        places = choose(board)
+    router = route(nets, terminals, xs, ys, board, width)
+    if not pins_first:
+        places = choose(router.board)
+    return places, router
 
 
 def build(table, order, probes=()):
@@ -191,24 +220,37 @@ def build(table, order, probes=()):
     xs, ys = _grid(placement, width)
     terminals = _terminals(placement, xs, ys)
 
-    # the mcon over a strap's first contact is its only way out: keep other nets' met1 off it
+    # The mcon over a strap's first contact may be its only way out: keep other
+    # nets' met1 off it, unless a riser already joins the strap to the other row.
+    joined = [rect for layer, rect, net in placement.drawn if layer == "li"
+              and not any(rect == r.strap for r in placement.regions)
+              and not any(rect == pad.li for pad in placement.pads)]
     for region in placement.regions:
+        if region.strap and any(rect.touches(region.strap) and rect.x0 == region.strap.x0 for rect in joined):
+            continue
         if region.strap and region.net not in ("VGND", "VPWR") and region.net in terminals:
             first = region.licons[0] if region.row == "n" else region.licons[-1]
             board.add("met1", via_pad((first.x0 + first.x1) // 2, (first.y0 + first.y1) // 2), region.net)
-
-    # an input keeps met1 clear over one of its gate contacts for the block's router
-    access = {}
-    for pad in placement.pads:
-        if pad.net in table.inputs and pad.net not in access:
-            access[pad.net] = via_pad(pad.x, pad.y)
-            board.add("met1", access[pad.net], pad.net)
 
     def span(net):
         points = [p for group in terminals[net] for p in group]
         return (max(x for x, _ in points) - min(x for x, _ in points), net)
     nets = sorted(terminals, key=span)
-    router = route(nets, terminals, xs, ys, board, width)
+    signals = table.inputs + table.inouts + table.outputs
+
+    # Pins go where routing leaves room, or else first, so that routing keeps
+    # clear of the block router's vias.
+    failures = []
+    for pins_first in (False, True):
+        try:
+            places, router = _connect(table, signals, nets, terminals, xs, ys, board, width, pins_first)
+            break
+        except TableError as error:
+            failures.append(str(error))
+    else:
+        raise TableError(" and ".join(failures))
+    for pin, (spot, shape) in sorted(places.items()):
+        drawn.append(("li", shape, pin))
     drawn.extend((layer, rect, net) for layer, rect, net in router.wires)
     for layer in ("li", "met1"):
         _fill_notches(drawn, layer, table.cell)
@@ -237,12 +279,17 @@ def build(table, order, probes=()):
             spot = Rect(R.SITE // 2 - R.MCON // 2, 0, R.SITE // 2 + R.MCON // 2, R.MCON // 2)
             labels.append(Label("pwell", spot, port, number[port], *PORT_KIND[port]))
         else:
-            via = _access(port, drawn, board, width)
-            if via is None:
-                raise TableError(f"{table.cell}: pin {port} has no place for the block's router")
             direction = ("input" if port in table.inputs else
                          "output" if port in table.outputs else "bidirectional")
-            labels.append(Label("locali", via, port, number[port], "signal", direction))
+            labels.append(Label("locali", pins.place_square(*places[port][0]), port, number[port],
+                                "signal", direction))
+    li = {}
+    for layer, rect, net in drawn:
+        if layer == "li":
+            li.setdefault(net, []).append(rect)
+    broken = pins.faults({pin: spot for pin, (spot, _) in places.items()}, li)
+    if broken:
+        raise TableError(f"{table.cell}: {broken[0]}")
     for net in table.internal_nets():
         if net in probes:
             li = sorted((r for l, r, n in drawn if l == "li" and n == net), key=lambda r: (r.y0, r.x0))

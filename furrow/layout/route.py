@@ -13,6 +13,8 @@ from .mag import Rect
 LI, MET1 = 0, 1
 LAYER_NAME = {LI: "li", MET1: "met1"}
 VIA_COST = 80
+# a turn costs as much as this much wire, which keeps wires straight
+BEND_COST = 60
 VIA_PITCH = R.MCON + R.MCON_SPACE
 
 
@@ -83,9 +85,6 @@ class Board:
                     return False
             elif owner != net and (other.touches(rect) or other.gap(rect) < space):
                 return False
-        if layer == "mcon":
-            if any(other.overlaps(rect) and other != rect for other, _ in self.near("licon", rect, 0)):
-                return False
         return True
 
 
@@ -148,11 +147,13 @@ def square(x, y, half):
 
 
 class Router:
-    def __init__(self, xs, ys, board, width):
+    def __init__(self, xs, ys, board, width, li_run=1, via_cost=VIA_COST):
         self.xs = sorted(set(xs))
         self.ys = sorted(set(ys))
         self.board = board
         self.width = width
+        self.li_run = li_run
+        self.via_cost = via_cost
         self.vias = {}
         self.banned = set()
         self.wires = []
@@ -185,12 +186,14 @@ class Router:
                 and abs(self.ys[a[1]] - self.ys[b[1]]) < VIA_PITCH)
 
     def neighbours(self, state, net):
-        """A state is (layer, i, j, last via nearby or None)."""
-        layer, i, j, last = state
+        """A state is (layer, i, j, last via nearby or None, heading or None)."""
+        layer, i, j, last, heading = state
         moves = []
         name = "li" if layer == LI else "met1"
         wire = self.li_wire if layer == LI else self.met1_wire
         for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            if layer == MET1 and dj:
+                continue
             a, b = i + di, j + dj
             if not (0 <= a < len(self.xs) and 0 <= b < len(self.ys)):
                 continue
@@ -199,34 +202,48 @@ class Router:
             rect = wire((i, j), (a, b))
             if self.inside(rect, name) and self.board.legal(name, rect, net):
                 cost = abs(self.xs[a] - self.xs[i]) + abs(self.ys[b] - self.ys[j])
+                if layer == LI and di:
+                    cost *= self.li_run
+                turn = "x" if di else "y"
+                if heading and heading != turn:
+                    cost += BEND_COST
                 keep = last if last and self.near(last, (a, b)) else None
-                moves.append(((layer, a, b, keep), cost, [(name, rect)]))
+                moves.append(((layer, a, b, keep, turn), cost, [(name, rect)]))
         other = MET1 if layer == LI else LI
         if (i, j) in self.vias and self.vias[(i, j)] == net:
-            moves.append(((other, i, j, None), 0, []))
-        elif last is None and ((layer, i, j), (other, i, j)) not in self.banned and self.via_legal((i, j), net):
-            moves.append(((other, i, j, (i, j)), VIA_COST, self.via_shapes((i, j))))
+            moves.append(((other, i, j, None, None), 0, []))
+        elif last is None and ((layer, i, j), (other, i, j)) not in self.banned:
+            shapes = self.via_shapes((i, j), net)
+            if shapes:
+                moves.append(((other, i, j, (i, j), None), self.via_cost, shapes))
         return moves
 
     def via_legal(self, node, net):
-        return all(self.board.legal(layer, rect, net) and (layer == "mcon" or self.inside(rect, layer))
-                   for layer, rect in self.via_shapes(node))
+        return self.via_shapes(node, net) is not None
 
-    def via_shapes(self, node):
+    def via_shapes(self, node, net=None):
+        """An mcon with its li1 and its met1 pad in either orientation, the first legal."""
         x, y = self.xs[node[0]], self.ys[node[1]]
         half = R.MCON // 2
-        return [("mcon", square(x, y, half)), ("li", square(x, y, R.LI_WIDTH // 2)),
-                ("met1", via_pad(x, y))]
+        pad = via_pad(x, y)
+        turned = Rect(x - (pad.y1 - pad.y0) // 2, y - (pad.x1 - pad.x0) // 2,
+                      x + (pad.y1 - pad.y0) // 2, y + (pad.x1 - pad.x0) // 2)
+        for metal in (pad, turned):
+            shapes = [("mcon", square(x, y, half)), ("li", square(x, y, R.LI_WIDTH // 2)), ("met1", metal)]
+            if net is None or all(self.board.legal(layer, rect, net) and
+                                  (layer == "mcon" or self.inside(rect, layer)) for layer, rect in shapes):
+                return shapes
+        return None
 
     # search
     def connect(self, net, sources, targets):
         goal = set(targets)
         tx = [self.xs[t[1]] for t in goal]
         ty = [self.ys[t[2]] for t in goal]
-        sources = {(s[0], s[1], s[2], None) for s in sources}
+        sources = {(s[0], s[1], s[2], None, None) for s in sources}
 
         def guess(state):
-            _, i, j, _ = state
+            _, i, j, _, _ = state
             x, y = self.xs[i], self.ys[j]
             return min(abs(x - a) + abs(y - b) for a, b in zip(tx, ty))
 
@@ -291,11 +308,12 @@ class Router:
         return None
 
 
-def _attempt(order, terminals, xs, ys, board, width):
-    router = Router(xs, ys, board.copy(), width)
+def _attempt(order, terminals, xs, ys, board, width, li_run=1, via_cost=VIA_COST, heavy=()):
+    router = Router(xs, ys, board.copy(), width, li_run, via_cost)
     index_x = {x: i for i, x in enumerate(router.xs)}
     index_y = {y: j for j, y in enumerate(router.ys)}
     for net in order:
+        router.li_run = HEAVY if net in heavy else li_run
         groups = [{(LI, index_x[x], index_y[y]) for x, y in group} for group in terminals[net]]
         groups = [g for g in groups if g]
         tree = set(groups[0])
@@ -319,16 +337,29 @@ def _attempt(order, terminals, xs, ys, board, width):
     return router, None
 
 
+# (cost of a horizontal li1 step against met1, cost of a via) for each round of orders
+WEIGHTS = [(1, VIA_COST), (3, 40), (6, 20)]
+
+# horizontal li1 cost of a net that has failed once: its runs go to met1
+HEAVY = 12
+
+
 def route(nets, terminals, xs, ys, board, width, attempts=12):
-    """Join each net's terminals (node sets on li); a net that fails moves to the front."""
-    order = [net for net in nets if len(terminals[net]) > 1]
+    """Join each net's terminals (node sets on li). A net that fails moves to
+    the front and, from its second failure, runs horizontally on met1 where it
+    can; each round of orders weighs li1 runs against met1 afresh."""
     tried = []
-    for _ in range(attempts):
-        router, failed = _attempt(order, terminals, xs, ys, board, width)
-        if failed is None:
-            return router
-        tried.append(failed)
-        order.remove(failed)
-        order.insert(0, failed)
-    raise TableError(f"no route after {attempts} orders; last failed {failed}, "
-                     f"failures {' '.join(tried)}")
+    for li_run, via_cost in WEIGHTS:
+        order = [net for net in nets if len(terminals[net]) > 1]
+        heavy = set()
+        for _ in range(attempts):
+            router, failed = _attempt(order, terminals, xs, ys, board, width, li_run, via_cost, heavy)
+            if failed is None:
+                return router
+            if failed in tried[-attempts:]:
+                heavy ^= {failed} | ({order[order.index(failed) - 1]} if order.index(failed) else set())
+            tried.append(failed)
+            order.remove(failed)
+            order.insert(0, failed)
+    raise TableError(f"no route after {len(tried)} orders; last failed {failed}, "
+                     f"failures {' '.join(tried[-attempts:])}")
