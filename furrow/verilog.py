@@ -21,6 +21,24 @@ BODIES = {
         "",
         "assign Y = !EVALB & U & XD;",
     ],
+    "rf_pchg_keep": [
+        "assign Y = !BL;",
+    ],
+    "rf_bit_wl": [
+        "reg stored;",
+        "",
+        "always @* begin",
+        "    if (WL & !WLB)",
+        "        stored = D;",
+        "    else if (WL | !WLB)",
+        "        stored = 1'bx;",
+        "end",
+        "",
+        "assign Q = stored;",
+    ],
+    "rf_wlbuf": [
+        "assign X = A;",
+    ],
 }
 
 # ports each body is written for
@@ -28,6 +46,9 @@ PORTS = {
     "rf_rdpd": ["A", "RWL", "VGND", "VNB", "VPB", "VPWR", "RBL"],
     "rf_rmerge4": ["N", "E", "W", "S", "M", "U", "PCHB", "EVALB",
                    "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "rf_pchg_keep": ["PCHB", "VGND", "VNB", "VPB", "VPWR", "BL", "Y"],
+    "rf_bit_wl": ["D", "WL", "WLB", "VGND", "VNB", "VPB", "VPWR", "Q"],
+    "rf_wlbuf": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
 }
 
 

@@ -12,8 +12,11 @@ from .recipes import recipe
 
 # library cells
 CELLS = [
+    ("rf_bit_wl", 1),
+    ("rf_pchg_keep", 2),
     ("rf_rdpd", 1),
     ("rf_rmerge4", 1),
+    ("rf_wlbuf", 4),
 ]
 
 # view folders under --out

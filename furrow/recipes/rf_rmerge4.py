@@ -2,49 +2,28 @@
 # rf_rmerge4: read merge columns
 # ----------------------------------------------------------------------------
 
-from . import fingers, pair
+from ..table import FitError
+from . import fingers
 
 PROBES = ("x",)
 SPACER = [(None, None)]
 
-# gate contact heights, um: each trunk runs through its own contacts
-TRUNK_X = 1.10
-TRUNK_BLOCK = 1.525
-
-
-def output_stack(block, x):
-    """Copies of the Y pull-up as X B B X X B, so that each inner node stays
-    local and the first gate faces the x side."""
-    order = []
-    for index, (b, d) in enumerate(zip(block, x)):
-        order += [d, b] if index % 2 == 0 else [b, d]
-    return order
-
 
 def columns(table):
-    """Keeper, precharge and pull-downs on the left, the Y stack in the middle,
-    the block and evaluate gates on the right. Empty columns carry li1 between
-    the rows for keep, Y, block and evaluate; x stays on the left of the Y
-    stack and block on its right, so their met1 trunks never cross."""
-    f = lambda name: fingers(table, name)
-    order = list(SPACER)
-
-    # x: keeper inverter, then the pull-downs under keeper and precharge
-    order += pair(f("MNKINV"), f("MPKINV"))
-    pulldowns = f("MNM") + f("MNN") + f("MNE") + f("MNW") + f("MNS")
-    order += pair(pulldowns, f("MPKEEP") + f("MPPRE"))
-    order += SPACER
-
-    # Y stack
-    p_stage = output_stack(f("MPYB"), f("MPYX"))
-    n_stage = f("MNYX") + f("MNYB")
-    for n, p in pair(n_stage, p_stage):
-        block = (p or n) in f("MPYB") + f("MNYB")
-        order.append((n, p, {"pad": TRUNK_BLOCK if block else TRUNK_X}))
-    order += SPACER
-
-    # block and evaluate gates
-    order += pair(f("MNBU"), f("MPBU"))
-    order += [(n, p, {"pad": TRUNK_BLOCK}) for n, p in pair(f("MNBE"), f("MPBE"))]
-    order += pair(f("MNEV"), f("MPEV")) + SPACER
+    """The evaluate inverter and block gate, the Y stack, four pull-downs, the
+    last pull-down under the keeper beside the precharge pfet, and the keeper
+    inverter. Empty columns between the groups carry li1 between the rows. A
+    device the table lacks drops out of its column."""
+    if table.drive != 1:
+        raise FitError(f"{table.cell}: the recipe draws drive 1 only")
+    f = lambda name: (fingers(table, name) or [name])[0]
+    pulldowns = [f(name) for name in ("MNM", "MNS", "MNW", "MNE", "MNN")]
+    x1, x2 = fingers(table, "MPYX")
+    b1, b2 = fingers(table, "MPYB")
+    n1, n2 = fingers(table, "MNYX")
+    order = [(f("MNEV"), f("MPEV")), (f("MNBE"), f("MPBE")), (f("MNBU"), f("MPBU"), {"riser": True})]
+    order += SPACER + [(None, b1), (n1, x1), (n2, x2), (f("MNYB"), b2)]
+    order += SPACER + [(name, None) for name in pulldowns[1:]]
+    order += SPACER + [(pulldowns[0], f("MPKEEP")), (None, f("MPPRE"))]
+    order += SPACER + [(f("MNKINV"), f("MPKINV"))]
     return order

@@ -3,302 +3,304 @@ tech sky130A
 magscale 1 2
 timestamp 1766102400
 << nwell >>
-rect -38 261 2246 582
+rect -38 261 2154 582
 << pwell >>
-rect 0 0 2208 261
+rect 0 0 2116 261
 << scnmos >>
-rect 173 47 203 131
-rect 354 47 384 177
-rect 581 47 611 177
-rect 677 47 707 177
-rect 773 47 803 177
-rect 869 47 899 177
-rect 1101 47 1131 131
-rect 1197 47 1227 131
-rect 1813 47 1843 131
-rect 1909 47 1939 131
-rect 2005 47 2035 131
+rect 129 47 159 131
+rect 251 47 281 131
+rect 335 47 365 131
+rect 651 47 681 131
+rect 787 47 817 131
+rect 871 47 901 131
+rect 1103 47 1133 177
+rect 1187 47 1217 177
+rect 1271 47 1301 177
+rect 1355 47 1385 177
+rect 1587 47 1617 177
+rect 1903 47 1933 131
 << scpmoshvt >>
-rect 581 405 611 497
-rect 173 413 203 497
-rect 269 413 469 497
-rect 1813 413 1843 497
-rect 1909 413 1939 497
-rect 2005 413 2035 497
+rect 1671 405 1701 497
+rect 129 413 159 497
+rect 251 413 281 497
+rect 335 413 365 497
+rect 1587 413 1617 497
+rect 1903 413 1933 497
 << scpmos >>
-rect 1101 369 1131 497
-rect 1197 369 1227 497
-rect 1293 369 1323 497
-rect 1389 369 1419 497
-rect 1485 369 1515 497
-rect 1581 369 1611 497
+rect 567 305 597 497
+rect 651 305 681 497
+rect 787 305 817 497
+rect 871 305 901 497
 << ndiff >>
-rect 111 47 173 85
-rect 203 47 354 85
-rect 384 47 581 85
-rect 611 47 677 85
-rect 707 47 773 85
-rect 803 47 869 85
-rect 899 47 961 85
-rect 1039 47 1101 85
-rect 1131 47 1197 85
-rect 1227 47 1289 85
-rect 1751 47 1813 85
-rect 1843 47 1909 131
-rect 1939 47 2005 85
-rect 2035 47 2097 85
-rect 111 85 123 119
-rect 157 85 173 119
-rect 203 85 261 119
-rect 295 85 354 119
-rect 384 85 465 119
-rect 499 85 581 119
-rect 611 85 627 119
-rect 661 85 677 119
-rect 707 85 723 119
-rect 757 85 773 119
-rect 803 85 819 119
-rect 853 85 869 119
-rect 899 85 915 119
-rect 949 85 961 119
-rect 1039 85 1051 119
-rect 1085 85 1101 119
-rect 1131 85 1147 119
-rect 1181 85 1197 119
-rect 1227 85 1243 119
-rect 1277 85 1289 119
-rect 1751 85 1763 119
-rect 1797 85 1813 119
-rect 1939 85 1955 119
-rect 1989 85 2005 119
-rect 2035 85 2051 119
-rect 2085 85 2097 119
-rect 111 119 173 131
-rect 203 119 354 131
-rect 384 119 581 177
-rect 611 119 677 177
-rect 707 119 773 177
-rect 803 119 869 177
-rect 899 119 961 177
-rect 1039 119 1101 131
-rect 1131 119 1197 131
-rect 1227 119 1289 131
-rect 1751 119 1813 131
-rect 1939 119 2005 131
-rect 2035 119 2097 131
-rect 218 131 354 177
+rect 27 47 129 85
+rect 159 47 251 64
+rect 281 47 335 131
+rect 365 47 421 85
+rect 595 47 651 64
+rect 681 47 787 85
+rect 817 47 871 64
+rect 901 47 957 85
+rect 1047 47 1103 85
+rect 1133 47 1187 64
+rect 1217 47 1271 85
+rect 1301 47 1355 64
+rect 1385 47 1441 85
+rect 1531 47 1587 64
+rect 1617 47 1673 85
+rect 1847 47 1903 64
+rect 1933 47 2035 85
+rect 159 64 188 98
+rect 222 64 251 98
+rect 595 64 607 98
+rect 641 64 651 98
+rect 817 64 827 98
+rect 861 64 871 98
+rect 1133 64 1143 98
+rect 1177 64 1187 98
+rect 1301 64 1311 98
+rect 1345 64 1355 98
+rect 1531 64 1543 98
+rect 1577 64 1587 98
+rect 1847 64 1859 98
+rect 1893 64 1903 98
+rect 27 85 39 119
+rect 73 85 129 119
+rect 365 85 375 119
+rect 409 85 421 119
+rect 681 85 717 119
+rect 751 85 787 119
+rect 901 85 911 119
+rect 945 85 957 119
+rect 1047 85 1059 119
+rect 1093 85 1103 119
+rect 1217 85 1227 119
+rect 1261 85 1271 119
+rect 1385 85 1395 119
+rect 1429 85 1441 119
+rect 1617 85 1627 119
+rect 1661 85 1673 119
+rect 1933 85 1989 119
+rect 2023 85 2035 119
+rect 159 98 251 131
+rect 595 98 651 131
+rect 817 98 871 131
+rect 1133 98 1187 177
+rect 1301 98 1355 177
+rect 1531 98 1587 177
+rect 1847 98 1903 131
+rect 27 119 129 131
+rect 365 119 421 131
+rect 681 119 787 131
+rect 901 119 957 131
+rect 1047 119 1103 177
+rect 1217 119 1271 177
+rect 1385 119 1441 177
+rect 1617 119 1673 177
+rect 1933 119 2035 131
 << pdiff >>
-rect 1039 369 1101 425
-rect 1131 369 1197 497
-rect 1227 369 1293 425
-rect 1323 369 1389 497
-rect 1419 369 1485 425
-rect 1515 369 1581 497
-rect 1611 369 1673 425
-rect 484 405 581 413
-rect 611 405 673 425
-rect 111 413 173 425
-rect 203 413 269 425
-rect 469 413 581 425
-rect 1751 413 1813 425
-rect 1843 413 1909 425
-rect 1939 413 2005 425
-rect 2035 413 2097 425
-rect 111 425 123 459
-rect 157 425 173 459
-rect 203 425 219 459
-rect 253 425 269 459
-rect 469 425 508 459
-rect 542 425 581 459
-rect 611 425 627 459
-rect 661 425 673 459
-rect 1039 425 1051 459
-rect 1085 425 1101 459
-rect 1227 425 1243 459
-rect 1277 425 1293 459
-rect 1419 425 1435 459
-rect 1469 425 1485 459
-rect 1611 425 1627 459
-rect 1661 425 1673 459
-rect 1751 425 1763 459
-rect 1797 425 1813 459
-rect 1843 425 1859 459
-rect 1893 425 1909 459
-rect 1939 425 1955 459
-rect 1989 425 2005 459
-rect 2035 425 2051 459
-rect 2085 425 2097 459
-rect 111 459 173 497
-rect 203 459 269 497
-rect 469 459 581 497
-rect 611 459 673 497
-rect 1039 459 1101 497
-rect 1227 459 1293 497
-rect 1419 459 1485 497
-rect 1611 459 1673 497
-rect 1751 459 1813 497
-rect 1843 459 1909 497
-rect 1939 459 2005 497
-rect 2035 459 2097 497
+rect 511 305 567 446
+rect 597 305 651 497
+rect 681 305 787 357
+rect 817 305 871 497
+rect 901 305 957 446
+rect 681 357 717 391
+rect 751 357 787 391
+rect 681 391 787 425
+rect 1632 405 1671 413
+rect 1701 405 1757 446
+rect 27 413 129 425
+rect 159 413 251 446
+rect 281 413 335 425
+rect 365 413 421 446
+rect 1531 413 1587 446
+rect 1617 413 1671 425
+rect 1847 413 1903 446
+rect 1933 413 2035 425
+rect 27 425 39 459
+rect 73 425 129 459
+rect 281 425 291 459
+rect 325 425 335 459
+rect 681 425 717 459
+rect 751 425 787 459
+rect 1617 425 1627 459
+rect 1661 425 1671 459
+rect 1933 425 1989 459
+rect 2023 425 2035 459
+rect 159 446 188 480
+rect 222 446 251 480
+rect 365 446 375 480
+rect 409 446 421 480
+rect 511 446 523 480
+rect 557 446 567 480
+rect 901 446 911 480
+rect 945 446 957 480
+rect 1531 446 1543 480
+rect 1577 446 1587 480
+rect 1701 446 1711 480
+rect 1745 446 1757 480
+rect 1847 446 1859 480
+rect 1893 446 1903 480
+rect 27 459 129 497
+rect 281 459 335 497
+rect 681 459 787 497
+rect 1617 459 1671 497
+rect 1933 459 2035 497
+rect 159 480 251 497
+rect 365 480 421 497
+rect 511 480 567 497
+rect 901 480 957 497
+rect 1531 480 1587 497
+rect 1701 480 1757 497
+rect 1847 480 1903 497
 << ndiffc >>
-rect 123 85 157 119
-rect 261 85 295 119
-rect 465 85 499 119
-rect 627 85 661 119
-rect 723 85 757 119
-rect 819 85 853 119
-rect 915 85 949 119
-rect 1051 85 1085 119
-rect 1147 85 1181 119
-rect 1243 85 1277 119
-rect 1763 85 1797 119
-rect 1955 85 1989 119
-rect 2051 85 2085 119
+rect 188 64 222 98
+rect 607 64 641 98
+rect 827 64 861 98
+rect 1143 64 1177 98
+rect 1311 64 1345 98
+rect 1543 64 1577 98
+rect 1859 64 1893 98
+rect 39 85 73 119
+rect 375 85 409 119
+rect 717 85 751 119
+rect 911 85 945 119
+rect 1059 85 1093 119
+rect 1227 85 1261 119
+rect 1395 85 1429 119
+rect 1627 85 1661 119
+rect 1989 85 2023 119
 << pdiffc >>
-rect 123 425 157 459
-rect 219 425 253 459
-rect 508 425 542 459
-rect 627 425 661 459
-rect 1051 425 1085 459
-rect 1243 425 1277 459
-rect 1435 425 1469 459
+rect 717 357 751 391
+rect 39 425 73 459
+rect 291 425 325 459
+rect 717 425 751 459
 rect 1627 425 1661 459
-rect 1763 425 1797 459
-rect 1859 425 1893 459
-rect 1955 425 1989 459
-rect 2051 425 2085 459
+rect 1989 425 2023 459
+rect 188 446 222 480
+rect 375 446 409 480
+rect 523 446 557 480
+rect 911 446 945 480
+rect 1543 446 1577 480
+rect 1711 446 1745 480
+rect 1859 446 1893 480
 << poly >>
-rect 173 21 203 47
-rect 354 21 384 47
-rect 581 21 611 47
-rect 677 21 707 47
-rect 773 21 803 47
-rect 869 21 899 47
-rect 1101 21 1131 47
-rect 1197 21 1227 47
-rect 1813 21 1843 47
-rect 1909 21 1939 47
-rect 2005 21 2035 47
-rect 173 131 203 199
-rect 1101 131 1131 187
-rect 1197 131 1227 272
-rect 1813 131 1843 170
-rect 1909 131 1939 272
-rect 2005 131 2035 170
-rect 1801 170 1855 186
-rect 1993 170 2047 186
-rect 354 177 384 199
-rect 581 177 611 199
-rect 677 177 707 199
-rect 773 177 803 199
-rect 869 177 899 199
-rect 1801 186 1811 220
-rect 1845 186 1855 220
-rect 1993 186 2003 220
-rect 2037 186 2047 220
-rect 1089 187 1143 203
-rect 1377 187 1431 203
-rect 1473 187 1527 203
-rect 161 199 215 215
-rect 269 199 469 215
-rect 569 199 623 215
-rect 665 199 719 215
-rect 761 199 815 215
-rect 857 199 911 215
-rect 1089 203 1099 237
-rect 1133 203 1143 237
-rect 1377 203 1387 237
-rect 1421 203 1431 237
-rect 1473 203 1483 237
-rect 1517 203 1527 237
-rect 161 215 171 249
-rect 205 215 215 249
-rect 269 215 352 249
-rect 386 215 469 249
-rect 569 215 579 249
-rect 613 215 623 249
-rect 665 215 675 249
-rect 709 215 719 249
-rect 761 215 771 249
-rect 805 215 815 249
-rect 857 215 867 249
-rect 901 215 911 249
-rect 1801 220 1855 236
-rect 1993 220 2047 236
-rect 1813 236 1843 413
-rect 2005 236 2035 413
-rect 1089 237 1143 253
-rect 1377 237 1431 253
-rect 1473 237 1527 253
-rect 161 249 215 265
-rect 269 249 469 265
-rect 569 249 623 265
-rect 665 249 719 265
-rect 761 249 815 265
-rect 857 249 911 265
-rect 1101 253 1131 369
-rect 1389 253 1419 369
-rect 1485 253 1515 369
-rect 173 265 203 413
-rect 1185 272 1239 288
-rect 1281 272 1335 288
-rect 1569 272 1623 288
-rect 1897 272 1951 288
-rect 1185 288 1195 322
-rect 1229 288 1239 322
-rect 1281 288 1291 322
-rect 1325 288 1335 322
-rect 1569 288 1579 322
-rect 1613 288 1623 322
-rect 1897 288 1907 322
-rect 1941 288 1951 322
-rect 269 308 469 324
-rect 569 308 623 324
-rect 1185 322 1239 338
-rect 1281 322 1335 338
-rect 1569 322 1623 338
-rect 1897 322 1951 338
-rect 269 324 352 358
-rect 386 324 469 358
-rect 569 324 579 358
-rect 613 324 623 358
-rect 1197 338 1227 369
-rect 1293 338 1323 369
-rect 1581 338 1611 369
-rect 1909 338 1939 413
-rect 269 358 469 413
-rect 569 358 623 374
-rect 581 374 611 405
-rect 173 497 203 523
-rect 269 497 469 523
-rect 581 497 611 523
-rect 1101 497 1131 523
-rect 1197 497 1227 523
-rect 1293 497 1323 523
-rect 1389 497 1419 523
-rect 1485 497 1515 523
-rect 1581 497 1611 523
-rect 1813 497 1843 523
-rect 1909 497 1939 523
-rect 2005 497 2035 523
+rect 129 21 159 47
+rect 251 21 281 47
+rect 335 21 365 47
+rect 651 21 681 47
+rect 787 21 817 47
+rect 871 21 901 47
+rect 1103 21 1133 47
+rect 1187 21 1217 47
+rect 1271 21 1301 47
+rect 1355 21 1385 47
+rect 1587 21 1617 47
+rect 1903 21 1933 47
+rect 129 131 159 205
+rect 251 131 281 170
+rect 335 131 365 205
+rect 651 131 681 170
+rect 787 131 817 170
+rect 871 131 901 170
+rect 1903 131 1933 170
+rect 213 170 281 186
+rect 543 170 597 186
+rect 639 170 829 186
+rect 871 170 925 186
+rect 1891 170 1945 186
+rect 1103 177 1133 199
+rect 1187 177 1217 199
+rect 1271 177 1301 341
+rect 1355 177 1385 199
+rect 1587 177 1617 199
+rect 213 186 223 220
+rect 257 186 281 220
+rect 543 186 553 220
+rect 587 186 597 220
+rect 639 186 649 220
+rect 683 186 785 220
+rect 819 186 829 220
+rect 871 186 881 220
+rect 915 186 925 220
+rect 1891 186 1901 220
+rect 1935 186 1945 220
+rect 1065 199 1133 215
+rect 1175 199 1229 215
+rect 1343 199 1397 215
+rect 1563 199 1617 215
+rect 1659 199 1713 215
+rect 117 205 171 221
+rect 335 205 403 221
+rect 1065 215 1075 249
+rect 1109 215 1133 249
+rect 1175 215 1185 249
+rect 1219 215 1229 249
+rect 1343 215 1353 249
+rect 1387 215 1397 249
+rect 1563 215 1573 249
+rect 1607 215 1617 249
+rect 1659 215 1669 249
+rect 1703 215 1713 249
+rect 213 220 281 236
+rect 543 220 597 236
+rect 639 220 829 236
+rect 871 220 925 236
+rect 1891 220 1945 236
+rect 117 221 127 255
+rect 161 221 171 255
+rect 335 221 359 255
+rect 393 221 403 255
+rect 251 236 281 413
+rect 567 236 597 305
+rect 651 236 681 305
+rect 787 236 817 305
+rect 871 236 901 305
+rect 1903 236 1933 413
+rect 1065 249 1133 265
+rect 1175 249 1229 265
+rect 1343 249 1397 265
+rect 1563 249 1617 265
+rect 1659 249 1713 265
+rect 117 255 171 271
+rect 335 255 403 271
+rect 1671 265 1701 405
+rect 129 271 159 413
+rect 335 271 365 413
+rect 1575 308 1629 324
+rect 1575 324 1585 358
+rect 1619 324 1629 358
+rect 1259 341 1313 357
+rect 1259 357 1269 391
+rect 1303 357 1313 391
+rect 1575 358 1629 374
+rect 1587 374 1617 413
+rect 1259 391 1313 407
+rect 129 497 159 523
+rect 251 497 281 523
+rect 335 497 365 523
+rect 567 497 597 523
+rect 651 497 681 523
+rect 787 497 817 523
+rect 871 497 901 523
+rect 1587 497 1617 523
+rect 1671 497 1701 523
+rect 1903 497 1933 523
 << polycont >>
-rect 1811 186 1845 220
-rect 2003 186 2037 220
-rect 1099 203 1133 237
-rect 1387 203 1421 237
-rect 1483 203 1517 237
-rect 171 215 205 249
-rect 352 215 386 249
-rect 579 215 613 249
-rect 675 215 709 249
-rect 771 215 805 249
-rect 867 215 901 249
-rect 1195 288 1229 322
-rect 1291 288 1325 322
-rect 1579 288 1613 322
-rect 1907 288 1941 322
-rect 352 324 386 358
-rect 579 324 613 358
+rect 223 186 257 220
+rect 553 186 587 220
+rect 649 186 683 220
+rect 785 186 819 220
+rect 881 186 915 220
+rect 1901 186 1935 220
+rect 1075 215 1109 249
+rect 1185 215 1219 249
+rect 1353 215 1387 249
+rect 1573 215 1607 249
+rect 1669 215 1703 249
+rect 127 221 161 255
+rect 359 221 393 255
+rect 1585 324 1619 358
+rect 1269 357 1303 391
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -323,115 +325,122 @@ rect 1719 -17 1777 17
 rect 1811 -17 1869 17
 rect 1903 -17 1961 17
 rect 1995 -17 2053 17
-rect 2087 -17 2145 17
-rect 2179 -17 2208 17
-rect 261 17 295 85
-rect 627 17 661 85
-rect 819 17 853 85
-rect 1147 17 1181 85
-rect 1955 17 1989 85
-rect 123 69 157 85
-rect 465 69 499 85
-rect 723 69 757 85
-rect 915 69 949 85
-rect 1051 69 1085 85
-rect 1243 69 1277 85
-rect 1763 69 1797 85
-rect 2051 69 2085 85
-rect 499 85 508 119
-rect 949 85 1017 119
-rect 1579 85 1763 119
-rect 2085 85 2153 119
-rect 55 119 157 153
-rect 261 119 295 135
-rect 465 119 542 135
-rect 627 119 661 135
-rect 723 119 757 135
-rect 819 119 853 135
-rect 915 119 949 135
-rect 983 119 1017 186
-rect 1051 119 1085 135
-rect 1147 119 1181 135
-rect 1243 119 1277 135
-rect 1579 119 1647 153
-rect 1763 119 1797 135
-rect 1955 119 1989 135
-rect 2051 119 2085 135
-rect 2119 119 2153 288
-rect 474 135 542 169
-rect 55 153 89 323
-rect 1579 153 1613 288
-rect 508 169 542 425
-rect 1811 169 1845 186
-rect 2003 169 2037 186
-rect 983 186 1133 203
-rect 1387 186 1421 203
-rect 1483 186 1517 203
-rect 171 198 205 215
-rect 352 198 386 215
-rect 579 198 613 215
-rect 675 198 709 215
-rect 771 198 805 215
-rect 867 198 901 215
-rect 983 203 1099 220
-rect 1133 203 1387 237
-rect 1421 203 1483 237
-rect 1811 220 1845 237
-rect 2003 220 2037 237
-rect 1099 237 1133 254
-rect 1387 237 1421 254
-rect 1483 237 1517 254
-rect 171 249 205 266
-rect 352 249 386 266
-rect 579 249 613 266
-rect 675 249 709 266
-rect 771 249 805 266
-rect 867 249 901 266
-rect 1195 271 1229 288
-rect 1291 271 1325 288
-rect 1907 271 1941 288
-rect 1229 288 1291 322
-rect 1941 288 2153 322
-rect 1325 289 1359 322
-rect 1545 289 1579 322
-rect 1613 289 1647 322
-rect 352 307 386 324
-rect 579 307 613 324
-rect 1195 322 1359 323
-rect 1545 322 1647 323
-rect 1907 322 1941 339
-rect 2017 322 2085 356
-rect 55 323 157 324
-rect 1195 323 1729 339
-rect 55 324 123 357
-rect 1257 339 1729 356
-rect 1291 356 1729 357
-rect 2051 356 2085 425
-rect 1695 357 1729 425
-rect 123 358 157 425
-rect 352 358 386 375
-rect 579 358 613 375
-rect 219 409 253 425
-rect 627 409 661 425
-rect 1051 409 1085 425
-rect 1243 409 1277 425
-rect 1435 409 1469 425
+rect 2087 -17 2116 17
+rect 188 17 222 64
+rect 607 17 641 64
+rect 827 17 861 64
+rect 1143 17 1177 64
+rect 1311 17 1345 64
+rect 1543 17 1577 64
+rect 1859 17 1893 64
+rect 39 69 73 85
+rect 375 69 409 85
+rect 717 69 751 85
+rect 911 69 945 85
+rect 1059 69 1093 85
+rect 1227 69 1261 85
+rect 1395 69 1429 85
+rect 1627 69 1661 85
+rect 1989 69 2023 85
+rect 291 85 375 119
+rect 409 85 569 119
+rect 945 85 949 119
+rect 1661 85 1819 119
+rect 188 98 222 114
+rect 607 98 641 114
+rect 827 98 861 114
+rect 1143 98 1177 114
+rect 1311 98 1345 114
+rect 1543 98 1577 114
+rect 1859 98 1893 114
+rect 39 119 73 153
+rect 291 119 409 135
+rect 497 119 569 152
+rect 717 119 751 357
+rect 911 119 945 135
+rect 1059 119 1093 135
+rect 1227 119 1261 135
+rect 1395 119 1429 135
+rect 1469 119 1503 289
+rect 1627 119 1661 135
+rect 1751 119 1819 152
+rect 1989 119 2023 324
+rect 291 135 359 153
+rect 497 152 603 153
+rect 1751 152 1853 153
+rect 291 153 325 425
+rect 531 153 603 186
+rect 1785 153 1853 186
+rect 649 169 683 186
+rect 785 169 819 186
+rect 881 169 915 186
+rect 1901 169 1935 186
+rect 531 186 553 187
+rect 1785 186 1901 220
+rect 39 187 73 425
+rect 535 187 553 220
+rect 1075 198 1109 215
+rect 1185 198 1219 215
+rect 1353 198 1387 215
+rect 1573 198 1607 215
+rect 1669 198 1703 215
+rect 127 204 161 221
+rect 359 204 393 221
+rect 223 220 257 237
+rect 553 220 587 237
+rect 649 220 683 289
+rect 785 220 819 289
+rect 881 220 915 237
+rect 1901 220 1935 237
+rect 121 221 127 255
+rect 393 221 431 255
+rect 1041 221 1075 249
+rect 1219 221 1259 249
+rect 1317 221 1353 249
+rect 1607 221 1627 249
+rect 1703 221 1719 249
+rect 1041 249 1109 255
+rect 1185 249 1259 255
+rect 1317 249 1387 255
+rect 1573 249 1627 255
+rect 1669 249 1719 255
+rect 127 255 161 272
+rect 359 255 393 272
+rect 1075 255 1109 266
+rect 1185 255 1219 266
+rect 1353 255 1387 266
+rect 1573 255 1607 266
+rect 1669 255 1703 266
+rect 1489 289 1503 323
+rect 1585 307 1619 324
+rect 1469 323 1503 425
+rect 1619 324 2023 358
+rect 1269 340 1303 357
+rect 1225 357 1269 391
+rect 1585 358 1619 375
+rect 1989 358 2023 425
+rect 717 391 751 425
+rect 1269 391 1303 408
 rect 1627 409 1661 425
-rect 1763 409 1797 425
-rect 1859 409 1893 425
-rect 1955 409 1989 425
-rect 123 459 157 475
-rect 219 459 253 527
-rect 508 459 542 475
-rect 627 459 661 527
-rect 1051 459 1085 475
-rect 1243 459 1277 527
-rect 1435 459 1469 475
-rect 1627 459 1661 527
-rect 1763 459 1797 527
-rect 1859 459 1893 475
-rect 1955 459 1989 527
-rect 2051 459 2085 475
+rect 188 430 222 446
+rect 375 430 409 446
+rect 523 430 557 446
+rect 911 430 945 446
+rect 1543 430 1577 446
+rect 1711 430 1745 446
+rect 1859 430 1893 446
+rect 39 459 73 475
+rect 291 459 325 475
+rect 717 459 751 475
+rect 1627 459 1661 475
+rect 1989 459 2023 475
+rect 188 480 222 527
+rect 375 480 409 527
+rect 523 480 557 527
+rect 911 480 945 527
+rect 1543 480 1577 527
+rect 1711 480 1745 527
+rect 1859 480 1893 527
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -455,8 +464,7 @@ rect 1719 527 1777 561
 rect 1811 527 1869 561
 rect 1903 527 1961 561
 rect 1995 527 2053 561
-rect 2087 527 2145 561
-rect 2179 527 2208 561
+rect 2087 527 2116 561
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -481,19 +489,22 @@ rect 1777 -17 1811 17
 rect 1869 -17 1903 17
 rect 1961 -17 1995 17
 rect 2053 -17 2087 17
-rect 2145 -17 2179 17
-rect 508 85 542 119
-rect 723 85 757 119
-rect 915 85 949 119
-rect 1051 85 1085 119
-rect 1243 85 1277 119
-rect 171 215 205 249
-rect 123 324 157 358
-rect 352 324 386 358
-rect 1051 425 1085 459
-rect 1435 425 1469 459
-rect 1695 425 1729 459
-rect 1859 425 1893 459
+rect 719 85 753 119
+rect 949 85 983 119
+rect 1075 85 1109 119
+rect 1227 85 1261 119
+rect 1395 85 1429 119
+rect 1469 85 1503 119
+rect 1627 85 1661 119
+rect 39 153 73 187
+rect 223 153 257 187
+rect 581 186 615 220
+rect 881 186 915 220
+rect 649 289 683 323
+rect 785 289 819 323
+rect 1455 289 1489 323
+rect 1469 425 1503 459
+rect 1627 425 1661 459
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -517,9 +528,8 @@ rect 1777 527 1811 561
 rect 1869 527 1903 561
 rect 1961 527 1995 561
 rect 2053 527 2087 561
-rect 2145 527 2179 561
 << metal1 >>
-rect 0 -48 2208 -17
+rect 0 -48 2116 -17
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -543,89 +553,97 @@ rect 1719 -17 1777 17
 rect 1811 -17 1869 17
 rect 1903 -17 1961 17
 rect 1995 -17 2053 17
-rect 2087 -17 2145 17
-rect 2179 -17 2208 17
-rect 0 17 2208 48
-rect 496 79 554 85
-rect 711 79 769 85
-rect 903 79 961 85
-rect 1039 79 1097 85
-rect 1231 79 1289 85
-rect 496 85 508 88
-rect 542 85 554 88
-rect 711 85 723 88
-rect 757 85 769 88
-rect 903 85 915 88
-rect 949 85 961 119
-rect 1039 85 1051 119
-rect 1085 85 1097 88
-rect 1231 85 1243 88
-rect 1277 85 1289 119
-rect 264 88 508 116
-rect 542 88 723 116
-rect 757 88 915 116
-rect 1085 88 1243 116
-rect 264 116 292 122
-rect 496 116 508 119
-rect 542 116 554 119
-rect 711 116 723 119
-rect 757 116 769 119
-rect 903 116 915 119
-rect 1085 116 1110 119
-rect 1231 116 1243 119
-rect 496 119 554 125
-rect 711 119 769 125
-rect 903 119 961 125
-rect 1039 119 1110 125
-rect 1231 119 1289 125
-rect 236 122 292 150
-rect 1054 125 1110 144
-rect 1054 144 1082 400
-rect 208 150 292 156
-rect 174 156 292 184
-rect 174 184 258 206
-rect 174 206 245 209
-rect 159 209 245 212
-rect 159 212 230 215
-rect 159 215 171 249
-rect 205 215 230 234
-rect 205 234 217 249
-rect 159 249 217 255
-rect 111 318 169 324
-rect 340 318 398 324
-rect 111 324 123 358
-rect 157 324 169 327
-rect 340 324 352 327
-rect 386 324 398 358
-rect 157 327 352 355
-rect 157 355 169 358
-rect 340 355 352 358
-rect 111 358 169 364
-rect 340 358 398 364
-rect 1054 400 1110 419
-rect 1039 419 1110 425
-rect 1423 419 1481 425
-rect 1683 419 1741 425
-rect 1847 419 1905 425
-rect 1039 425 1051 459
-rect 1085 425 1110 428
-rect 1423 425 1435 428
-rect 1469 425 1481 459
-rect 1683 425 1695 459
-rect 1729 425 1741 428
-rect 1847 425 1859 428
-rect 1893 425 1905 459
-rect 1085 428 1435 456
-rect 1729 428 1859 456
-rect 1085 456 1097 459
-rect 1423 456 1435 459
-rect 1729 456 1741 459
-rect 1847 456 1859 459
-rect 1039 459 1097 465
-rect 1423 459 1481 465
-rect 1683 459 1741 465
-rect 1847 459 1905 465
-rect 0 496 2208 527
+rect 2087 -17 2116 17
+rect 0 17 2116 48
+rect 707 79 765 85
+rect 937 79 995 85
+rect 1063 79 1121 85
+rect 1215 79 1273 85
+rect 1383 79 1515 85
+rect 1615 79 1673 85
+rect 707 85 719 119
+rect 753 85 765 88
+rect 937 85 949 88
+rect 983 85 995 119
+rect 1063 85 1075 119
+rect 1109 85 1121 88
+rect 1215 85 1227 88
+rect 1261 85 1273 88
+rect 1383 85 1395 88
+rect 1429 85 1469 119
+rect 1503 85 1515 88
+rect 1615 85 1627 88
+rect 1661 85 1673 119
+rect 753 88 949 116
+rect 1109 88 1227 116
+rect 1261 88 1395 116
+rect 1503 88 1627 116
+rect 753 116 765 119
+rect 937 116 949 119
+rect 1109 116 1121 119
+rect 1215 116 1227 119
+rect 1261 116 1273 119
+rect 1383 116 1395 119
+rect 1503 116 1515 119
+rect 1615 116 1627 119
+rect 707 119 765 125
+rect 937 119 995 125
+rect 1063 119 1121 125
+rect 1215 119 1273 125
+rect 1383 119 1515 125
+rect 1615 119 1673 125
+rect 33 141 79 153
+rect 211 147 269 153
+rect 33 153 39 187
+rect 73 153 79 156
+rect 211 153 223 156
+rect 257 153 269 187
+rect 73 156 223 184
+rect 569 180 627 186
+rect 869 180 927 186
+rect 73 184 79 187
+rect 211 184 223 187
+rect 569 186 581 220
+rect 615 186 627 189
+rect 869 186 881 189
+rect 915 186 927 220
+rect 33 187 79 199
+rect 211 187 269 193
+rect 615 189 881 217
+rect 615 217 627 220
+rect 869 217 881 220
+rect 569 220 627 226
+rect 869 220 927 226
+rect 637 283 695 289
+rect 773 283 831 289
+rect 1443 283 1501 289
+rect 637 289 649 323
+rect 683 289 695 292
+rect 773 289 785 292
+rect 819 289 831 292
+rect 1443 289 1455 292
+rect 1489 289 1501 323
+rect 683 292 785 320
+rect 819 292 1455 320
+rect 683 320 695 323
+rect 773 320 785 323
+rect 819 320 831 323
+rect 1443 320 1455 323
+rect 637 323 695 329
+rect 773 323 831 329
+rect 1443 323 1501 329
+rect 1457 419 1515 425
+rect 1615 419 1673 425
+rect 1457 425 1469 459
+rect 1503 425 1515 428
+rect 1615 425 1627 428
+rect 1661 425 1673 459
+rect 1503 428 1627 456
+rect 1503 456 1515 459
+rect 1615 456 1627 459
+rect 1457 459 1515 465
+rect 1615 459 1673 465
+rect 0 496 2116 527
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -649,43 +667,42 @@ rect 1719 527 1777 561
 rect 1811 527 1869 561
 rect 1903 527 1961 561
 rect 1995 527 2053 561
-rect 2087 527 2145 561
-rect 2179 527 2208 561
-rect 0 561 2208 592
+rect 2087 527 2116 561
+rect 0 561 2116 592
 << labels >>
-flabel locali s 579 198 613 232 0 FreeSans 200 0 0 0 N
+flabel locali s 1317 221 1351 255 0 FreeSans 200 0 0 0 N
 port 1 nsew signal input
-flabel locali s 675 198 709 232 0 FreeSans 200 0 0 0 E
+flabel locali s 1225 357 1259 391 0 FreeSans 200 0 0 0 E
 port 2 nsew signal input
-flabel locali s 771 198 805 232 0 FreeSans 200 0 0 0 W
+flabel locali s 1225 221 1259 255 0 FreeSans 200 0 0 0 W
 port 3 nsew signal input
-flabel locali s 867 198 901 232 0 FreeSans 200 0 0 0 S
+flabel locali s 1041 221 1075 255 0 FreeSans 200 0 0 0 S
 port 4 nsew signal input
-flabel locali s 352 198 386 232 0 FreeSans 200 0 0 0 M
+flabel locali s 1593 221 1627 255 0 FreeSans 200 0 0 0 M
 port 5 nsew signal input
-flabel locali s 1811 169 1845 203 0 FreeSans 200 0 0 0 U
+flabel locali s 397 221 431 255 0 FreeSans 200 0 0 0 U
 port 6 nsew signal input
-flabel locali s 579 307 613 341 0 FreeSans 200 0 0 0 PCHB
+flabel locali s 1685 221 1719 255 0 FreeSans 200 0 0 0 PCHB
 port 7 nsew signal input
-flabel locali s 2003 169 2037 203 0 FreeSans 200 0 0 0 EVALB
+flabel locali s 121 221 155 255 0 FreeSans 200 0 0 0 EVALB
 port 8 nsew signal input
-flabel metal1 s 0 -48 2208 48 0 FreeSans 200 0 0 0 VGND
+flabel metal1 s 0 -48 2116 48 0 FreeSans 200 0 0 0 VGND
 port 9 nsew ground bidirectional abutment
 flabel pwell s 29 0 63 17 0 FreeSans 200 0 0 0 VNB
 port 10 nsew ground bidirectional
 flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB
 port 11 nsew power bidirectional
-flabel metal1 s 0 496 2208 592 0 FreeSans 200 0 0 0 VPWR
+flabel metal1 s 0 496 2116 592 0 FreeSans 200 0 0 0 VPWR
 port 12 nsew power bidirectional abutment
-flabel locali s 1051 83 1085 117 0 FreeSans 200 0 0 0 Y
+flabel locali s 949 85 983 119 0 FreeSans 200 0 0 0 Y
 port 13 nsew signal output
-rlabel locali s 465 69 499 135 0 x
+rlabel locali s 1059 69 1093 135 0 x
 << properties >>
-string FIXED_BBOX 0 0 2208 544
+string FIXED_BBOX 0 0 2116 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 -38 2208 203
-string MASKHINTS_PSDM 0 271 2208 582
-string MASKHINTS_HVTP 0 250 1003 544 1709 250 2208 544
+string MASKHINTS_NSDM 0 -38 2116 203
+string MASKHINTS_PSDM 0 271 2116 582
+string MASKHINTS_HVTP 0 250 460 544 1012 250 2116 544
 << end >>
