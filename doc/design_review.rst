@@ -13,7 +13,8 @@ This table follows every finding raised against the plan of furrow-latch. Sectio
 first review of the plan and the locked specification, made before any design work. Section 3
 holds the cases of the second review, found by reading the plan and not simulated by their
 author. Section 4 holds the review of the plan as changed in the first landing. A step is a step
-of the order of work in the architecture, section 12. A figure names the run that made it.
+of the order of work in the architecture, section 12. Section 5 holds the review of the plan's
+changed sections, numbered as in that review. A figure names the run that made it.
 
 2. First review of the plan
 ===========================
@@ -226,9 +227,71 @@ gives each finding's failing case, its severity, the fix and what covers it.
      - An hvt pfet beside a pfet_01v8 at the 0.48 um gate pitch leaves 0.33 um where hvtp.3 and
        hvtp.4 need 0.36 um. Magic reports hvtp.4 at 0.48 um and nothing at 0.51 um.
      - medium
-     - The generator opens the hvtp band over the pfet_01v8 devices with 0.18 um to spare and
-       refuses a layout where an hvt pfet falls in that opening, so a change of threshold needs an
-       empty column. Gate columns widen with their gate length, 0.48 um being the least pitch.
-     - The layout test with and without an empty column. rf_rmerge4_1 has an empty column on each
-       side of its Y stack and passes the kit's KLayout deck and Magic's full rules in
-       ``signoff run``.
+     - The generator opens the hvtp band over the pfet_01v8 gates with 0.18 um to spare and
+       refuses a layout where an hvt gate stands within 0.18 um of that opening. Each opening ends
+       on a site line: openings that ended anywhere met 0.19 um apart across a shared rail in
+       ``signoff run``'s abutment check (hvtp.2), and on site lines two openings are aligned or a
+       site apart. Placement keeps a site line with 0.18 um on each side between gates of the two
+       thresholds.
+     - The layout tests of an opening's edges and of an hvt gate 0.175 um from one, and the
+       abutment check of ``signoff run`` on the five cells, passing in the landing of
+       rf_bit_wl_1, rf_pchg_keep_2 and rf_wlbuf_4.
+
+5. Review of the plan's changed sections
+========================================
+
+The sections of the plan changed after the first landing (pin rules, the block built before
+Liberty, the monotonic input rule, the order of work) went to one reviewer with no part in them,
+who ran ngspice decks of its own. Each of its four findings was accepted. The table gives each
+finding's failing case, its severity, the fix and what covers it now or the step that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - In rf8x4, N of rf_rmerge4 is Y of rf_pchg_keep, which falls only after PCHB falls and BL
+       precharges. With no arc from PCHB to Y in Liberty, STA cannot launch that fall, and at
+       ss_n40C_1v60 N was still 1.34 V 0.20 ns after PCHB fell, when a PCHB low time of
+       precharge_rmerge4 would already have ended.
+     - medium
+     - rf_pchg_keep gets a falling arc from PCHB to Y, measured with BL discharged, and the
+       block's PCHB low time is at least that arc plus release_rmerge4.
+     - The arcs of rf_pchg_keep_2 and the block's timing report (step 4). The bench
+       precharge_pchg records the least PCHB low time that restores a discharged BL with sixteen
+       rf_rdpd_1 and 4 fF of wiring: 0.29 ns at ff_125C_1v95, 0.36 ns at tt_025C_1v80 and
+       0.65 ns at ss_n40C_1v60 on the extracted cells (``signoff run``).
+   * - 15
+     - A pin rule of 0.19 um between mcon places lets two pins in one column stand 0.36 um apart.
+       The platform's via has a 0.29 by 0.23 um met1 pad, so two such vias leave 0.13 um of met1
+       against met1.2's 0.14 um, and the places cannot both sit on met1 tracks.
+     - medium
+     - Every mcon place sits on a crossing of the x tracks (0.23 + k x 0.46 um) and the met1
+       tracks (0.17 + j x 0.34 um), wholly inside its li1, and two pins in one column keep their
+       places two met1 tracks (0.68 um) apart.
+     - The generator checks every finished cell against the rule and refuses one that breaks it.
+       The pin tests hold the rule just past each limit and read the committed LEF and layout of
+       every library cell. The routed block's router log comes with the block (step 3).
+   * - 16
+     - BL capacitance measured with PCHB high includes the live keeper. At tt_025C_1v80 a ramped
+       BL read 1.86 fF with the keeper's gate tied off, but 1.42 to 5.07 fF with it live,
+       moving with the ramp.
+     - medium
+     - BL capacitance with the keeper's current removed: an AC analysis at bias points across the
+       swing with PCHB high, or the ramp current less the keeper's DC current at each BL voltage,
+       compared once with the keeper-off run.
+     - The characteriser's test of that figure (step 4).
+   * - 17
+     - Step 2 drew rf_rdpd_2 and step 3 routed it, so CI would gate on a cell that the brief
+       places after the first five pass everything.
+     - medium
+     - rf_rdpd_2 moves to step 6 with the other drives. Until it is drawn, the hold bench runs two
+       rf_rdpd_1 per word, which is rf_rdpd_2's circuit.
+     - The bench hold_pchg, which runs both loads and prints the worse. On the extracted cells at
+       ff_125C_1v95 the sixteen rf_rdpd_1 give a droop of 0.0016% of VDD quiet and 0.37% with
+       the RWL step, against 0.0008% and 0.18% for eight (``signoff run``).

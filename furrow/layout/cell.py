@@ -244,16 +244,17 @@ def build(table, order, probes=()):
     for pins_first in (False, True):
         try:
             places, router = _connect(table, signals, nets, terminals, xs, ys, board, width, pins_first)
+            done = list(drawn)
+            done.extend(("li", shape, pin) for pin, (_, shape) in sorted(places.items()))
+            done.extend(router.wires)
+            for layer in ("li", "met1"):
+                _fill_notches(done, layer, table.cell)
             break
         except TableError as error:
             failures.append(str(error))
     else:
         raise TableError(" and ".join(failures))
-    for pin, (spot, shape) in sorted(places.items()):
-        drawn.append(("li", shape, pin))
-    drawn.extend((layer, rect, net) for layer, rect, net in router.wires)
-    for layer in ("li", "met1"):
-        _fill_notches(drawn, layer, table.cell)
+    drawn = done
 
     for layer, limit in (("li", R.LI_AREA), ("met1", R.MET1_AREA)):
         nets_here = {n for l, _, n in drawn if l == layer}

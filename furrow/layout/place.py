@@ -428,7 +428,7 @@ def place(table, order):
     risers |= {j for j, extra in enumerate(options) if extra.get("riser")}
 
     # One row shares the slot and the other ends there on the same net, with no
-    # finger beyond: the end's contact moves under the shared one.
+    # finger in the next column: the end's contact moves under the shared one.
     aligned = {}
     for row, other in (("n", "p"), ("p", "n")):
         index = 0 if row == "n" else 1
@@ -436,7 +436,7 @@ def place(table, order):
             finger = columns[k][index]
             net = _slots(rows[other])[k]
             if finger and k not in shared[row] and finger.right == net and not columns[k + 1][index]:
-                if net not in SUPPLY and all(not columns[i][index] for i in range(k + 1, len(columns))):
+                if net not in SUPPLY:
                     aligned[(row, k)] = k + 1
                     risers.add(k + 1)
 
