@@ -9,34 +9,54 @@ layout, a CDL netlist, a LEF abstract and a behavioural Verilog model.
 
 ## 2. Cells
 
-The library holds the two cells below so far. Each is generated from its
-topology table in cells/, and its figures come from `signoff run
-signoff/furrow.toml` on the extracted layout, as run by .ci/run in the first
-landing.
+The library holds the five cells below, the first five of the register-file
+family. Each is generated from its topology table in cells/. The areas and
+figures in this section come from `signoff run signoff/furrow.toml` on the
+extracted layouts, as run by .ci/run in the landing of rf_bit_wl_1,
+rf_pchg_keep_2 and rf_wlbuf_4.
 
-| cell         | function                                           | area, um2 | kit cell compared          |
-|--------------|----------------------------------------------------|-----------|----------------------------|
-| rf_rmerge4_1 | x precharged by PCHB, Y = !EVALB & U & (x fell)    | 30.03     | sky130_fd_sc_hd__or4_1, 7.51 |
-| rf_rdpd_1    | RBL pulled low while A and RWL are high            | 5.00      | none                       |
+| cell           | function                                         | sites | area, um2 | kit cell compared, um2      |
+|----------------|--------------------------------------------------|-------|-----------|-----------------------------|
+| rf_bit_wl_1    | static bit, Q follows D while WL is high         | 8     | 10.01     | sky130_fd_sc_hd__dlxtp_1, 15.01 |
+| rf_rdpd_1      | RBL pulled low while A and RWL are high          | 3     | 3.75      | none                        |
+| rf_pchg_keep_2 | BL precharged while PCHB is low and kept, Y = !BL | 9     | 11.26     | none                        |
+| rf_rmerge4_1   | x precharged by PCHB, Y = !EVALB & U & (x fell)  | 19    | 23.77     | sky130_fd_sc_hd__or4_1, 7.51 |
+| rf_wlbuf_4     | wordline buffer, X = A                           | 8     | 10.01     | sky130_fd_sc_hd__buf_4, 7.51 |
 
-rf_rmerge4_1 meets its specification rows as below.
+A stored bit with its read port, rf_bit_wl_1 and rf_rdpd_1, takes 13.76 um2,
+where sky130_fd_sc_hd__dlxtp_1 and sky130_fd_sc_hd__ebufn_2 take 26.27 um2.
+rf_bit_wl_1 writes D through a transmission gate and holds it through a second
+one in its loop, so it needs WLB beside WL.
+
+The cells meet their specification rows as below.
 
 | row                  | figure       | bound    | corner        |
 |----------------------|--------------|----------|---------------|
-| hold_rmerge4         | 0.042 %      | max 10   | ff_125C_1v95  |
-| hold_rmerge4_noise   | 0.216 %      | max 10   | ff_125C_1v95  |
-| evaluate_rmerge4     | 0.184 ns     | max 0.20 | ss_n40C_1v60  |
-| evaluate_rmerge4_low | 0.0000035 %  | max 10   | ss_n40C_1v60  |
+| hold_rmerge4         | 0.037 %      | max 10   | ff_125C_1v95  |
+| hold_rmerge4_noise   | 0.055 %      | max 10   | ff_125C_1v95  |
+| hold_pchg            | 0.0016 %     | max 10   | ff_125C_1v95  |
+| hold_pchg_noise      | 0.37 %       | max 10   | ff_125C_1v95  |
+| evaluate_rmerge4     | 0.191 ns     | max 0.20 | ss_n40C_1v60  |
+| evaluate_rmerge4_low | 0.0000013 %  | max 10   | ss_n40C_1v60  |
+| write_bit            | 0.32 ns      | max 0.71 | ss_n40C_1v60  |
 
-The inputs N E W S and M are monotonic while PCHB is high. They are low when
-PCHB rises, may rise, and once high stay high until PCHB falls, since a pulse
-on any of them before EVALB falls discharges x for good. The same run records
-the timing that a block must give the cell, as below.
+The hold rows take the worse of two bitline loads: eight rf_rdpd_1, and two
+per word, which is the circuit of rf_rdpd_2. Both carry 4 fF of wiring.
+
+The inputs N E W S and M of rf_rmerge4 are monotonic while PCHB is high. They
+are low when PCHB rises, may rise, and once high stay high until PCHB falls,
+since a pulse on any of them before EVALB falls discharges x for good. The same
+run records the timing that a block must give the cells, as below.
 
 | figure                                                  | ff_125C_1v95 | tt_025C_1v80 | ss_n40C_1v60 |
 |---------------------------------------------------------|--------------|--------------|--------------|
-| PCHB low time that restores x, ns (precharge_rmerge4)   | 0.29         | 0.40         | 0.70         |
-| last input falling to PCHB rising, ns (release_rmerge4) | 0.22         | 0.31         | 0.58         |
+| PCHB low time that restores x, ns (precharge_rmerge4)   | 0.24         | 0.35         | 0.64         |
+| last input falling to PCHB rising, ns (release_rmerge4) | 0.17         | 0.26         | 0.51         |
+| PCHB low time that restores BL, ns (precharge_pchg)     | 0.29         | 0.36         | 0.64         |
+
+Every signal pin holds an mcon place on a crossing of the sky130hd platform's
+li1 and met1 tracks, wholly inside its li1, and met1 inside a cell runs across
+the row only.
 
 ## 3. Set-up
 
@@ -123,13 +143,10 @@ $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc.
 
 ## 8. Python packages
 
-The package needs Python 3.11. Its dependencies come from PyPI at the pinned
-versions below.
+The package needs Python 3.11 and imports only its standard library. A package
+joins pyproject.toml in the commit whose code first imports it. The tests take
+the one below from PyPI at the pinned version.
 
 | package         | version |
 |-----------------|---------|
-| numpy           | 2.4.6   |
-| rich            | 15.0.0  |
-| matplotlib      | 3.11.2  |
-| liberty-parser  | 0.0.29  |
 | pytest (test)   | 9.2.0   |
