@@ -122,3 +122,14 @@ def test_case_tables_leave_nothing(furrow, tmp_path, family, code, words):
     assert words in done.stderr
     assert len(done.stderr.splitlines()) == 1
     assert not out.exists() or not any(out.iterdir())
+
+
+# A listed miss: rf_rmerge4_1 is 19 sites, where 16 (7.36 um) is the target.
+# Every tighter column order tried so far leaves x or keep unrouted.
+@pytest.mark.xfail(strict=True, reason="rf_rmerge4_1 is 19 sites, over the 16-site target")
+def test_rmerge4_in_sixteen_sites():
+    found, _ = table.family_of("rf_rmerge4")
+    sized = table.at_drive(found, 1)
+    plan = recipe("rf_rmerge4")
+    layout = cell.build(sized, plan.columns(sized), plan.PROBES)
+    assert layout.width <= 16 * SITE
