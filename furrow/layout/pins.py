@@ -7,14 +7,8 @@ from . import rules as R
 from .mag import Rect
 from .route import covered, square, via_pad
 
-# li1 and met2 tracks across the row, met1 tracks up it, as the sky130hd platform gives them
-TRACK_X = R.units(0.23)
-TRACK_X_PITCH = R.units(0.46)
-TRACK_Y = R.units(0.17)
-TRACK_Y_PITCH = R.units(0.34)
-
 # two places in one column keep two met1 tracks between them (met1.2 between the vias' pads)
-COLUMN_SPACING = 2 * TRACK_Y_PITCH
+COLUMN_SPACING = 2 * R.TRACK_Y_PITCH
 HALF = R.MCON // 2
 
 
@@ -33,11 +27,11 @@ def router_pads(x, y):
 def crossings(width):
     """Track crossings of a cell where the router's via pad clears both rails."""
     found = []
-    for y in range(TRACK_Y, R.HEIGHT, TRACK_Y_PITCH):
+    for y in range(R.TRACK_Y, R.HEIGHT, R.TRACK_Y_PITCH):
         pad, _ = router_pads(0, y)
         if pad.y0 - R.RAIL_MET1_HALF < R.MET1_SPACE or R.HEIGHT - R.RAIL_MET1_HALF - pad.y1 < R.MET1_SPACE:
             continue
-        for x in range(TRACK_X, width, TRACK_X_PITCH):
+        for x in range(R.TRACK_X, width, R.TRACK_X_PITCH):
             found.append((x, y))
     return found
 
@@ -65,7 +59,7 @@ def faults(places, li):
     (x, y) in Magic units, li maps a net to its li1 rectangles."""
     found = []
     for name, (x, y) in sorted(places.items()):
-        if (x - TRACK_X) % TRACK_X_PITCH or (y - TRACK_Y) % TRACK_Y_PITCH:
+        if (x - R.TRACK_X) % R.TRACK_X_PITCH or (y - R.TRACK_Y) % R.TRACK_Y_PITCH:
             found.append(f"pin {name} place at {x * R.UNIT_UM:g} {y * R.UNIT_UM:g} um is off the tracks")
         if not covered(place_square(x, y), li.get(name, [])):
             found.append(f"pin {name} place at {x * R.UNIT_UM:g} {y * R.UNIT_UM:g} um is not wholly "

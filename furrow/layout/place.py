@@ -171,8 +171,8 @@ def _hvt(finger):
     return finger.device.model == "pfet_01v8_hvt"
 
 
-# met1 tracks that a pin's contact may stand on
-TRACKS = [R.units(0.85), R.units(1.19), R.units(1.53), R.units(1.87), R.units(2.21)]
+# met1 tracks that a pin's contact may stand on, clear of both rails
+TRACKS = list(range(R.TRACK_Y + 2 * R.TRACK_Y_PITCH, R.HEIGHT - R.TRACK_Y_PITCH, R.TRACK_Y_PITCH))
 
 
 def _on_track(y):
@@ -182,15 +182,8 @@ def _on_track(y):
 # layouts kept for each contact choice of a column
 BEAM = 12
 
-# li1 tracks across the row, and how far a contact may stand off one
-COLUMN_TRACK = R.units(0.23)
-COLUMN_PITCH = R.units(0.46)
+# how far a contact may stand off an li1 track and still count as on it
 COLUMN_SLACK = R.units(0.03)
-
-
-def _on_column(x):
-    off = (x - COLUMN_TRACK) % COLUMN_PITCH
-    return min(off, COLUMN_PITCH - off) <= COLUMN_SLACK
 
 
 PAD_LI_HALF_X = R.LICON // 2
@@ -202,10 +195,10 @@ def _track_y(y):
 
 def _patch(x, y):
     """The li1 span from a contact at x to the place on the nearest track."""
-    off = (x - COLUMN_TRACK) % COLUMN_PITCH
-    if min(off, COLUMN_PITCH - off) <= COLUMN_SLACK:
+    off = (x - R.TRACK_X) % R.TRACK_X_PITCH
+    if min(off, R.TRACK_X_PITCH - off) <= COLUMN_SLACK:
         return (x - PAD_LI_HALF_X, x + PAD_LI_HALF_X)
-    track = x - off if off < COLUMN_PITCH - off else x - off + COLUMN_PITCH
+    track = x - off if off < R.TRACK_X_PITCH - off else x - off + R.TRACK_X_PITCH
     return (min(x, track) - PAD_LI_HALF_X, max(x, track) + PAD_LI_HALF_X)
 
 
@@ -228,10 +221,10 @@ def _aligned(centre, option, pins):
     """The least centre from this one that puts the option's first input contact on a track."""
     for net, _, _, dx in option:
         if net in pins:
-            off = (centre + dx - COLUMN_TRACK) % COLUMN_PITCH
-            if off <= COLUMN_SLACK or COLUMN_PITCH - off <= COLUMN_SLACK:
+            off = (centre + dx - R.TRACK_X) % R.TRACK_X_PITCH
+            if off <= COLUMN_SLACK or R.TRACK_X_PITCH - off <= COLUMN_SLACK:
                 return centre
-            return centre + COLUMN_PITCH - off
+            return centre + R.TRACK_X_PITCH - off
     return centre
 
 

@@ -21,6 +21,12 @@ NWELL_OUT = units(0.19)
 N_BOTTOM = units(0.235)
 P_TOP = units(2.485)
 
+# li1 and met2 tracks across the row, met1 tracks up it, as the sky130hd platform gives them
+TRACK_X = units(0.23)
+TRACK_X_PITCH = units(0.46)
+TRACK_Y = units(0.17)
+TRACK_Y_PITCH = units(0.34)
+
 # diffusion and poly
 DIFF_SPACE = units(0.27)          # difftap.3
 DIFF_EDGE = units(0.135)          # half of difftap.3, so abutted cells keep it
