@@ -5,7 +5,7 @@
 from ..table import TableError
 from . import rules as R
 from .mag import Rect
-from .route import covered, square, via_pad
+from .route import covered, square, via_pads
 
 # two places in one column keep two met1 tracks between them (met1.2 between the vias' pads)
 COLUMN_SPACING = 2 * R.TRACK_Y_PITCH
@@ -18,10 +18,7 @@ def place_square(x, y):
 
 def router_pads(x, y):
     """The block router's met1 over an mcon at a place, in either orientation."""
-    pad = via_pad(x, y)
-    turned = Rect(x - (pad.y1 - pad.y0) // 2, y - (pad.x1 - pad.x0) // 2,
-                  x + (pad.y1 - pad.y0) // 2, y + (pad.x1 - pad.x0) // 2)
-    return pad, turned
+    return via_pads(x, y)
 
 
 def crossings(width):

@@ -142,6 +142,14 @@ def via_pad(x, y):
                 x + half + R.MET1_MCON_END, y + half + R.MET1_MCON)
 
 
+def via_pads(x, y):
+    """met1 over an mcon in either orientation: along the row, then turned."""
+    pad = via_pad(x, y)
+    turned = Rect(x - (pad.y1 - pad.y0) // 2, y - (pad.x1 - pad.x0) // 2,
+                  x + (pad.y1 - pad.y0) // 2, y + (pad.x1 - pad.x0) // 2)
+    return pad, turned
+
+
 def square(x, y, half):
     return Rect(x - half, y - half, x + half, y + half)
 
@@ -225,10 +233,7 @@ class Router:
         """An mcon with its li1 and its met1 pad in either orientation, the first legal."""
         x, y = self.xs[node[0]], self.ys[node[1]]
         half = R.MCON // 2
-        pad = via_pad(x, y)
-        turned = Rect(x - (pad.y1 - pad.y0) // 2, y - (pad.x1 - pad.x0) // 2,
-                      x + (pad.y1 - pad.y0) // 2, y + (pad.x1 - pad.x0) // 2)
-        for metal in (pad, turned):
+        for metal in via_pads(x, y):
             shapes = [("mcon", square(x, y, half)), ("li", square(x, y, R.LI_WIDTH // 2)), ("met1", metal)]
             if net is None or all(self.board.legal(layer, rect, net) and
                                   (layer == "mcon" or self.inside(rect, layer)) for layer, rect in shapes):
