@@ -22,6 +22,9 @@ BODIES = {
         "assign Y = !EVALB & U & XD;",
     ],
     "rf_pchg_keep": [
+        "// BL is wired to the rf_rdpd drains, whose strong 0 beats the keeper",
+        "assign BL = PCHB ? 1'bz : 1'b1;",
+        "assign (weak1, weak0) BL = Y ? 1'bz : 1'b1;",
         "assign Y = !BL;",
     ],
     "rf_bit_wl": [
@@ -30,7 +33,7 @@ BODIES = {
         "always @* begin",
         "    if (WL & !WLB)",
         "        stored = D;",
-        "    else if (WL | !WLB)",
+        "    else if ((WL | !WLB) & (D !== stored))",
         "        stored = 1'bx;",
         "end",
         "",
@@ -52,8 +55,7 @@ PORTS = {
 }
 
 
-def write(table, command):
-    """Verilog text of one drive; command is the line that made it."""
+def header(table, attribute=""):
     family = table.family
     if family not in BODIES:
         raise TableError(f"family {family} has no Verilog model")
@@ -67,17 +69,24 @@ def write(table, command):
     kinds.update({port: "output" for port in table.outputs})
 
     width = max(len(kind) for kind in kinds.values())
-    lines = [
-        f"// {command}",
-        "",
-        f"module {table.cell} (",
-    ]
+    lines = [f"{attribute}module {table.cell} ("]
     for index, port in enumerate(table.ports):
         comma = "," if index < len(table.ports) - 1 else ""
         lines.append(f"    {kinds[port]:<{width}} wire {port}{comma}")
     lines.append(");")
+    return lines
+
+
+def write(table, command):
+    """Verilog text of one drive; command is the line that made it."""
+    lines = [f"// {command}", ""] + header(table)
     lines.append("")
-    lines.extend(f"    {line}" if line else "" for line in BODIES[family])
+    lines.extend(f"    {line}" if line else "" for line in BODIES[table.family])
     lines.append("")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
+
+
+def stub(table):
+    """Ports alone, a black box for synthesis."""
+    return "\n".join(header(table, "(* blackbox *) ") + ["endmodule", ""])

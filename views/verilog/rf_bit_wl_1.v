@@ -16,7 +16,7 @@ module rf_bit_wl_1 (
     always @* begin
         if (WL & !WLB)
             stored = D;
-        else if (WL | !WLB)
+        else if ((WL | !WLB) & (D !== stored))
             stored = 1'bx;
     end
 

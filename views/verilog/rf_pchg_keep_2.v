@@ -10,6 +10,9 @@ module rf_pchg_keep_2 (
     output wire Y
 );
 
+    // BL is wired to the rf_rdpd drains, whose strong 0 beats the keeper
+    assign BL = PCHB ? 1'bz : 1'b1;
+    assign (weak1, weak0) BL = Y ? 1'bz : 1'b1;
     assign Y = !BL;
 
 endmodule
