@@ -77,4 +77,39 @@ def views(cell, mag_text, command):
         lef_text = lef.read_text()
         if f"MACRO {cell}\n" not in lef_text:
             raise MagicError(f"{lef.name} has no macro {cell}")
-        return f"# {command}\n" + lef_text, gds.read_bytes()
+        return f"# {command}\n" + with_cuts(lef_text, cell, mag_text), gds.read_bytes()
+
+
+def mcon_rects(mag_text):
+    """The mcon cuts of a .mag, in um."""
+    scale = 0.01
+    rects, inside = [], False
+    for line in mag_text.splitlines():
+        if line.startswith("magscale "):
+            numerator, denominator = (int(word) for word in line.split()[1:3])
+            scale = 0.01 * numerator / denominator
+        elif line.startswith("<< "):
+            inside = line == "<< viali >>"
+        elif inside and line.startswith("rect "):
+            rects.append(tuple(int(word) * scale for word in line.split()[1:5]))
+    return rects
+
+
+def with_cuts(lef_text, cell, mag_text):
+    """Magic's LEF with every mcon of the cell as an obstruction.
+
+    Magic writes no cut layer, so without these the block router drops its own
+    mcon on a pin's li1 within mcon.2's 0.19 um of a cut it cannot see."""
+    rects = mcon_rects(mag_text)
+    if not rects:
+        return lef_text
+    layer = ["      LAYER mcon ;"]
+    layer += [f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;" for x0, y0, x1, y1 in rects]
+    lines = lef_text.splitlines()
+    end = lines.index(f"END {cell}")
+    if "  OBS" in lines[:end]:
+        close = max(index for index in range(end) if lines[index] == "  END")
+        lines[close:close] = layer
+    else:
+        lines[end:end] = ["  OBS"] + layer + ["  END"]
+    return "\n".join(lines) + "\n"
