@@ -74,6 +74,28 @@ def library(arguments):
     return DRAWN
 
 
+def block(arguments):
+    from .block import command
+    return command.run(arguments, say)
+
+
+def whole(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is not a whole number")
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is below 1")
+    return value
+
+
+def percent(text):
+    value = whole(text)
+    if value > 99:
+        raise argparse.ArgumentTypeError(f"{text} is over 99")
+    return value
+
+
 def parser():
     top = Parser(prog="furrow")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -88,6 +110,20 @@ def parser():
     every.add_argument("--out", default="build/views", help="folder for mag cdl lef verilog")
     every.add_argument("--gds", default="build/gds", help="folder for CELL.gds")
     every.set_defaults(run=library)
+
+    routed = commands.add_parser("block", help="route rf8x4 and hd8x4 and compare them")
+    routed.add_argument("--utilisation", type=percent, default=70,
+                        help="core utilisation in percent, 70 unless given")
+    routed.add_argument("--jobs", type=whole, default=None,
+                        help="NUM_CORES of the flow, the cores this process may use unless given")
+    routed.add_argument("--out", default="build/block", help="run folder")
+    routed.add_argument("--views", default="views", help="folder of the library's views")
+    routed.add_argument("--report", default="reports/block.md", help="report written")
+    routed.add_argument("--timeout", type=whole, default=3600,
+                        help="seconds after which a stuck flow run fails")
+    routed.add_argument("--count", metavar="ODB",
+                        help="only count the masters of a routed database")
+    routed.set_defaults(run=block)
     return top
 
 

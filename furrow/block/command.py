@@ -1,0 +1,169 @@
+# ----------------------------------------------------------------------------
+# command.py: furrow block
+# ----------------------------------------------------------------------------
+
+import shutil
+import subprocess
+from pathlib import Path
+
+from .. import magic
+from . import flow, measure, report, sim
+
+BUILT = 0
+FAILED = 1
+BAD_INPUT = 2
+
+# named instances of each file: storage, read and word driver cells
+ARRAY = {
+    "rf8x4": flow.library_cells(),
+    "hd8x4": ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__ebufn_2", "sky130_fd_sc_hd__buf_4"],
+}
+
+
+def version():
+    try:
+        run = subprocess.run(["openroad", "-version"], capture_output=True, text=True,
+                             timeout=60, stdin=subprocess.DEVNULL)
+    except (OSError, subprocess.TimeoutExpired):
+        return "OpenROAD of unknown version"
+    words = run.stdout.split()
+    return f"OpenROAD {words[0]}" if run.returncode == 0 and words else "OpenROAD of unknown version"
+
+
+def count_only(odb, say):
+    """Masters of an existing database; 1 when a library cell is missing."""
+    if not Path(odb).is_file():
+        say(f"furrow block: no {odb}")
+        return BAD_INPUT
+    try:
+        counts = measure.count(odb)
+    except measure.MeasureError as error:
+        say(f"furrow block: {error}")
+        return FAILED
+    for master, (number, _, _) in sorted(counts.masters.items()):
+        print(f"{master:<40} {number:>5}")
+    absent = measure.missing(counts, flow.library_cells())
+    if absent:
+        say(f"furrow block: {odb} lacks {' '.join(absent)}")
+        return FAILED
+    return BUILT
+
+
+def utilisations(first):
+    """The utilisations tried for the comparison file, densest first."""
+    return [first] + [value for value in flow.FALLBACK if value < first]
+
+
+def densest_clean(values, attempt, say):
+    """The first of values at which attempt routes with no violation.
+
+    attempt returns the DRC count and what was built, or raises FlowError.
+    Gives what was built (None when nothing routed clean) and the values
+    that did not route clean."""
+    tried = []
+    for value in values:
+        try:
+            drc, built = attempt(value)
+        except flow.FlowError as error:
+            say(f"furrow block: {error}")
+            tried.append(value)
+            continue
+        if drc == 0:
+            return built, tried
+        say(f"furrow block: hd8x4 at {value}% leaves {drc} DRC violations")
+        tried.append(value)
+    return None, tried
+
+
+def finish(design, times, views_folder, say):
+    """Counts, routing figures and the testbench of one routed design."""
+    counts = measure.count(design.results / "6_final.odb")
+    route = measure.route_metrics(design.logs / "5_2_route.json")
+    instances = [name for name in ("u_bit", "u_rd", "u_wl", "u_rwl", "u_pchg", "u_merge")]
+    iterations, notes = measure.router_log(design.logs / "5_2_route.log", instances)
+    sources = [design.results / "6_final.v"]
+    if design.name == "rf8x4":
+        sources += sim.furrow_models(views_folder)
+    verdict = sim.simulate(design.name, sources, design.folder / "tb", gate_level=True)
+    say(f"furrow block: {design.name} testbench {verdict.reads} reads, {verdict.wrong} wrong")
+    return report.Built(design.name, design.utilisation, counts,
+                        measure.areas(counts, ARRAY[design.name]), route, iterations,
+                        notes, times, verdict, ARRAY[design.name])
+
+
+def run(arguments, say):
+    if arguments.count:
+        return count_only(arguments.count, say)
+
+    try:
+        home = flow.flow_home()
+        flow.tools()
+        magic.find()
+        sim.kit_models()
+        views_folder = Path(arguments.views).resolve()
+        sim.furrow_models(views_folder)
+        out = Path(arguments.out).resolve()
+        out.mkdir(parents=True, exist_ok=True)
+    except (flow.BadInput, magic.MagicError, OSError) as error:
+        say(f"furrow block: {error}")
+        return BAD_INPUT
+
+    jobs = arguments.jobs or flow.cores()
+    timeout = arguments.timeout
+    blocks = []
+    status = BUILT
+    try:
+        lefs, gds = flow.cell_views(out, views_folder)
+
+        design = flow.Design("rf8x4", arguments.utilisation, out / "rf8x4")
+        design.folder.mkdir(parents=True, exist_ok=True)
+        times = flow.build(home, design, flow.rf8x4(design, lefs, gds), jobs, timeout, say)
+        for suffix in ("odb", "gds"):
+            shutil.copyfile(design.results / f"6_final.{suffix}", out / f"6_final.{suffix}")
+        built = finish(design, times, views_folder, say)
+        absent = measure.missing(built.counts, flow.library_cells())
+        if absent:
+            say(f"furrow block: rf8x4 lacks {' '.join(absent)}")
+            status = FAILED
+        if built.route["drc"] != 0:
+            say(f"furrow block: rf8x4 has {built.route['drc']} DRC violations after routing")
+            status = FAILED
+        blocks.append(built)
+
+        def attempt(utilisation):
+            design = flow.Design("hd8x4", utilisation, out / "hd8x4")
+            design.folder.mkdir(parents=True, exist_ok=True)
+            path = flow.hd8x4(design, home, timeout)
+            times = flow.build(home, design, path, jobs, timeout, say)
+            drc = measure.route_metrics(design.logs / "5_2_route.json")["drc"]
+            return drc, (design, times)
+
+        chosen, tried = densest_clean(utilisations(arguments.utilisation), attempt, say)
+        if chosen is None:
+            say(f"furrow block: hd8x4 routed clean at none of "
+                f"{', '.join(str(value) for value in tried)}%")
+            return FAILED
+        design, times = chosen
+        built = finish(design, times, views_folder, say)
+        built.tried = tried
+        blocks.append(built)
+    except (flow.FlowError, measure.MeasureError, sim.SimError) as error:
+        say(f"furrow block: {error}")
+        return FAILED
+    except (flow.BadInput, magic.MagicError) as error:
+        say(f"furrow block: {error}")
+        return BAD_INPUT
+
+    for built in blocks:
+        if built.verdict.wrong:
+            say(f"furrow block: {built.name} read {built.verdict.wrong} words wrong")
+            status = FAILED
+
+    text = report.write(blocks, jobs, version())
+    target = Path(arguments.report)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    partial = target.with_name(target.name + ".part")
+    partial.write_text(text)
+    partial.replace(target)
+    print(f"furrow block: {target} written")
+    return status
