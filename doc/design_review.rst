@@ -276,7 +276,13 @@ finding's failing case, its severity, the fix and what covers it now or the step
        places two met1 tracks (0.68 um) apart.
      - The generator checks every finished cell against the rule and refuses one that breaks it.
        The pin tests hold the rule just past each limit and read the committed LEF and layout of
-       every library cell. The routed block's router log comes with the block (step 3).
+       every library cell. In the routed rf8x4 of ``furrow block`` (the block report, rf8x4
+       beside hd8x4, section 4) the detailed router counted 14, 20, 11 and 0 violations after
+       its four iterations and gave no pin access warning on a furrow instance. The first routed
+       block showed one more fault. Magic's LEF carries no cut layer, so the router put its own
+       mcon on the li1 of BL in rf_pchg_keep_2 0.09 um from the cell's mcon, which sign-off's
+       routed check found as mcon.2. Every mcon of a cell is now an obstruction in its LEF, and
+       the same check finds no violation.
    * - 16
      - BL capacitance measured with PCHB high includes the live keeper. At tt_025C_1v80 a ramped
        BL read 1.86 fF with the keeper's gate tied off, but 1.42 to 5.07 fF with it live,

@@ -79,6 +79,7 @@ The commands below are installed in the venv as `furrow`.
 |-----------------------------------------|--------------------------------------------------------|
 | `furrow gen FAMILY --drive N --out DIR` | DIR/CELL.mag, CELL.cdl, CELL.v and CELL.lef            |
 | `furrow views --out DIR`                | DIR/mag, cdl, lef and verilog, and build/gds/CELL.gds  |
+| `furrow block`                          | build/block/6_final.odb and .gds, and reports/block.md |
 
 CELL is FAMILY_N, such as rf_rdpd_1. `furrow gen` writes its four files under
 temporary names and renames them only when all four are ready, so a failed run
@@ -96,6 +97,15 @@ The exit codes are the same for both commands.
 A bad input is an unknown family, a drive that is not a whole number from 1,
 a drive that the table cannot scale to, an --out folder that cannot be written,
 or Magic missing from PATH.
+
+`furrow block` routes the register file of section 6 and its comparison file,
+runs the testbench on each routed netlist and writes the report. It exits 1
+when a stage fails, when rf8x4 lacks a library cell or leaves a routing
+violation, when a read returns a wrong bit, or when a report cannot be read,
+and 2 on a bad option or a missing tool, file or $FLOW_HOME. Each flow stage
+prints a line when it starts and its wall time when it ends, and a failed stage
+names its log. `furrow block --count ODB` only counts the masters of a routed
+database and exits 1 when a library cell is missing from it.
 
 ## 5. Views
 
@@ -116,9 +126,60 @@ comment in its own syntax. The .mag files are the exception. Magic reads
 `magic` as the first line of a layout, so a .mag file carries no comment.
 
 The LEF takes its class CORE, site unithd and symmetry X Y from the properties
-of the .mag file.
+of the .mag file. Magic writes no cut layer, so furrow adds every mcon of the
+cell to the LEF as an obstruction. Without them the block router put its own
+mcon 0.09 um from a cell's mcon, where mcon.2 asks 0.19 um.
 
-## 6. Sign-off
+## 6. Block
+
+rf8x4 is a register file of eight words of four bits built from the library
+cells. Its source netlist block/rf8x4.v is written by
+`python3 -m furrow.block.sources block` and holds the decoders as RTL and the
+cells as named instances. The ports are below.
+
+| port        | direction | function                                               |
+|-------------|-----------|--------------------------------------------------------|
+| we          | input     | writes wdata to word waddr while high                  |
+| waddr[2:0]  | input     | word written                                           |
+| wdata[3:0]  | input     | data written                                           |
+| re          | input     | read enable, U of each rf_rmerge4_1                    |
+| raddr[2:0]  | input     | word read while pchb is high                           |
+| pchb        | input     | precharges the bitlines and rf_rmerge4_1 while low     |
+| evalb       | input     | drives rdata while low; never low while pchb is low    |
+| rdata[3:0]  | output    | word read, low while evalb is high                     |
+
+Each bit is one rf_bit_wl_1 and one rf_rdpd_1. Each column has two local
+bitlines of four words, each held by one rf_pchg_keep_2, whose Y outputs meet
+in N and E of one rf_rmerge4_1. rf_wlbuf_4 drives each write and read
+wordline, and an hd inverter gives WLB from WL. block/hd8x4.v is the same file
+from sky130_fd_sc_hd__dlxtp_1 and sky130_fd_sc_hd__ebufn_2 alone.
+
+`furrow block` takes both through OpenROAD-flow-scripts on the sky130hd
+platform at 70% core utilisation, with OR_SEED 1, and simulates each routed
+netlist with tests/cases/rf8x4_tb.v in Icarus Verilog. The testbench writes
+every word with its own pattern, reads each back, and does the same with all
+zeros, all ones and a checkerboard. In the run that wrote the committed block
+report (`furrow block` on 8 cores), rf8x4 and hd8x4 both routed with no
+violation, and the table below is taken from it.
+
+| figure                      | rf8x4  | hd8x4  |
+|-----------------------------|--------|--------|
+| core area, um2              | 1301.2 | 1366.3 |
+| storage and read cells, um2 | 785.75 | 960.92 |
+| area per bit, um2           | 24.55  | 30.03  |
+| routed wire length, um      | 1732   | 1764   |
+
+The storage and read cells include the word drivers. The furrow bit with its
+read port takes 13.76 um2 against 26.27 um2, but the bitline keepers, the
+merge cells and sixteen rf_wlbuf_4 add 10.79 um2 a bit, so the file as a whole
+saves 18% of that area and 5% of its core.
+
+The flow skips repair after global routing (SKIP_INCREMENTAL_REPAIR), because
+OpenROAD's repair_design stops with RSZ-0074 on a net whose pins are all
+inouts, as each local bitline is. The furrow cells have no Liberty yet, so
+OpenROAD places and routes them as boxes and no path through them is timed.
+
+## 7. Sign-off
 
 The project's sign-off tool is the machine's `signoff` command, run on
 signoff/furrow.toml. A library is signed off only when the last line of
@@ -126,22 +187,25 @@ signoff/furrow.toml. A library is signed off only when the last line of
 of signoff/pending, and while they stand the verdict is SIGNOFF OPEN, which
 .ci/run accepts. .ci/run prints signoff/pending last.
 
-## 7. Machine tools
+## 8. Machine tools
 
 The project uses the tools below from the machine and installs none of them.
 
-| tool          | used for                                      |
-|---------------|-----------------------------------------------|
-| Magic 8.3     | LEF and GDS from each .mag file               |
-| netgen        | LVS, run by `signoff`                         |
-| ngspice       | the benches, run by `signoff`                 |
-| `signoff`     | every sign-off check                          |
-| $PDK_ROOT     | the sky130A kit and its Magic start-up file   |
+| tool            | used for                                    |
+|-----------------|---------------------------------------------|
+| Magic 8.3       | LEF and GDS from each .mag file             |
+| netgen          | LVS, run by `signoff`                       |
+| ngspice         | the benches, run by `signoff`               |
+| `signoff`       | every sign-off check                        |
+| $PDK_ROOT       | the sky130A kit and its Magic start-up file |
+| $FLOW_HOME      | OpenROAD-flow-scripts, for `furrow block`   |
+| Yosys, OpenROAD | synthesis, place and route of the block     |
+| Icarus Verilog  | the block's testbench                       |
 
 Magic runs in batch with the kit's start-up file
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc.
 
-## 8. Python packages
+## 9. Python packages
 
 The package needs Python 3.11 and imports only its standard library. A package
 joins pyproject.toml in the commit whose code first imports it. The tests take
