@@ -378,11 +378,12 @@ EVERY_STAGE = [("1", "synth"), ("2_1", "floorplan"), ("3_3", "place_gp"), ("4_1"
                ("5_2", "route"), ("6", "report")]
 
 
-def test_step_stages():
-    assert flow.step_stage("Running detail_route.tcl, stage 5_2_route") == "route"
-    assert flow.step_stage("Running final_report.tcl, stage 6_report") == "finish"
-    assert flow.step_stage("synth.sh synth.tcl /w/logs/sky130hd/rf8x4/base/1_2_yosys.log") == "synth"
-    assert flow.step_stage("Report metrics stage 5, global route...") is None
+def test_steps_of_the_flow_output():
+    assert flow.step_of("Running detail_route.tcl, stage 5_2_route") == ("5_2_route", "route")
+    assert flow.step_of("Running final_report.tcl, stage 6_report") == ("6_report", "finish")
+    assert flow.step_of("synth.sh synth.tcl /w/logs/sky130hd/rf8x4/base/1_2_yosys.log") == \
+        ("1_2_yosys", "synth")
+    assert flow.step_of("Report metrics stage 5, global route...") is None
 
 
 def test_every_stage_is_timed(tmp_path):
@@ -404,3 +405,9 @@ def test_a_stage_missing_from_the_output_fails(tmp_path):
     home, design, path = stand_in(tmp_path, EVERY_STAGE[:3] + EVERY_STAGE[4:])
     with pytest.raises(flow.FlowError, match="no cts stage"):
         flow.build(home, design, path, 1, 60, lambda _: None)
+
+
+def test_core_area_per_bit_is_the_core_over_32():
+    for core, per_bit in zip(reported("core area, um2"), reported("core area per bit, um2")):
+        assert per_bit == pytest.approx(core / 32, abs=0.01)
+

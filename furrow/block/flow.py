@@ -22,7 +22,7 @@ STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 TOOLS = ["make", "yosys", "openroad", "iverilog", "vvp"]
 
 # a step's log or its announcement in the flow's output, 2_1_floorplan
-STEP = re.compile(r"(?:Running \S+\.tcl, stage (\d)_\w+|/logs/\S+/(\d)_\w+\.log\b)")
+STEP = re.compile(r"(?:Running \S+\.tcl, stage ((\d)_\w+)|/logs/\S+/((\d)_\w+)\.log\b)")
 SEED = 1
 
 # utilisations tried for the comparison file, densest first
@@ -176,12 +176,15 @@ def newest_log(design):
     return logs[-1] if logs else None
 
 
-def step_stage(line):
-    """The stage of a step that the flow's output starts, or None."""
+def step_of(line):
+    """The step that a line of the flow's output starts, as (step, stage),
+    or None."""
     match = STEP.search(line)
     if not match:
         return None
-    return STAGES[int(match.group(1) or match.group(2)) - 1]
+    step = match.group(1) or match.group(3)
+    return step, STAGES[int(match.group(2) or match.group(4)) - 1]
+
 
 
 def build(home, design, path, jobs, timeout, say):
@@ -194,7 +197,7 @@ def build(home, design, path, jobs, timeout, say):
     command = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={path}",
                f"NUM_CORES={jobs}", STAGES[-1]]
     out = design.folder / "make.log"
-    times, current, since = {}, None, time.monotonic()
+    times, current, step, since = {}, None, None, time.monotonic()
     started = since
 
     def close(now):
@@ -211,8 +214,11 @@ def build(home, design, path, jobs, timeout, say):
         try:
             for line in process.stdout:
                 sink.write(line)
-                stage = step_stage(line)
-                if stage is None or stage == current:
+                found = step_of(line)
+                if found is None:
+                    continue
+                step, stage = found
+                if stage == current:
                     continue
                 if current is not None and STAGES.index(stage) < STAGES.index(current):
                     continue
@@ -227,7 +233,9 @@ def build(home, design, path, jobs, timeout, say):
     if time.monotonic() - started >= timeout:
         raise FlowError(f"{design.name} took over {timeout} s, see {out}")
     if returned != 0:
-        log = newest_log(design) or out
+        log = design.logs / f"{step}.log" if step else None
+        if log is None or not log.is_file():
+            log = newest_log(design) or out
         raise FlowError(f"{design.name} {current or 'flow'} failed (make exit {returned}), "
                         f"see {log}")
     close(time.monotonic())
