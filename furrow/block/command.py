@@ -20,6 +20,10 @@ ARRAY = {
 }
 
 
+# prefix of the named instances; the flow's own start otherwise
+NAMED = ("u_",)
+
+
 def version():
     try:
         run = subprocess.run(["openroad", "-version"], capture_output=True, text=True,
@@ -79,8 +83,7 @@ def finish(design, times, views_folder, say):
     """Counts, routing figures and the testbench of one routed design."""
     counts = measure.count(design.results / "6_final.odb")
     route = measure.route_metrics(design.logs / "5_2_route.json")
-    instances = [name for name in ("u_bit", "u_rd", "u_wl", "u_rwl", "u_pchg", "u_merge")]
-    iterations, notes = measure.router_log(design.logs / "5_2_route.log", instances)
+    iterations, notes = measure.router_log(design.logs / "5_2_route.log", NAMED)
     sources = [design.results / "6_final.v"]
     if design.name == "rf8x4":
         sources += sim.furrow_models(views_folder)
