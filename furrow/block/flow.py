@@ -51,10 +51,6 @@ class Design:
     def logs(self):
         return self.folder / "logs" / PLATFORM / self.name / "base"
 
-    @property
-    def reports(self):
-        return self.folder / "reports" / PLATFORM / self.name / "base"
-
 
 def flow_home():
     """$FLOW_HOME with its Makefile, or BadInput."""
