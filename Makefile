@@ -6,7 +6,7 @@ PYTHON3 ?= python3.11
 VENV    := .venv
 FURROW  := $(VENV)/bin/furrow
 
-.PHONY: views update-views block test install
+.PHONY: views update-views lib block test install
 
 # views of the library cells
 views: $(FURROW)
@@ -15,6 +15,10 @@ views: $(FURROW)
 # committed views, rewritten in place
 update-views: $(FURROW)
 	$(FURROW) views --out views
+
+# Liberty of every cell at the specification's corners
+lib: $(FURROW)
+	$(FURROW) lib
 
 # rf8x4 and hd8x4 routed, simulated and reported
 block: $(FURROW)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 
 from . import magic, views
@@ -79,6 +80,11 @@ def block(arguments):
     return command.run(arguments, say)
 
 
+def characterise(arguments):
+    from .lib import command
+    return command.run(arguments, say)
+
+
 def whole(text):
     try:
         value = int(text)
@@ -124,6 +130,20 @@ def parser():
     routed.add_argument("--count", metavar="ODB",
                         help="only count the masters of a routed database")
     routed.set_defaults(run=block)
+
+    timing = commands.add_parser("lib", help="characterise every library cell into Liberty")
+    timing.add_argument("--corners", default="tt_025C_1v80,ss_n40C_1v60,ff_125C_1v95",
+                        help="corners, comma separated; the specification's three unless given")
+    timing.add_argument("-j", "--jobs", type=whole, default=os.cpu_count() or 1,
+                        help="(cell, corner) jobs at once, one ngspice process each")
+    timing.add_argument("--out", default="lib", help="folder for CORNER/furrow_CORNER.lib")
+    timing.add_argument("--work", default="build/lib", help="run folders and extracted netlists")
+    timing.add_argument("--views", default="views", help="folder of the library's views")
+    timing.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")
+    timing.add_argument("--cell", action="append", help="only this cell; may be repeated")
+    timing.add_argument("--timeout", type=whole, default=3600,
+                        help="seconds after which one job's ngspice fails")
+    timing.set_defaults(run=characterise)
     return top
 
 

@@ -10,13 +10,14 @@ from pathlib import Path
 
 from conftest import ROOT
 
+from furrow.lib import spice
+
 BENCHES = ROOT / "benches"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 TIMEOUT = 300
 
-# sign-off's start-up lines for sky130
-STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+STARTUP = spice.STARTUP
+PROCESSES = spice.PROCESSES
 
 
 class DeckError(Exception):
@@ -24,31 +25,12 @@ class DeckError(Exception):
 
 
 def models(process):
-    """The cards of the kit's combined model section for one process, with
-    whole paths."""
-    if process not in PROCESSES:
-        raise DeckError(f"process {process!r} is not one of {' '.join(PROCESSES)}")
-    if "PDK_ROOT" not in os.environ:
-        raise DeckError("PDK_ROOT is not set, so the kit's models cannot be found")
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not library.exists():
-        raise DeckError(f"no model library at {library}")
-
-    # The section's own includes, since ngspice takes seconds to scan the whole
-    # library for a .lib card.
-    section = re.search(rf"^\.lib {process}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
-    if section is None:
-        raise DeckError(f"{library} has no section {process}")
-    cards = []
-    for line in section.group(1).splitlines():
-        if line.startswith(".include "):
-            name = line.split()[1].strip("\"'")
-            cards.append(f".include {library.parent / name}")
-        elif line.startswith(".lib "):
-            raise DeckError(f"section {process} of {library} calls another section")
-        elif line.startswith("."):
-            cards.append(line)
-    return "\n".join(cards)
+    """The kit's combined model section for one process, as furrow lib
+    loads it."""
+    try:
+        return spice.models(process)
+    except spice.SpiceError as error:
+        raise DeckError(str(error))
 
 
 def compose(deck, cells, vdd, temp, process=None):

@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------------
+# spice.py: corners, kit models and one ngspice session
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+KIT = "sky130A"
+
+# sign-off's start-up lines for sky130
+STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
+
+# the arcs' accuracy, as sign-off simulates them
+OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+CORNER = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d{2,3})C_(\d)v(\d{2})$")
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+
+
+class SpiceError(Exception):
+    """ngspice is missing or failed, a model is missing, or a figure is absent."""
+
+
+class BadCorner(Exception):
+    """A corner name that is not PROCESS_TEMP_VOLTS of the kit."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+
+def corner(name):
+    """tt_025C_1v80 as its process, temperature and supply."""
+    found = CORNER.match(name)
+    if found is None:
+        raise BadCorner(f"corner {name!r} is not PROCESS_TEMPC_VOLTS with a process of "
+                        f"{' '.join(PROCESSES)}, as in tt_025C_1v80")
+    process, minus, degrees, volts, hundredths = found.groups()
+    temp = -int(degrees) if minus else int(degrees)
+    return Corner(name, process, float(temp), int(volts) + int(hundredths) / 100)
+
+
+def models(process, kit=KIT):
+    """The cards of the kit's combined model section for one process, with
+    whole paths."""
+    if process not in PROCESSES:
+        raise SpiceError(f"process {process!r} is not one of {' '.join(PROCESSES)}")
+    if "PDK_ROOT" not in os.environ:
+        raise SpiceError("PDK_ROOT is not set, so the kit's models cannot be found")
+    library = Path(os.environ["PDK_ROOT"]) / kit / "libs.tech/combined/sky130.lib.spice"
+    if not library.exists():
+        raise SpiceError(f"no model library at {library}")
+
+    # The section's own includes, since ngspice takes seconds to scan the whole
+    # library for a .lib card.
+    section = re.search(rf"^\.lib {process}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if section is None:
+        raise SpiceError(f"{library} has no section {process}")
+    cards = []
+    for line in section.group(1).splitlines():
+        if line.startswith(".include "):
+            name = line.split()[1].strip("\"'")
+            cards.append(f".include {library.parent / name}")
+        elif line.startswith(".lib "):
+            raise SpiceError(f"section {process} of {library} calls another section")
+        elif line.startswith("."):
+            cards.append(line)
+    return "\n".join(cards)
+
+
+def figures(text, wanted=()):
+    """{name: value} of the 'name = number' lines ngspice printed. A garbled
+    value, or a wanted name that is absent, is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match is None:
+            continue
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise SpiceError(f"ngspice printed {line.strip()!r}")
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        failed = re.findall(r"^.*\bfailed!?\s*$", text, re.M)
+        hint = f" ({failed[0].strip()})" if failed else ""
+        raise SpiceError(f"ngspice gave no value for {', '.join(missing[:3])}"
+                         f"{' and more' if len(missing) > 3 else ''}{hint}")
+    return found
+
+
+def run(deck, folder, wanted=(), timeout=3600):
+    """Runs one deck in its own folder with one thread; {name: value}."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
+    try:
+        done = subprocess.run([program, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, stdin=subprocess.DEVNULL, env=environment)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice took over {timeout} s in {folder}")
+    said = done.stdout + "\n" + done.stderr
+    (folder / "run.out").write_text(said)
+    # A measure that finds no crossing says Error too; its figure is then
+    # missing, which the caller judges.
+    errors = [line for line in said.splitlines()
+              if re.match(r"\s*Error\b", line) and not re.match(r"\s*Error: measure\b", line)]
+    if done.returncode != 0 or errors:
+        line = errors[0] if errors else said[-300:]
+        raise SpiceError(f"ngspice failed in {folder}: {line.strip()}")
+    return figures(said, wanted)

@@ -1,0 +1,45 @@
+rf_pchg_keep_2 PCHB falling to Y falling with BL discharged
+* ----------------------------------------------------------------------------
+* lib_pchb_y_plain.sp: one point of the PCHB to Y arc as a plain transient
+* ----------------------------------------------------------------------------
+* BL carries sixteen rf_rdpd_1 with A high and 4 fF of wiring. PCHB is high,
+* READ discharges BL through two of them from 2 to 4 ns, and PCHB falls at
+* 7 ns with a 20-80% slew of 0.15 ns, a straight 0.25 ns ramp. Y drives
+* 0.006 pF. delay is from PCHB at 50% to Y at 50%.
+
+.param ramp=0.25n
+
+Vdd   VPWR 0 {vdd}
+Vss   VGND 0 0
+VP    PCHB 0 pwl(0 {vdd} {7n-ramp/2} {vdd} {7n+ramp/2} 0)
+VR    READ 0 pwl(0 0 2n 0 2.05n {vdd} 4n {vdd} 4.05n 0)
+Xkeep PCHB VGND VGND VPWR VPWR BL Y rf_pchg_keep_2
+Cwire BL 0 4f
+Cload Y 0 0.006p
+Xr1  VPWR READ VGND VGND VPWR VPWR BL rf_rdpd_1
+Xr2  VPWR READ VGND VGND VPWR VPWR BL rf_rdpd_1
+Xi3  VPWR VGND VGND VGND VPWR VPWR BL rf_rdpd_1
+Xi4  VPWR VGND VGND VGND VPWR VPWR BL rf_rdpd_1
+Xi5  VPWR VGND VGND VGND VPWR VPWR BL rf_rdpd_1
+Xi6  VPWR VGND VGND VGND VPWR VPWR BL rf_rdpd_1
+Xi7  VPWR VGND VGND VGND VPWR VPWR BL rf_rdpd_1
+Xi8  VPWR VGND VGND VGND VPWR VPWR BL rf_rdpd_1
+Xi9  VPWR VGND VGND VGND VPWR VPWR BL rf_rdpd_1
+Xi10 VPWR VGND VGND VGND VPWR VPWR BL rf_rdpd_1
+Xi11 VPWR VGND VGND VGND VPWR VPWR BL rf_rdpd_1
+Xi12 VPWR VGND VGND VGND VPWR VPWR BL rf_rdpd_1
+Xi13 VPWR VGND VGND VGND VPWR VPWR BL rf_rdpd_1
+Xi14 VPWR VGND VGND VGND VPWR VPWR BL rf_rdpd_1
+Xi15 VPWR VGND VGND VGND VPWR VPWR BL rf_rdpd_1
+Xi16 VPWR VGND VGND VGND VPWR VPWR BL rf_rdpd_1
+
+.tran 1p 12n
+
+.control
+run
+let half = 0.5*v(vpwr)[0]
+meas tran t_pchb when v(pchb)=$&half fall=1 from=6n
+meas tran t_y when v(y)=$&half fall=1 from=6n
+let delay = t_y - t_pchb
+echo "delay = $&delay"
+.endc

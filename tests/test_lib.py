@@ -1,0 +1,317 @@
+# ----------------------------------------------------------------------------
+# test_lib.py: the characteriser and its Liberty
+# ----------------------------------------------------------------------------
+
+import subprocess
+import tomllib
+
+import pytest
+from liberty.parser import parse_liberty
+
+import decks
+from conftest import CASES, ROOT
+from furrow.lib import bench, families, liberty, spice
+from furrow.lib.model import Arc, Cell, Pin, Table
+
+LIB = ROOT / "lib"
+EXTRACTED = ROOT / "build" / "extracted"
+STANDIN = CASES / "lib_standin.spice"
+NS, PF = 1e-9, 1e-12
+
+
+def library(corner):
+    return parse_liberty((LIB / corner / f"furrow_{corner}.lib").read_text())
+
+
+def cell_of(corner, name):
+    return library(corner).get_group("cell", name)
+
+
+def timing(cell, pin, related, kind):
+    for group in cell.get_group("pin", pin).get_groups("timing"):
+        if str(group["related_pin"]).strip('"') == related and str(group["timing_type"]).strip('"') == kind:
+            return group
+    raise AssertionError(f"no {kind} timing of {pin} from {related}")
+
+
+def grid(group, name):
+    table = group.get_group(name)
+    return table.get_array("index_1")[0], table.get_array("index_2")[0], table.get_array("values")
+
+
+def limits_corner(name):
+    limits = tomllib.loads((ROOT / "signoff" / "furrow.limits.toml").read_text())
+    return next(entry for entry in limits["corner"] if entry["name"] == name)
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    """The netlists that sign-off simulates, extracted afresh from the committed views."""
+    cells = ["rf_pchg_keep_2", "rf_rdpd_1", "rf_rmerge4_1"]
+    done = subprocess.run(["signoff", "extract", "signoff/furrow.toml", *cells], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {cell: (EXTRACTED / f"{cell}.spice").read_text() for cell in cells}
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+
+def test_figures_read():
+    assert spice.figures("ngspice 3 -> print d\nd = 1.5e-10\n", ["d"]) == {"d": 1.5e-10}
+
+
+def test_figures_garbled():
+    with pytest.raises(spice.SpiceError, match="printed"):
+        spice.figures("d = 1.5e-1o\n", ["d"])
+
+
+def test_figures_missing():
+    text = "a = 1\n meas tran b when v(y)=0.9 fall=1 failed!\n"
+    with pytest.raises(spice.SpiceError, match="no value for b .*failed"):
+        spice.figures(text, ["a", "b"])
+
+
+def test_edge_missing_mark():
+    with pytest.raises(families.CharacterisationError, match="x_u"):
+        families.edge_figures({"x_m": 2e-9, "x_l": 2.1e-9}, "x", 1e-9)
+
+
+def test_edge_of_no_length():
+    with pytest.raises(families.CharacterisationError, match="no length"):
+        families.edge_figures({"x_m": 2e-9, "x_l": 2e-9, "x_u": 2e-9}, "x", 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# corners and the command
+# ----------------------------------------------------------------------------
+
+def test_corner_names():
+    assert spice.corner("ss_n40C_1v60") == spice.Corner("ss_n40C_1v60", "ss", -40.0, 1.6)
+    assert spice.corner("ff_125C_1v95").vdd == pytest.approx(1.95)
+
+
+@pytest.mark.parametrize("name", ["xx_025C_1v80", "tt_025C_1v8", "tt_25C", "TT_025C_1V80"])
+def test_corner_unknown(name):
+    with pytest.raises(spice.BadCorner):
+        spice.corner(name)
+
+
+def test_command_unknown_corner(furrow):
+    done = furrow("lib", "--corners", "tt_025C_1v80,xx_025C_1v80", "--out", "build/lib_unknown")
+    assert done.returncode == 2
+    assert len(done.stderr.strip().splitlines()) == 1 and "xx_025C_1v80" in done.stderr
+
+
+def test_command_nokit(furrow):
+    done = furrow("lib", "--corners", "tt_025C_1v80", "--kit", "nokit", "--out", "build/lib_nokit")
+    assert done.returncode == 2
+    assert "nokit" in done.stderr and len(done.stderr.strip().splitlines()) == 1
+
+
+def test_command_unknown_cell(furrow):
+    done = furrow("lib", "--corners", "tt_025C_1v80", "--cell", "rf_rmerge4_9", "--out", "build/lib_cell")
+    assert done.returncode == 2 and "rf_rmerge4_9" in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# sources
+# ----------------------------------------------------------------------------
+
+def test_ramp_centred():
+    found = bench.points(0, [bench.Edge("a", 1e-9, 1, 0.06e-9)], 1.8)
+    assert found == [(0.0, 0.0), pytest.approx((0.95e-9, 0.0)), pytest.approx((1.05e-9, 1.8))]
+
+
+def test_edges_overlap():
+    edges = [bench.Edge("a", 1e-9, 1, 0.6e-9), bench.Edge("a", 1.2e-9, 0, 0.6e-9)]
+    with pytest.raises(ValueError, match="overlaps"):
+        bench.points(0, edges, 1.8)
+
+
+# ----------------------------------------------------------------------------
+# the slowest side state
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_both_orders(order):
+    states = [(120e-12, 40e-12), (180e-12, 30e-12)]
+    if order:
+        states.reverse()
+    assert states[families.slowest(states)] == (180e-12, 30e-12)
+
+
+def test_slowest_none():
+    with pytest.raises(families.CharacterisationError):
+        families.slowest([])
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_tables_take_slowest_state(slower):
+    """Two side states whose delays are swapped: the table holds the slower
+    one's delay and slew at every point, in either order."""
+    corner = spice.corner("tt_025C_1v80")
+    family = families.PrechargeKeeper("rf_pchg_keep_2", corner, {"rf_pchg_keep_2": STANDIN}, 11.26)
+    states = [[{"pchb": 1, "bl": 1}], [{"pchb": 0, "bl": 1}]]
+    steps = family.delay_tables("br", states, {"bl": 0}, "y", True, "y",
+                                slews=[0.01 * NS, 0.1 * NS], loads=[0.001 * PF])
+    trials = next(steps)
+    figures = {}
+    for trial in trials:
+        state = int(trial.name.split("_")[1])
+        at = next(edge.at for edge in trial.edges if edge.pin == "bl")
+        delay, slew = ((200e-12, 50e-12) if state == slower else (100e-12, 70e-12))
+        figures |= {f"{trial.name}_m": at + delay, f"{trial.name}_l": at + delay - slew / 2,
+                    f"{trial.name}_u": at + delay + slew / 2}
+    with pytest.raises(StopIteration) as done:
+        steps.send(figures)
+    tables = done.value.value
+    assert tables["cell_rise"].values == [[pytest.approx(200e-12)], [pytest.approx(200e-12)]]
+    assert tables["rise_transition"].values == [[pytest.approx(50e-12)], [pytest.approx(50e-12)]]
+
+
+# ----------------------------------------------------------------------------
+# constraint search
+# ----------------------------------------------------------------------------
+
+def rows(gaps, works, grows):
+    return list(zip(gaps, works, grows))
+
+
+def test_boundary_between_rows():
+    """Push-out 1.3 at 100 ps and 1.0 at 200 ps: 1.1 lies two thirds of the
+    way, at 166.7 ps."""
+    found = rows([0, 100e-12, 200e-12, 300e-12], [False, False, True, True],
+                 [float("inf"), 1.3, 1.0, 1.0])
+    span, value = families.boundary(found, "setup", 1.0, 0.0)
+    assert span == (100e-12, 200e-12)
+    assert value == pytest.approx(166.7e-12, abs=0.1e-12)
+
+
+def test_boundary_just_past_shortest():
+    """Every gap works, down to the shortest tried: the limit lies outside
+    the search, which must fail rather than report that gap."""
+    found = rows([-100e-12, 0, 100e-12], [True, True, True], [0.0, 0.0, 0.0])
+    with pytest.raises(families.CharacterisationError, match="shortest"):
+        families.boundary(found, "hold", None, 0.0)
+
+
+def test_boundary_just_past_longest():
+    found = rows([-100e-12, 0, 100e-12], [False, False, False], [0.5, 0.4, 0.3])
+    with pytest.raises(families.CharacterisationError, match="longest"):
+        families.boundary(found, "hold", None, 0.0)
+
+
+def test_boundary_lost_value():
+    """The last failing gap lost its value, so there is nothing to place
+    between: the first working gap stands."""
+    found = rows([0, 100e-12, 200e-12], [False, True, True], [float("inf"), 1.05, 1.0])
+    assert families.boundary(found, "setup", 1.0, 0.0) == ((0, 100e-12), 100e-12)
+
+
+# ----------------------------------------------------------------------------
+# Liberty text
+# ----------------------------------------------------------------------------
+
+def small_cell():
+    tables = {"cell_rise": Table(families.DELAY, [0.01 * NS, 0.1 * NS], [0.001 * PF, 0.01 * PF],
+                                 [[20e-12, 40e-12], [30e-12, 55e-12]]),
+              "rise_transition": Table(families.DELAY, [0.01 * NS, 0.1 * NS], [0.001 * PF, 0.01 * PF],
+                                       [[10e-12, 30e-12], [15e-12, 35e-12]])}
+    pins = [Pin("A", "input", rise_capacitance=1.0e-15, fall_capacitance=1.2e-15,
+                attributes={"min_pulse_width_low": 0.25 * NS}),
+            Pin("X", "output", function="A", max_capacitance=0.01 * PF)]
+    arcs = [Arc("X", "A", "combinational", "positive_unate", tables),
+            Arc("A", "B", "hold_falling", None, {"fall_constraint": 0.0})]
+    return Cell("rf_stand_in_1", 2.5, pins, arcs)
+
+
+def test_liberty_read_back():
+    """Written in ns and pF, read back with liberty-parser."""
+    text = liberty.library("furrow_tt_025C_1v80", spice.corner("tt_025C_1v80"), [small_cell()], "furrow lib")
+    assert text.splitlines()[0] == "/* furrow lib */"
+    cell = parse_liberty(text).get_group("cell", "rf_stand_in_1")
+    a = cell.get_group("pin", "A")
+    assert float(a["capacitance"]) == pytest.approx(0.0011)
+    assert float(a["rise_capacitance"]) == pytest.approx(0.001)
+    assert float(a["min_pulse_width_low"]) == pytest.approx(0.25)
+    arc = timing(cell, "X", "A", "combinational")
+    index_1, index_2, values = grid(arc, "cell_rise")
+    assert list(index_1) == [0.01, 0.1] and list(index_2) == [0.001, 0.01]
+    assert values[1][1] == pytest.approx(0.055)
+
+
+# ----------------------------------------------------------------------------
+# figures that sign-off does not simulate again, against second runs
+# ----------------------------------------------------------------------------
+
+def test_bl_capacitance_keeper_off(extracted, tmp_path):
+    """BL's capacitance with the keeper's current removed, against a run
+    whose keeper gate is tied to VPWR, at tt_025C_1v80."""
+    typical = limits_corner("tt_025C_1v80")
+    family = families.PrechargeKeeper("rf_pchg_keep_2", spice.corner("tt_025C_1v80"),
+                                      {"rf_pchg_keep_2": EXTRACTED / "rf_pchg_keep_2.spice"}, 11.26)
+    device = family.keeper().split(".")[2].upper()
+    lines = extracted["rf_pchg_keep_2"].splitlines()
+    tied = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0] == device:
+            assert fields[2] == "Y", line
+            fields[2] = "VPWR"
+            line = " ".join(fields)
+        tied.append(line)
+    cells = "\n".join(tied) + "\n"
+    assert cells != extracted["rf_pchg_keep_2"]
+    found = decks.run(CASES / "lib_bl_keeper_off.sp", cells, typical["vdd"], typical["temp"], tmp_path,
+                      process=typical["process"])
+    keeper_off = (found["c_rise"] + found["c_fall"]) / 2
+    stated = float(cell_of("tt_025C_1v80", "rf_pchg_keep_2").get_group("pin", "BL")["capacitance"]) * PF
+    assert 1 / 1.5 < stated / keeper_off < 1.5, f"Liberty {stated:.3g} F, keeper tied off {keeper_off:.3g} F"
+
+
+def test_pchb_to_y_arc_plain(extracted, tmp_path):
+    """The falling arc from PCHB to Y at 0.15 ns and 0.006 pF, against a
+    plain transient of the extracted cell with its bitline, at tt_025C_1v80."""
+    typical = limits_corner("tt_025C_1v80")
+    arc = timing(cell_of("tt_025C_1v80", "rf_pchg_keep_2"), "Y", "PCHB", "falling_edge")
+    index_1, index_2, values = grid(arc, "cell_fall")
+    assert index_1[2] == pytest.approx(0.15) and index_2[2] == pytest.approx(0.006)
+    cells = extracted["rf_pchg_keep_2"] + extracted["rf_rdpd_1"]
+    found = decks.run(CASES / "lib_pchb_y_plain.sp", cells, typical["vdd"], typical["temp"], tmp_path,
+                      process=typical["process"])
+    assert values[2][2] * NS == pytest.approx(found["delay"], rel=0.05)
+
+
+def test_precharge_and_release_against_bench(extracted, tmp_path):
+    """min_pulse_width_low on PCHB and the setup of N to PCHB rising of
+    rf_rmerge4_1 at ss_n40C_1v60, against the precharge bench's own run.
+    The bench's N edge, 0.059 ns, lies between the setup table's first two
+    transitions."""
+    slow = limits_corner("ss_n40C_1v60")
+    found = decks.run(decks.BENCHES / "precharge_rmerge4.sp", extracted["rf_rmerge4_1"], slow["vdd"],
+                      slow["temp"], tmp_path, process=slow["process"])
+    cell = cell_of("ss_n40C_1v60", "rf_rmerge4_1")
+    assert float(cell.get_group("pin", "PCHB")["min_pulse_width_low"]) == pytest.approx(found["precharge_ns"], rel=0.03)
+    index_1, index_2, values = grid(timing(cell, "N", "PCHB", "setup_rising"), "fall_constraint")
+    assert index_2[0] < 0.059 < index_2[1]
+    low, high = sorted((values[0][0], values[0][1]))
+    assert 0.9 * low < found["release_ns"] < 1.1 * high
+
+
+def test_release_against_dc(extracted, tmp_path):
+    """The three-state release of rf_rdpd_1 at the slowest A edge, against
+    the time A takes to fall from VDD/2 to the level at which the
+    pull-down's DC current is a tenth of its on value, at tt_025C_1v80."""
+    typical = limits_corner("tt_025C_1v80")
+    found = decks.run(CASES / "lib_release_dc.sp", extracted["rf_rdpd_1"], typical["vdd"], typical["temp"],
+                      tmp_path, process=typical["process"])
+    arc = timing(cell_of("tt_025C_1v80", "rf_rdpd_1"), "RBL", "A", "three_state_disable")
+    table = arc.get_group("cell_rise")
+    slews, values = table.get_array("index_1")[0], table.get_array("values")[0]
+    ramp = slews[-1] / 0.6
+    hand = (typical["vdd"] / 2 - found["a_release"]) / typical["vdd"] * ramp
+    # The pull-down keeps drawing while it charges its own stack node, so
+    # the transient comes some 30% later than the DC level suggests.
+    assert 1 / 1.45 < values[-1] / hand < 1.45, f"Liberty {values[-1]:.4g} ns, by hand {hand:.4g} ns"
