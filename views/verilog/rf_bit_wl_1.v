@@ -1,4 +1,5 @@
 // furrow gen rf_bit_wl --drive 1
+`timescale 1ns/1ps
 
 module rf_bit_wl_1 (
     input  wire D,
@@ -21,5 +22,13 @@ module rf_bit_wl_1 (
     end
 
     assign Q = stored;
+
+    // furrow_tt_025C_1v80, each table at its middle index
+    specify
+        (D => Q) = (0.2882, 0.22645);                            // cell_rise[2][2], cell_fall[2][2]
+        (posedge WL => (Q +: D)) = (0.320579, 0.212823);         // cell_rise[2][2], cell_fall[2][2]
+        $setuphold(negedge WL, posedge D, 0.339823, -0.276084);  // setup_falling rise_constraint[1][1], hold_falling rise_constraint[1][1]
+        $setuphold(negedge WL, negedge D, 0.300017, -0.240618);  // setup_falling fall_constraint[1][1], hold_falling fall_constraint[1][1]
+    endspecify
 
 endmodule

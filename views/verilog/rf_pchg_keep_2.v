@@ -1,4 +1,5 @@
 // furrow gen rf_pchg_keep --drive 2
+`timescale 1ns/1ps
 
 module rf_pchg_keep_2 (
     input  wire PCHB,
@@ -14,5 +15,11 @@ module rf_pchg_keep_2 (
     assign BL = PCHB ? 1'bz : 1'b1;
     assign (weak1, weak0) BL = Y ? 1'bz : 1'b1;
     assign Y = !BL;
+
+    // furrow_tt_025C_1v80, each table at its middle index
+    specify
+        (BL => Y) = (0.108204, 0.111886);  // cell_rise[2][2], cell_fall[2][2]
+        (PCHB => Y) = 0.347894;            // cell_fall[2][2]
+    endspecify
 
 endmodule

@@ -1,4 +1,5 @@
 // furrow gen rf_rdpd --drive 1
+`timescale 1ns/1ps
 
 module rf_rdpd_1 (
     input wire A,
@@ -11,5 +12,11 @@ module rf_rdpd_1 (
 );
 
     assign RBL = (A & RWL) ? 1'b0 : 1'bz;
+
+    // furrow_tt_025C_1v80, each table at its middle index
+    specify
+        (A => RBL) = (0.107009, 0.107009, 0.011292);    // three_state_enable cell_fall[2][2], three_state_enable cell_fall[2][2], three_state_disable cell_rise[2]
+        (RWL => RBL) = (0.110727, 0.110727, 0.003398);  // three_state_enable cell_fall[2][2], three_state_enable cell_fall[2][2], three_state_disable cell_rise[2]
+    endspecify
 
 endmodule

@@ -1,4 +1,5 @@
 // furrow gen rf_wlbuf --drive 4
+`timescale 1ns/1ps
 
 module rf_wlbuf_4 (
     input  wire A,
@@ -10,5 +11,10 @@ module rf_wlbuf_4 (
 );
 
     assign X = A;
+
+    // furrow_tt_025C_1v80, each table at its middle index
+    specify
+        (A => X) = (0.167919, 0.277912);  // cell_rise[2][2], cell_fall[2][2]
+    endspecify
 
 endmodule
