@@ -9,6 +9,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from furrow.block import command, flow, measure, sim, sources
 
@@ -411,3 +412,285 @@ def test_core_area_per_bit_is_the_core_over_32():
     for core, per_bit in zip(reported("core area, um2"), reported("core area per bit, um2")):
         assert per_bit == pytest.approx(core / 32, abs=0.01)
 
+
+
+# ----------------------------------------------------------------------------
+# the furrow Liberty in the flow
+# ----------------------------------------------------------------------------
+
+def test_rf8x4_configuration_adds_the_furrow_liberty(tmp_path):
+    design = flow.Design("rf8x4", 70, tmp_path)
+    liberty = flow.furrow_liberty(ROOT / "views", flow.FLOW_CORNER)
+    text = flow.rf8x4(design, [], [], liberty).read_text()
+    assert re.search(rf"^export ADDITIONAL_LIBS += {re.escape(str(liberty))}$", text, re.M)
+    assert re.search(r"^export DONT_USE_CELLS +\+= rf_bit_wl_1 ", text, re.M)
+    assert re.search(r"^export PRE_CTS_TCL += \S+/block/pre_cts\.tcl$", text, re.M)
+    assert liberty == ROOT / "lib" / "tt_025C_1v80" / "furrow_tt_025C_1v80.lib"
+
+
+def test_a_missing_liberty_exits_2_on_one_line(furrow, tmp_path):
+    views = tmp_path / "views"
+    shutil.copytree(ROOT / "views" / "verilog", views / "verilog")
+    done = furrow("block", "--views", views, "--out", tmp_path / "out")
+    assert done.returncode == 2
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1
+    assert lines[0].endswith("lib/tt_025C_1v80/furrow_tt_025C_1v80.lib")
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA report
+# ----------------------------------------------------------------------------
+
+STA_REPORT = FIXTURES / "sta_rf8x4.txt"
+
+
+def sta_text():
+    return STA_REPORT.read_text()
+
+
+def section(text, name):
+    """The body of one section of the report, and where it starts and ends."""
+    head = f"section {name}\n"
+    start = text.index(head) + len(head)
+    following = [text.find(mark, start) for mark in ("\nsection ", "\nend\n")]
+    end = min(place for place in following if place >= 0) + 1
+    return text[start:end], start, end
+
+
+def with_section(text, name, body):
+    _, start, end = section(text, name)
+    return text[:start] + body + text[end:]
+
+
+def with_slack(text, pin, kind, slack):
+    """The report with the check of one kind ending at pin given a new slack."""
+    body, _, _ = section(text, f"pin {pin}")
+    group = "max_delay/setup" if kind == "setup" else "min_delay/hold"
+    head = body.index(f"{group} group pchb\n")
+    row = re.compile(rf"^({re.escape(pin)} \(rf_rmerge4_1\)\s+\S+\s+\S+\s+)(\S+) \((\w+)\)$",
+                     re.M)
+    match = row.search(body, head)
+    verdict = "VIOLATED" if slack < 0 else "MET"
+    changed = body[:match.start()] + f"{match.group(1)}{slack:.3f} ({verdict})" + \
+        body[match.end():]
+    return with_section(text, f"pin {pin}", changed)
+
+
+def test_timing_of_the_routed_block():
+    found = measure.parse_timing(sta_text())
+    assert found.instances() == ["u_merge0", "u_merge1", "u_merge2", "u_merge3"]
+    assert found.low("pchb") == pytest.approx(1.5)
+    assert found.open_pins() == []
+    assert found.misses() == []
+    assert command.timing_failures(found, 4) == []
+    assert found.tied() == sorted(f"u_merge{bit}/{pin}" for bit in range(4)
+                                  for pin in ("W", "S", "M"))
+    assert all(pin.endswith("/D") and pin.startswith("u_bit") for pin in found.unconstrained)
+    assert len(found.checks("setup")) == len(found.checks("hold")) == 8
+    merges = [pulse for pulse in found.pulses if pulse.pin.startswith("u_merge")]
+    assert len(merges) == 4 and all(pulse.required > 0.6 for pulse in merges)
+    assert found.arc.keeper.startswith("u_pchg_")
+    assert found.arc.endpoint.rsplit("/", 1)[1] in ("N", "E")
+
+
+UNCONSTRAINED_E = """\
+max_delay/setup group unconstrained
+
+                                     Required   Actual
+Endpoint                                Delay    Delay    Slack
+---------------------------------------------------------------
+rdata[2] (output)                        INF    0.110      INF (MET)
+
+min_delay/hold group unconstrained
+
+                                     Required   Actual
+Endpoint                                Delay    Delay    Slack
+---------------------------------------------------------------
+u_merge2/E (rf_rmerge4_1)               -INF    0.000      INF (MET)
+
+max_delay/setup group unconstrained
+
+                                     Required   Actual
+Endpoint                                Delay    Delay    Slack
+---------------------------------------------------------------
+u_merge2/E (rf_rmerge4_1)                INF    0.000      INF (MET)
+
+"""
+
+
+def unconstrained_e(text):
+    """u_merge2/E left floating: no check at it and listed by check_setup."""
+    text = with_section(text, "pin u_merge2/E", UNCONSTRAINED_E)
+    body, _, _ = section(text, "unconstrained")
+    count = int(re.search(r"There are (\d+)", body).group(1))
+    body = body.replace(f"There are {count} ", f"There are {count + 1} ") + "  u_merge2/E\n"
+    return with_section(text, "unconstrained", body)
+
+
+def unclocked_pchb(text):
+    """PCHB of u_merge1 without its pulse width check."""
+    return re.sub(r"^u_merge1/PCHB \(low\).*\n", "", text, flags=re.M)
+
+
+def no_path_through_u(text):
+    return with_section(text, "pin u_merge3/U", "No paths found.\n\n")
+
+
+@pytest.mark.parametrize("change, pin", [
+    (unconstrained_e, "u_merge2/E"),
+    (unclocked_pchb, "u_merge1/PCHB"),
+    (no_path_through_u, "u_merge3/U"),
+], ids=["floating E", "unclocked PCHB", "no path through U"])
+def test_an_unconstrained_merge_pin_fails(change, pin):
+    found = measure.parse_timing(change(sta_text()))
+    assert found.open_pins() == [pin]
+    assert command.timing_failures(found, 4) == \
+        [f"rf8x4 at ss_n40C_1v60: {pin} of rf_rmerge4_1 is unconstrained"]
+
+
+def test_a_merge_cell_missing_from_the_report_fails():
+    found = measure.parse_timing(sta_text())
+    assert command.timing_failures(found, 5) == \
+        ["rf8x4 at ss_n40C_1v60: the timing report covers 4 of 5 rf_rmerge4_1"]
+
+
+@pytest.mark.parametrize("first, second", [(-0.1, -0.3), (-0.3, -0.1)],
+                         ids=["worse second", "worse first"])
+def test_the_worst_negative_setup_slack_is_named(first, second):
+    text = with_slack(sta_text(), "u_merge0/N", "setup", first)
+    text = with_slack(text, "u_merge3/E", "setup", second)
+    found = measure.parse_timing(text)
+    worst = measure.worst(found.checks("setup"))
+    assert worst.endpoint == ("u_merge0/N" if first < second else "u_merge3/E")
+    assert worst.slack == pytest.approx(min(first, second))
+    misses = [f"setup at u_merge0/N misses by {-first:.3f} ns",
+              f"setup at u_merge3/E misses by {-second:.3f} ns"]
+    if second < first:
+        misses.reverse()
+    assert command.timing_failures(found, 4) == \
+        [f"rf8x4 at ss_n40C_1v60: {line}" for line in misses]
+
+
+@pytest.mark.parametrize("first, second", [(-0.05, -0.2), (-0.2, -0.05)],
+                         ids=["worse second", "worse first"])
+def test_the_worst_negative_hold_slack_is_named(first, second):
+    text = with_slack(sta_text(), "u_merge1/E", "hold", first)
+    text = with_slack(text, "u_merge2/N", "hold", second)
+    found = measure.parse_timing(text)
+    worst = measure.worst(found.checks("hold"))
+    assert worst.endpoint == ("u_merge1/E" if first < second else "u_merge2/N")
+    assert found.misses()[0] == f"hold at {worst.endpoint} misses by {-worst.slack:.3f} ns"
+    assert len(found.misses()) == 2
+
+
+def test_a_short_pchb_pulse_fails():
+    text = re.sub(r"^(u_merge2/PCHB \(low\)\s+)(\S+)(\s+)\S+(\s+)\S+ \(MET\)$",
+                  r"\g<1>\g<2>\g<3>0.500\g<4>-0.141 (VIOLATED)", sta_text(), flags=re.M)
+    found = measure.parse_timing(text)
+    assert command.timing_failures(found, 4) == \
+        ["rf8x4 at ss_n40C_1v60: PCHB low pulse width at u_merge2/PCHB misses by 0.141 ns"]
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("\nend\n", "\n"),
+    lambda text: with_section(text, "pulse", "").replace("section pulse\n", ""),
+    lambda text: text.replace("section pin u_merge2/U\n", ""),
+    lambda text: text.replace("section instance u_merge1\n", "section instance u_merge1\nN 2\n"),
+    lambda text: with_section(text, "arc", "No paths found.\n\n"),
+    lambda text: text.replace("section clocks\n", "section clocks\npchb 10.00 zero\n"),
+    lambda text: re.sub(r"There are (\d+) unconstrained", "There are 99 unconstrained", text),
+    lambda text: re.sub(r"(u_merge0/N \(rf_rmerge4_1\)\s+\S+\s+\S+\s+)(\S+) \(MET\)",
+                        r"\g<1>\g<2> (VIOLATED)", text, count=1),
+    lambda text: re.sub(r"^pchb .*\n", "", text, flags=re.M),
+    lambda text: text.replace("library setup time", "library hold time"),
+    lambda text: text + "Error: late line\n",
+    lambda text: "Error: cannot read file 6_final.v.\n",
+    lambda text: "",
+], ids=["no end", "no pulse section", "no pin section", "garbled constant", "no arc path",
+        "garbled clock", "endpoint count", "verdict against slack", "no pchb clock",
+        "no setup in the arc", "after end", "crash", "empty"])
+def test_a_garbled_or_missing_timing_report_fails(change):
+    with pytest.raises(measure.MeasureError):
+        measure.parse_timing(change(sta_text()))
+
+
+def test_sta_on_a_garbled_netlist_fails(tmp_path):
+    netlist = tmp_path / "6_final.v"
+    netlist.write_text("module rf8x4 (\n")
+    liberties = [flow.kit_liberty(flow.CHECK_CORNER),
+                 flow.furrow_liberty(ROOT / "views", flow.CHECK_CORNER)]
+    with pytest.raises(measure.MeasureError, match="sta exited"):
+        measure.sta(netlist, None, liberties, ROOT / "block" / "rf8x4.sdc",
+                    tmp_path / "sta.txt")
+
+
+# ----------------------------------------------------------------------------
+# the PCHB low time against the Liberty, by hand
+# ----------------------------------------------------------------------------
+
+def liberty_cell(corner, cell):
+    path = ROOT / "lib" / corner / f"furrow_{corner}.lib"
+    return parse_liberty(path.read_text()).get_group("cell", cell)
+
+
+def timing_group(pin, related, kind):
+    for group in pin.get_groups("timing"):
+        if str(group["related_pin"]).strip('"') == related and \
+                str(group["timing_type"]).strip('"') == kind:
+            return group
+    raise AssertionError(f"no {kind} timing to {related}")
+
+
+def table_point(group, name, first, second, above):
+    """The entry of a table at the index points at or above (or at or
+    below) the two values."""
+    table = group.get_group(name)
+    rows, columns = table.get_array("index_1")[0], table.get_array("index_2")[0]
+    if above:
+        row = next(index for index, point in enumerate(rows) if point >= first)
+        column = next(index for index, point in enumerate(columns) if point >= second)
+    else:
+        row = max(index for index, point in enumerate(rows) if point <= first)
+        column = max(index for index, point in enumerate(columns) if point <= second)
+    return table.get_array("values")[row][column]
+
+
+def sdc_low(clock):
+    text = (ROOT / "block" / "rf8x4.sdc").read_text()
+    period, rise, fall = re.search(
+        rf"^create_clock -name {clock} +-period (\S+) -waveform {{(\S+) (\S+)}}", text,
+        re.M).groups()
+    return float(period) - (float(fall) - float(rise))
+
+
+def test_pchb_low_time_covers_the_precharge_by_hand():
+    low = sdc_low("pchb")
+    arc = measure.parse_timing(sta_text()).arc
+    merge = liberty_cell("ss_n40C_1v60", "rf_rmerge4_1")
+    keeper = liberty_cell("ss_n40C_1v60", "rf_pchg_keep_2")
+
+    assert low >= merge.get_group("pin", "PCHB")["min_pulse_width_low"]
+    assert low >= keeper.get_group("pin", "PCHB")["min_pulse_width_low"]
+
+    # PCHB to Y cell_fall at the point at or above the block's PCHB transition
+    # and Y load, 0.15 ns and 0.006 pF for the committed fixture
+    fall = timing_group(keeper.get_group("pin", "Y"), "PCHB", "falling_edge")
+    delay = table_point(fall, "cell_fall", arc.clock_transition, arc.load, above=True)
+
+    # setup of the path's input, N in the fixture, to PCHB rising at the point
+    # at or below the transitions, the larger entry since the setup shrinks as
+    # the input falls slower
+    setup = timing_group(merge.get_group("pin", arc.endpoint.rsplit("/", 1)[1]), "PCHB",
+                         "setup_rising")
+    release = table_point(setup, "fall_constraint", arc.clock_transition,
+                          arc.output_transition, above=False)
+
+    assert low >= delay + release
+
+    # OpenSTA interpolates the same tables, so its figures lie between the points
+    assert table_point(fall, "cell_fall", arc.clock_transition, arc.load, above=False) \
+        <= arc.delay <= delay
+    assert table_point(setup, "fall_constraint", arc.clock_transition,
+                       arc.output_transition, above=True) <= arc.setup <= release
+    assert measure.parse_timing(sta_text()).low("pchb") == pytest.approx(low)

@@ -4,6 +4,7 @@
 
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 from .. import magic
@@ -24,14 +25,15 @@ ARRAY = {
 NAMED = ("u_",)
 
 
-def version():
+def version(tool, name):
+    unknown = f"{name} of unknown version"
     try:
-        run = subprocess.run(["openroad", "-version"], capture_output=True, text=True,
+        run = subprocess.run([tool, "-version"], capture_output=True, text=True,
                              timeout=60, stdin=subprocess.DEVNULL)
     except (OSError, subprocess.TimeoutExpired):
-        return "OpenROAD of unknown version"
+        return unknown
     words = run.stdout.split()
-    return f"OpenROAD {words[0]}" if run.returncode == 0 and words else "OpenROAD of unknown version"
+    return f"{name} {words[0]}" if run.returncode == 0 and words else unknown
 
 
 def count_only(odb, say):
@@ -94,6 +96,31 @@ def finish(design, times, views_folder, say):
                         notes, times, verdict, ARRAY[design.name])
 
 
+def timing(built, design, liberties, say):
+    """rf8x4 at the check corner from its routed netlist, with its parasitics
+    when the flow wrote them."""
+    spef = design.results / "6_final.spef"
+    built.parasitics = spef.is_file()
+    started = time.monotonic()
+    built.timing = measure.sta(design.results / "6_final.v", spef if built.parasitics else None,
+                               liberties, flow.BLOCK / "rf8x4.sdc",
+                               design.folder / f"sta_{flow.CHECK_CORNER}.txt")
+    built.timing_seconds = time.monotonic() - started
+    say(f"furrow block: rf8x4 timing at {flow.CHECK_CORNER} {built.timing_seconds:.1f} s")
+
+
+def timing_failures(found, merges):
+    """Why the timing fails the block: a merge cell left out of the report,
+    a merge pin that nothing constrains, or a check with negative slack."""
+    said = []
+    if len(found.instances()) != merges:
+        said.append(f"the timing report covers {len(found.instances())} of {merges} "
+                    f"{measure.MERGE}")
+    said += [f"{pin} of {measure.MERGE} is unconstrained" for pin in found.open_pins()]
+    said += found.misses()
+    return [f"rf8x4 at {flow.CHECK_CORNER}: {line}" for line in said]
+
+
 def run(arguments, say):
     if arguments.count:
         return count_only(arguments.count, say)
@@ -105,6 +132,9 @@ def run(arguments, say):
         sim.kit_models()
         views_folder = Path(arguments.views).resolve()
         sim.furrow_models(views_folder)
+        liberty = flow.furrow_liberty(views_folder, flow.FLOW_CORNER)
+        check_liberties = [flow.kit_liberty(flow.CHECK_CORNER),
+                           flow.furrow_liberty(views_folder, flow.CHECK_CORNER)]
         out = Path(arguments.out).resolve()
         out.mkdir(parents=True, exist_ok=True)
     except (flow.BadInput, magic.MagicError, OSError) as error:
@@ -120,10 +150,15 @@ def run(arguments, say):
 
         design = flow.Design("rf8x4", arguments.utilisation, out / "rf8x4")
         design.folder.mkdir(parents=True, exist_ok=True)
-        times = flow.build(home, design, flow.rf8x4(design, lefs, gds), jobs, timeout, say)
+        times = flow.build(home, design, flow.rf8x4(design, lefs, gds, liberty), jobs, timeout,
+                           say)
         for suffix in ("odb", "gds"):
             shutil.copyfile(design.results / f"6_final.{suffix}", out / f"6_final.{suffix}")
         built = finish(design, times, views_folder, say)
+        timing(built, design, check_liberties, say)
+        for line in timing_failures(built.timing, built.counts.count(measure.MERGE)):
+            say(f"furrow block: {line}")
+            status = FAILED
         absent = measure.missing(built.counts, flow.library_cells())
         if absent:
             say(f"furrow block: rf8x4 lacks {' '.join(absent)}")
@@ -162,7 +197,8 @@ def run(arguments, say):
             say(f"furrow block: {built.name} read {built.verdict.wrong} words wrong")
             status = FAILED
 
-    text = report.write(blocks, jobs, version())
+    text = report.write(blocks, jobs, version("openroad", "OpenROAD"),
+                        version("sta", "OpenSTA"))
     target = Path(arguments.report)
     target.parent.mkdir(parents=True, exist_ok=True)
     partial = target.with_name(target.name + ".part")

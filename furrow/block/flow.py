@@ -19,7 +19,11 @@ BLOCK = ROOT / "block"
 PLATFORM = "sky130hd"
 LIBERTY = "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
-TOOLS = ["make", "yosys", "openroad", "iverilog", "vvp"]
+TOOLS = ["make", "yosys", "openroad", "sta", "iverilog", "vvp"]
+
+# corners of the flow and of the timing check
+FLOW_CORNER = "tt_025C_1v80"
+CHECK_CORNER = "ss_n40C_1v60"
 
 # a step's log or its announcement in the flow's output, 2_1_floorplan
 STEP = re.compile(r"(?:Running \S+\.tcl, stage ((\d)_\w+)|/logs/\S+/((\d)_\w+)\.log\b)")
@@ -84,6 +88,26 @@ def library_cells():
     return [f"{family}_{drive}" for family, drive in views.CELLS]
 
 
+def furrow_liberty(views_folder, corner):
+    """Liberty of the furrow cells in the lib folder beside the views."""
+    path = Path(views_folder).parent / "lib" / corner / f"furrow_{corner}.lib"
+    if not path.is_file():
+        raise BadInput(f"no {path}")
+    return path
+
+
+def kit_liberty(corner):
+    """Liberty of the sky130_fd_sc_hd cells under PDK_ROOT."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise BadInput("PDK_ROOT is not set")
+    path = (Path(kit) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" /
+            f"sky130_fd_sc_hd__{corner}.lib")
+    if not path.is_file():
+        raise BadInput(f"no {path}")
+    return path
+
+
 def cell_views(out, views_folder):
     """LEF paths and freshly written GDS paths of the committed layouts."""
     lefs, gds = [], []
@@ -138,7 +162,7 @@ def config(design, lines):
     return path
 
 
-def rf8x4(design, lefs, gds):
+def rf8x4(design, lefs, gds, liberty):
     box = design.folder / "stubs.v"
     stubs(box)
     return config(design, [
@@ -146,6 +170,8 @@ def rf8x4(design, lefs, gds):
         ("SYNTH_BLACKBOXES", library_cells()),
         ("ADDITIONAL_LEFS", lefs),
         ("ADDITIONAL_GDS", gds),
+        ("ADDITIONAL_LIBS", liberty),
+        ("PRE_CTS_TCL", BLOCK / "pre_cts.tcl"),
         ("DONT_USE_CELLS", library_cells()),
     ])
 

@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# measure.py: instance counts, areas and routing figures of a block
+# measure.py: counts, areas, routing and timing figures of a block
 # ----------------------------------------------------------------------------
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -166,3 +167,335 @@ def areas(counts, array_masters, bits=BITS):
         raise MeasureError(f"none of {' '.join(array_masters)} is in the block")
     return Area(core=counts.core_area, array=array, per_bit=array / bits,
                 core_per_bit=counts.core_area / bits)
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA report of sta.tcl
+# ----------------------------------------------------------------------------
+
+MERGE = "rf_rmerge4_1"
+KEEPER = "rf_pchg_keep_2"
+MERGE_PINS = ("N", "E", "W", "S", "M", "U", "PCHB", "EVALB")
+# pins with a setup and hold check to PCHB, pins timed by paths through them
+ENDPOINTS = ("N", "E", "W", "S", "M")
+THROUGH = ("N", "E", "W", "S", "M", "U", "EVALB")
+
+NUMBER = r"-?INF|-?\d+\.\d+"
+SECTION = re.compile(r"section (clocks|unconstrained|pulse|arc|instance \S+|pin \S+)")
+CLOCK = re.compile(r"(\S+)\s+(\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)")
+CLOCK_HEAD = re.compile(r"Clock\s+Period\s+Waveform")
+UNCONSTRAINED = re.compile(r"Warning: There (?:is|are) (\d+) unconstrained endpoints?\.")
+CONSTANT = re.compile(r"(\w+) ([01X])")
+GROUP = re.compile(r"(min_delay/hold|max_delay/setup) group (\S+)")
+ENDPOINT_ROW = re.compile(rf"(\S+) \((\S+)\)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) "
+                          r"\((MET|VIOLATED)\)")
+PULSE_ROW = re.compile(rf"(\S+) \((low|high)\)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) "
+                       r"\((MET|VIOLATED)\)")
+TABLE_HEAD = re.compile(r"(Required\s+Actual|(Endpoint|Pin)\s+(Delay|Width)\s+(Delay|Width)\s+"
+                        r"Slack|-+)")
+PATH_FIELD = re.compile(r"(Startpoint|Endpoint|Path Group|Path Type): (.+)")
+PATH_HEAD = re.compile(r"Cap\s+Slew\s+Delay\s+Time\s+Description")
+# a line of a path: up to four figures, then what they belong to
+PATH_ROW = re.compile(r"((?:-?\d+\.\d+\s+){1,4})(.*)")
+PIN_ROW = re.compile(r"([v^]) (\S+) \((\S+)\)")
+
+
+def number(text):
+    if text.endswith("INF"):
+        return -math.inf if text.startswith("-") else math.inf
+    return float(text)
+
+
+@dataclass
+class Check:
+    """One row of a report_checks -format end table."""
+    kind: str
+    group: str
+    endpoint: str
+    required: float
+    actual: float
+    slack: float
+    violated: bool
+
+
+@dataclass
+class Pulse:
+    pin: str
+    sense: str
+    required: float
+    actual: float
+    slack: float
+    violated: bool
+
+
+@dataclass
+class Arc:
+    """The precharge path: rf_pchg_keep_2 PCHB falling to Y, then the setup
+    of a merge input."""
+    keeper: str
+    endpoint: str
+    clock_transition: float
+    load: float
+    delay: float
+    output_transition: float
+    setup: float
+    slack: float
+
+
+@dataclass
+class Timing:
+    clocks: dict
+    unconstrained: list
+    constants: dict
+    paths: dict
+    pulses: list
+    arc: Arc
+
+    def instances(self):
+        return sorted({pin.rsplit("/", 1)[0] for pin in self.constants})
+
+    def low(self, clock):
+        """Low time of a clock from its waveform."""
+        period, rise, fall = self.clocks[clock]
+        return period - (fall - rise)
+
+    def checks(self, kind):
+        """The checks of one kind that end at a merge input."""
+        return [check for pin, checks in self.paths.items() for check in checks
+                if check.kind == kind and check.endpoint == pin]
+
+    def tied(self):
+        return sorted(pin for pin, value in self.constants.items() if value != "X")
+
+    def open_pins(self):
+        """Merge pins that no check or path constrains, neither tied."""
+        found = []
+        for pin, value in sorted(self.constants.items()):
+            name = pin.rsplit("/", 1)[1]
+            if value != "X":
+                continue
+            if pin in self.unconstrained:
+                found.append(pin)
+            elif name in ENDPOINTS:
+                kinds = {check.kind for check in self.paths[pin]
+                         if check.endpoint == pin and math.isfinite(check.slack)}
+                if kinds != {"setup", "hold"}:
+                    found.append(pin)
+            elif name == "PCHB":
+                if not any(pulse.pin == pin and pulse.required > 0 and
+                           math.isfinite(pulse.slack) for pulse in self.pulses):
+                    found.append(pin)
+            elif not any(math.isfinite(check.slack) for check in self.paths[pin]):
+                found.append(pin)
+        return found
+
+    def misses(self):
+        """Checks at the merge inputs and PCHB pulse widths with negative
+        slack, worst first."""
+        late = [(check.slack, f"{check.kind} at {check.endpoint}")
+                for kind in ("setup", "hold") for check in self.checks(kind)
+                if check.violated]
+        late += [(pulse.slack, f"PCHB {pulse.sense} pulse width at {pulse.pin}")
+                 for pulse in self.pulses if pulse.violated]
+        return [f"{what} misses by {-slack:.3f} ns" for slack, what in sorted(late)]
+
+
+def verdict(slack, said, line):
+    """Whether a row is violated; its slack's sign and verdict must agree."""
+    violated = said == "VIOLATED"
+    if slack.startswith("-") != violated:
+        raise MeasureError(f"slack and verdict disagree: {line}")
+    return violated
+
+
+def worst(rows):
+    """The row of least slack, or None."""
+    return min(rows, key=lambda row: row.slack, default=None)
+
+
+def sections(text):
+    """The report's lines by section; MeasureError without the end line."""
+    found, current, ended = {}, None, False
+    for line in text.splitlines():
+        line = line.rstrip()
+        if ended and line.strip():
+            raise MeasureError(f"line after end: {line}")
+        match = SECTION.fullmatch(line)
+        if match:
+            current = match.group(1)
+            if current in found:
+                raise MeasureError(f"section {current} given twice")
+            found[current] = []
+        elif line == "end":
+            ended = True
+        elif current is not None:
+            if line.strip():
+                found[current].append(line.strip())
+        elif line.strip() and not line.startswith("Warning"):
+            raise MeasureError(f"line before the first section: {line}")
+    if not ended:
+        raise MeasureError("the timing report ended early: no end line")
+    for name in ("clocks", "unconstrained", "pulse", "arc"):
+        if name not in found:
+            raise MeasureError(f"the timing report has no {name} section")
+    return found
+
+
+def parse_clocks(lines):
+    clocks = {}
+    for line in lines:
+        if CLOCK_HEAD.fullmatch(line) or re.fullmatch(r"-+", line):
+            continue
+        match = CLOCK.fullmatch(line)
+        if not match:
+            raise MeasureError(f"unparsed clock line: {line}")
+        clocks[match.group(1)] = tuple(float(value) for value in match.groups()[1:])
+    for name in ("pchb", "evalb"):
+        if name not in clocks:
+            raise MeasureError(f"no clock {name}")
+    return clocks
+
+
+def parse_unconstrained(lines):
+    if not lines:
+        return []
+    match = UNCONSTRAINED.fullmatch(lines[0])
+    if not match:
+        raise MeasureError(f"unparsed unconstrained endpoint line: {lines[0]}")
+    pins = lines[1:]
+    if len(pins) != int(match.group(1)) or any(" " in pin for pin in pins):
+        raise MeasureError(f"{match.group(1)} unconstrained endpoints announced, "
+                           f"{len(pins)} listed")
+    return pins
+
+
+def parse_constants(instance, lines):
+    values = {}
+    for line in lines:
+        match = CONSTANT.fullmatch(line)
+        if not match:
+            raise MeasureError(f"unparsed constant of {instance}: {line}")
+        values[f"{instance}/{match.group(1)}"] = match.group(2)
+    absent = [pin for pin in MERGE_PINS if f"{instance}/{pin}" not in values]
+    if absent:
+        raise MeasureError(f"no value of {instance} pins {' '.join(absent)}")
+    return {pin: value for pin, value in values.items()
+            if pin.rsplit("/", 1)[1] in MERGE_PINS}
+
+
+def parse_ends(pin, lines):
+    """Rows of report_checks -format end through one pin."""
+    if lines == ["No paths found."]:
+        return []
+    checks, kind, group = [], None, None
+    for line in lines:
+        match = GROUP.fullmatch(line)
+        if match:
+            kind = "hold" if match.group(1).startswith("min") else "setup"
+            group, taken = match.group(2), False
+            continue
+        if TABLE_HEAD.fullmatch(line):
+            continue
+        match = ENDPOINT_ROW.fullmatch(line)
+        if match and kind is not None and not taken:
+            required, actual, slack = (number(value) for value in match.group(3, 4, 5))
+            violated = verdict(match.group(5), match.group(6), line)
+            checks.append(Check(kind, group, match.group(1), required, actual, slack, violated))
+            taken = True
+            continue
+        raise MeasureError(f"unparsed line through {pin}: {line}")
+    if not checks:
+        raise MeasureError(f"no check through {pin}")
+    return checks
+
+
+def parse_pulses(lines):
+    pulses = []
+    for line in lines:
+        if TABLE_HEAD.fullmatch(line):
+            continue
+        match = PULSE_ROW.fullmatch(line)
+        if not match:
+            raise MeasureError(f"unparsed pulse width line: {line}")
+        required, actual, slack = (number(value) for value in match.group(3, 4, 5))
+        violated = verdict(match.group(5), match.group(6), line)
+        pulses.append(Pulse(match.group(1), match.group(2), required, actual, slack, violated))
+    return pulses
+
+
+def parse_arc(lines):
+    """The rf_pchg_keep_2 to rf_rmerge4_1 path of report_checks -format full
+    with the slew and cap fields."""
+    fields, rows = {}, []
+    for line in lines:
+        match = PATH_FIELD.fullmatch(line)
+        if match:
+            fields[match.group(1)] = match.group(2)
+            continue
+        if PATH_HEAD.fullmatch(line) or re.fullmatch(r"-+", line):
+            continue
+        match = PATH_ROW.fullmatch(line)
+        if not match:
+            raise MeasureError(f"unparsed path line: {line}")
+        rows.append(([float(value) for value in match.group(1).split()], match.group(2)))
+    if "Startpoint" not in fields:
+        raise MeasureError("the arc section has no path")
+    keeper = fields["Startpoint"].split()[0]
+    pins = {}
+    for values, what in rows:
+        match = PIN_ROW.fullmatch(what)
+        if match:
+            pins.setdefault((match.group(2), match.group(3)), values)
+    clock = pins.get((f"{keeper}/PCHB", KEEPER))
+    output = pins.get((f"{keeper}/Y", KEEPER))
+    ends = [pin for pin, cell in pins if cell == MERGE]
+    setup = [values for values, what in rows if what == "library setup time"]
+    slack = [values for values, what in rows if re.fullmatch(r"slack \((MET|VIOLATED)\)", what)]
+    if clock is None or output is None or len(output) != 4:
+        raise MeasureError(f"the arc section has no {KEEPER} PCHB to Y arc")
+    if len(ends) != 2 or not ends[1].endswith("/PCHB") or len(setup) != 1 or len(slack) != 1:
+        raise MeasureError(f"the arc section has no setup check at {MERGE}")
+    return Arc(keeper=keeper, endpoint=ends[0], clock_transition=clock[-3], load=output[0],
+               delay=output[2], output_transition=output[1], setup=-setup[0][-2],
+               slack=slack[0][-1])
+
+
+def parse_timing(text):
+    """Timing figures of sta.tcl's report; MeasureError on anything else."""
+    found = sections(text)
+    constants, paths = {}, {}
+    instances = sorted(name.split()[1] for name in found if name.startswith("instance "))
+    if not instances:
+        raise MeasureError(f"the timing report has no {MERGE}")
+    for instance in instances:
+        constants.update(parse_constants(instance, found[f"instance {instance}"]))
+        for name in THROUGH:
+            pin = f"{instance}/{name}"
+            if f"pin {pin}" not in found:
+                raise MeasureError(f"the timing report has no section for {pin}")
+            paths[pin] = parse_ends(pin, found[f"pin {pin}"])
+    extra = [name for name in found if name.startswith("pin ") and name[4:] not in paths]
+    if extra:
+        raise MeasureError(f"a section for a pin of no {MERGE}: {extra[0]}")
+    return Timing(clocks=parse_clocks(found["clocks"]),
+                  unconstrained=parse_unconstrained(found["unconstrained"]),
+                  constants=constants, paths=paths, pulses=parse_pulses(found["pulse"]),
+                  arc=parse_arc(found["arc"]))
+
+
+def sta(netlist, spef, liberties, sdc, out):
+    """OpenSTA on a routed rf8x4; its standard output is kept in out."""
+    environment = dict(os.environ, NETLIST=str(netlist), SPEF=str(spef or ""),
+                       LIBERTY=" ".join(str(path) for path in liberties), SDC=str(sdc))
+    try:
+        run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(BLOCK / "sta.tcl")],
+                             env=environment, capture_output=True, text=True,
+                             timeout=TIMEOUT, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise MeasureError("sta is not on PATH")
+    Path(out).write_text(run.stdout)
+    if run.returncode != 0:
+        said = [line for line in (run.stdout + run.stderr).splitlines() if line.strip()]
+        raise MeasureError(f"sta exited {run.returncode} on {netlist}: "
+                           f"{said[-1] if said else 'no message'}, see {out}")
+    return parse_timing(run.stdout)

@@ -2,9 +2,11 @@
 # report.py: reports/block.md from the two routed files
 # ----------------------------------------------------------------------------
 
+import textwrap
 from dataclasses import dataclass, field
 
-from .flow import SEED, STAGES
+from .flow import CHECK_CORNER, SEED, STAGES
+from .measure import KEEPER, MERGE, MERGE_PINS, worst
 
 ABOUT = {
     "rf8x4": "furrow cells",
@@ -25,6 +27,9 @@ class Built:
     verdict: object
     array: list
     tried: list = field(default_factory=list)
+    timing: object = None
+    timing_seconds: float = 0.0
+    parasitics: bool = False
 
 
 def table(header, rows):
@@ -38,7 +43,87 @@ def table(header, rows):
     return lines
 
 
-def write(blocks, jobs, version):
+def paragraph(text):
+    return textwrap.wrap(text, 84)
+
+
+def figure(row, attribute):
+    """A row's figure in ns and the pin it is taken at; none when absent."""
+    if row is None:
+        return ["none", ""]
+    pin = getattr(row, "endpoint", None) or getattr(row, "pin")
+    return [f"{getattr(row, attribute):.3f}", pin]
+
+
+def listed(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def tied(found):
+    """The tied merge pins, as phrases of pins, instances and value."""
+    instances = {}
+    for pin in found.tied():
+        instance, name = pin.rsplit("/", 1)
+        instances.setdefault((name, found.constants[pin]), []).append(instance)
+    groups = {}
+    for (name, value), where in instances.items():
+        where = (f"every {MERGE}" if len(where) == len(found.instances())
+                 else listed(sorted(where)))
+        groups.setdefault((where, value), []).append(name)
+    return [f"{listed(sorted(names, key=MERGE_PINS.index))} of {where} at {value}"
+            for (where, value), names in sorted(groups.items())]
+
+
+def timing(block, version):
+    """The section of one block's timing check."""
+    found = block.timing
+    arc = found.arc
+    pulse = worst([pulse for pulse in found.pulses if pulse.required > 0 and
+                   pulse.pin.rsplit("/", 1)[0] in found.instances()])
+    period, _, _ = found.clocks["pchb"]
+    text = ["", f"## 6. Timing of {block.name} at {CHECK_CORNER}", ""]
+    text += paragraph(
+        f"{version} timed the routed netlist of this run "
+        f"{'with its parasitics' if block.parasitics else 'without parasitics'} at "
+        f"{CHECK_CORNER}, with the Liberty of the sky130_fd_sc_hd cells and of the furrow "
+        f"cells and with block/{block.name}.sdc, in {block.timing_seconds:.1f} s. pchb is "
+        f"low for {found.low('pchb'):.3f} ns of its {period:.1f} ns period. The table gives "
+        f"the worst checks at the pins of {MERGE} and the precharge path from {KEEPER} "
+        "that sets the low time of pchb, in ns and pF.")
+    text.append("")
+    rows = [
+        ["pchb low time in the SDC", f"{found.low('pchb'):.3f}", "pchb"],
+        [f"worst setup slack at {MERGE}"] + figure(worst(found.checks("setup")), "slack"),
+        [f"worst hold slack at {MERGE}"] + figure(worst(found.checks("hold")), "slack"),
+        ["PCHB min_pulse_width_low"] + figure(pulse, "required"),
+        ["PCHB low pulse width"] + figure(pulse, "actual"),
+        ["PCHB low pulse width slack"] + figure(pulse, "slack"),
+        [f"{KEEPER} PCHB transition", f"{arc.clock_transition:.3f}", f"{arc.keeper}/PCHB"],
+        [f"{KEEPER} Y load", f"{arc.load:.3f}", f"{arc.keeper}/Y"],
+        [f"{KEEPER} PCHB to Y fall", f"{arc.delay:.3f}", f"{arc.keeper}/Y"],
+        [f"{MERGE} setup to PCHB rising", f"{arc.setup:.3f}", arc.endpoint],
+        ["slack of the precharge path", f"{arc.slack:.3f}", arc.endpoint],
+    ]
+    text += table(["figure", "value", "pin"], rows)
+    text.append("")
+    held = tied(found)
+    keepers = [pulse for pulse in found.pulses if pulse.required <= 0]
+    open_pins = found.open_pins()
+    said = f"OpenSTA finds {len(found.unconstrained)} unconstrained endpoints in the block."
+    if open_pins:
+        said += f" {listed(open_pins)} of {MERGE} are unconstrained."
+    else:
+        said += f" No pin of {MERGE} is unconstrained."
+    if held:
+        said += f" Tie cells hold {listed(held)}, so no check applies there."
+    if keepers:
+        said += (f" OpenSTA checks PCHB of the {len(keepers)} {KEEPER} against a low "
+                 "pulse width of 0.")
+    text += paragraph(said)
+    return text
+
+
+def write(blocks, jobs, version, sta_version):
     """Markdown of the blocks, rf8x4 first."""
     names = [block.name for block in blocks]
     text = [
@@ -115,4 +200,8 @@ def write(blocks, jobs, version):
     rows = [[name] + [f"{block.times.get(name, 0.0):.1f}" for block in blocks]
             for name in STAGES]
     text += table(["stage"] + names, rows)
+
+    for block in blocks:
+        if block.timing is not None:
+            text += timing(block, sta_version)
     return "\n".join(text) + "\n"

@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# sta.tcl: the routed rf8x4 through OpenSTA at one corner
+# ----------------------------------------------------------------------------
+
+# Each report follows a section line, and the last line is end, so that a
+# report cut short shows.
+proc section {name} {
+    puts "section $name"
+}
+
+foreach liberty $::env(LIBERTY) {
+    read_liberty $liberty
+}
+read_verilog $::env(NETLIST)
+link_design rf8x4
+if {$::env(SPEF) ne ""} {
+    read_spef $::env(SPEF)
+}
+read_sdc $::env(SDC)
+set_propagated_clock [get_clocks {pchb evalb}]
+
+section clocks
+report_clock_properties
+
+section unconstrained
+check_setup -verbose -unconstrained_endpoints
+
+# the merge cells, their tied pins and the paths through each input
+set merges {}
+foreach cell [get_cells -filter "ref_name == rf_rmerge4_1"] {
+    lappend merges [get_full_name $cell]
+}
+foreach merge [lsort $merges] {
+    section "instance $merge"
+    report_constant [get_cells $merge]
+    foreach pin {N E W S M U EVALB} {
+        section "pin $merge/$pin"
+        report_checks -unconstrained -path_delay min_max -through [get_pins $merge/$pin] \
+            -format end -digits 3
+    }
+}
+
+section pulse
+report_check_types -min_pulse_width -format end -max_count 1000 -digits 3
+
+# the worst setup path from the precharge falling edge to a merge input
+section arc
+set inputs [get_pins -of_objects [get_cells -filter "ref_name == rf_rmerge4_1"] \
+                -filter "direction == input"]
+report_checks -path_delay max -from [get_cells -filter "ref_name == rf_pchg_keep_2"] \
+    -to $inputs -format full -fields {slew cap} -digits 3
+
+puts end

@@ -1,4 +1,4 @@
-<!-- Written by furrow block: ORFS on sky130hd, OpenROAD 26Q2, NUM_CORES 8, OR_SEED 1. -->
+<!-- Written by furrow block: ORFS on sky130hd, OpenROAD 26Q2, NUM_CORES 4, OR_SEED 1. -->
 
 # rf8x4 beside hd8x4
 
@@ -27,7 +27,7 @@ divides their area by the 32 bits.
 | storage and read cells, um2      | 785.75 | 960.92 |
 | area per bit, um2                | 24.55  | 30.03  |
 | core area per bit, um2           | 40.66  | 42.70  |
-| routed wire length, um           | 1732   | 1764   |
+| routed wire length, um           | 1814   | 1764   |
 | DRC count after detailed routing | 0      | 0      |
 | testbench reads, wrong           | 32, 0  | 32, 0  |
 
@@ -52,7 +52,7 @@ The detailed router's violation count after each iteration is given below.
 
 | block | iterations | violations after each |
 |-------|------------|-----------------------|
-| rf8x4 | 4          | 14, 20, 11, 0         |
+| rf8x4 | 4          | 25, 10, 29, 0         |
 | hd8x4 | 2          | 1, 0                  |
 
 The router gave no warning on a named instance of rf8x4, pin access included.
@@ -65,9 +65,36 @@ Each ORFS stage took the wall time below, in seconds.
 
 | stage     | rf8x4 | hd8x4 |
 |-----------|-------|-------|
-| synth     | 6.0   | 4.5   |
-| floorplan | 9.0   | 8.2   |
-| place     | 10.8  | 10.5  |
-| cts       | 7.9   | 5.8   |
-| route     | 20.2  | 13.6  |
-| finish    | 11.8  | 10.4  |
+| synth     | 7.4   | 8.1   |
+| floorplan | 12.4  | 15.1  |
+| place     | 15.2  | 19.4  |
+| cts       | 9.6   | 12.2  |
+| route     | 37.0  | 30.9  |
+| finish    | 20.6  | 17.3  |
+
+## 6. Timing of rf8x4 at ss_n40C_1v60
+
+OpenSTA 3.1.0 timed the routed netlist of this run with its parasitics at
+ss_n40C_1v60, with the Liberty of the sky130_fd_sc_hd cells and of the furrow cells
+and with block/rf8x4.sdc, in 1.4 s. pchb is low for 1.500 ns of its 10.0 ns period.
+The table gives the worst checks at the pins of rf_rmerge4_1 and the precharge path
+from rf_pchg_keep_2 that sets the low time of pchb, in ns and pF.
+
+| figure                            | value | pin             |
+|-----------------------------------|-------|-----------------|
+| pchb low time in the SDC          | 1.500 | pchb            |
+| worst setup slack at rf_rmerge4_1 | 0.492 | u_merge1/N      |
+| worst hold slack at rf_rmerge4_1  | 0.537 | u_merge0/N      |
+| PCHB min_pulse_width_low          | 0.641 | u_merge1/PCHB   |
+| PCHB low pulse width              | 1.541 | u_merge1/PCHB   |
+| PCHB low pulse width slack        | 0.899 | u_merge1/PCHB   |
+| rf_pchg_keep_2 PCHB transition    | 0.082 | u_pchg_lo1/PCHB |
+| rf_pchg_keep_2 Y load             | 0.003 | u_pchg_lo1/Y    |
+| rf_pchg_keep_2 PCHB to Y fall     | 0.551 | u_pchg_lo1/Y    |
+| rf_rmerge4_1 setup to PCHB rising | 0.497 | u_merge1/N      |
+| slack of the precharge path       | 0.492 | u_merge1/N      |
+
+OpenSTA finds 32 unconstrained endpoints in the block. No pin of rf_rmerge4_1 is
+unconstrained. Tie cells hold W, S and M of every rf_rmerge4_1 at 0, so no check
+applies there. OpenSTA checks PCHB of the 8 rf_pchg_keep_2 against a low pulse width
+of 0.
