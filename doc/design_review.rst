@@ -262,8 +262,13 @@ finding's failing case, its severity, the fix and what covers it now or the step
      - medium
      - rf_pchg_keep gets a falling arc from PCHB to Y, measured with BL discharged, and the
        block's PCHB low time is at least that arc plus release_rmerge4.
-     - The arcs of rf_pchg_keep_2 and the block's timing report (step 4). The bench
-       precharge_pchg records the least PCHB low time that restores a discharged BL with sixteen
+     - rf_pchg_keep_2's Liberty has a falling_edge arc from PCHB to Y, measured with BL
+       discharged and carrying sixteen rf_rdpd_1 and 4 fF, as in the bench below. At
+       ss_n40C_1v60 it gives 0.632 ns at a PCHB transition of 0.15 ns and 6 fF on Y
+       (``furrow lib``). At tt_025C_1v80 the same entry, 0.348 ns, lies within 5% of a plain
+       transient of the extracted cells, 0.349 ns (test_lib.py, ``test_pchb_to_y_arc_plain``).
+       Sign-off does not simulate this arc again, since its logic model drives BL itself. The
+       bench precharge_pchg records the least PCHB low time that restores a discharged BL with sixteen
        rf_rdpd_1 and 4 fF of wiring: 0.29 ns at ff_125C_1v95, 0.36 ns at tt_025C_1v80 and
        0.65 ns at ss_n40C_1v60 on the extracted cells (``signoff run``).
    * - 15
@@ -291,7 +296,15 @@ finding's failing case, its severity, the fix and what covers it now or the step
      - BL capacitance with the keeper's current removed: an AC analysis at bias points across the
        swing with PCHB high, or the ramp current less the keeper's DC current at each BL voltage,
        compared once with the keeper-off run.
-     - The characteriser's test of that figure (step 4).
+     - ``furrow lib`` takes BL's charge over swing with PCHB high, less the keeper pfet's own
+       channel current at each instant of the ramp, which is the second fix with the keeper's
+       current read from the device rather than from a DC sweep. At tt_025C_1v80 the extracted
+       rf_pchg_keep_2 gives 7.16 fF rising and 6.52 fF falling (``furrow lib``), and the same cell
+       with its keeper gate tied to VPWR gives 5.46 fF both ways (test_lib.py,
+       ``test_bl_capacitance_keeper_off``). The 1.86 fF of the finding belongs to an earlier
+       layout. An early probe of this method moved by less than 9% between 0.1 and 1 ns ramps.
+       Sign-off's own charge over swing, with the keeper live, spans 0.82 to 7.25 fF and accepts
+       the Liberty figure (``signoff run``, arcs), so no pending row stands for it.
    * - 17
      - Step 2 drew rf_rdpd_2 and step 3 routed it, so CI would gate on a cell that the brief
        places after the first five pass everything.

@@ -79,6 +79,7 @@ The commands below are installed in the venv as `furrow`.
 |-----------------------------------------|--------------------------------------------------------|
 | `furrow gen FAMILY --drive N --out DIR` | DIR/CELL.mag, CELL.cdl, CELL.v and CELL.lef            |
 | `furrow views --out DIR`                | DIR/mag, cdl, lef and verilog, and build/gds/CELL.gds  |
+| `furrow lib`                            | lib/CORNER/furrow_CORNER.lib for every library cell    |
 | `furrow block`                          | build/block/6_final.odb and .gds, and reports/block.md |
 
 CELL is FAMILY_N, such as rf_rdpd_1. `furrow gen` writes its four files under
@@ -98,11 +99,18 @@ A bad input is an unknown family, a drive that is not a whole number from 1,
 a drive that the table cannot scale to, an --out folder that cannot be written,
 or Magic missing from PATH.
 
-`furrow block` routes the register file of section 6 and its comparison file,
+`furrow lib` characterises every library cell at the corners of --corners
+(the specification's three unless given) and writes one whole library per
+corner. It exits 1 when a cell cannot be measured, and then writes no library,
+and 2 on an unknown corner, cell or kit, or a missing tool. Section 6 gives
+its method.
+
+`furrow block` routes the register file of section 7 and its comparison file,
 runs the testbench on each routed netlist and writes the report. It exits 1
 when a stage fails, when rf8x4 lacks a library cell or leaves a routing
-violation, when a read returns a wrong bit, or when a report cannot be read,
-and 2 on a bad option or a missing tool, file or $FLOW_HOME. Each flow stage
+violation, when a read returns a wrong bit, when a pin of rf_rmerge4_1 is unconstrained
+or a check at it has negative slack at ss_n40C_1v60, or when a report cannot
+be read, and 2 on a bad option or a missing tool, file, Liberty or $FLOW_HOME. Each flow stage
 prints a line when it starts and its wall time when it ends, and a failed stage
 names its log. `furrow block --count ODB` only counts the masters of a routed
 database and exits 1 when a library cell is missing from it.
@@ -125,12 +133,80 @@ Every generated file names the command that wrote it on its first line, as a
 comment in its own syntax. The .mag files are the exception. Magic reads
 `magic` as the first line of a layout, so a .mag file carries no comment.
 
+Each Verilog model carries a specify block taken from the committed Liberty of
+tt_025C_1v80, so `furrow views` reads lib/. Every delay and limit is the middle
+entry of its table: [2][2] of a 5 by 5 delay table, [1][1] of a 3 by 3
+constraint table and [2] of a 1-D table. A comment after each line names the
+tables. A cell that the Liberty does not hold yet gets no specify block.
+
 The LEF takes its class CORE, site unithd and symmetry X Y from the properties
 of the .mag file. Magic writes no cut layer, so furrow adds every mcon of the
 cell to the LEF as an obstruction. Without them the block router put its own
 mcon 0.09 um from a cell's mcon, where mcon.2 asks 0.19 um.
 
-## 6. Block
+## 6. Liberty
+
+`furrow lib` writes Liberty at each corner from the project's own ngspice runs
+on the netlists that `signoff extract` writes, with the kit's models from
+libs.tech/combined. Each (cell, corner) pair is one job and one ngspice
+process with one thread, started with sign-off's `set ng_nomodcheck`. The
+process loads the models once and runs every trial of the cell through
+`alter`, so a job's rounds share one start-up. `-j N` sets the number of jobs
+at once, and a progress bar counts the jobs done. Thresholds and units are
+those of sky130_fd_sc_hd, so furrow and hd cells time together: delay at 50%,
+slew from 20% to 80%, time in ns and capacitance in pF. Inputs are straight
+ramps.
+
+Delay and slew tables are 5 input transitions (0.01 to 1.5 ns) by 5 loads
+(0.5 to 40 fF, and 1 to 150 fF for rf_wlbuf_4). Setup and hold tables are 3
+by 3 (0.01, 0.3 and 1.5 ns). Where an arc has more than one side state, each
+entry is that of the slowest. Each cell's Liberty holds what the table below
+lists.
+
+| cell           | Liberty                                                                                 |
+|----------------|-----------------------------------------------------------------------------------------|
+| rf_wlbuf_4     | X = A, with A to X arcs                                                                  |
+| rf_rmerge4_1   | latch XD, enable "!PCHB \| N \| E \| W \| S \| M", data_in "PCHB"; Y = !EVALB & U & XD; min_pulse_width_low on PCHB; setup of N E W S M to PCHB rising; a hold of 0 of each to PCHB falling |
+| rf_bit_wl_1    | latch IQ, enable WL, data_in D; D to Q and WL to Q arcs; setup and hold of D to WL falling |
+| rf_rdpd_1      | RBL inout, function "0", three_state "!(A & RWL)"; enable and release arcs from A and RWL |
+| rf_pchg_keep_2 | BL inout with no function; Y = !BL; a falling arc from PCHB to Y; min_pulse_width_low on PCHB |
+
+Some entries are measured in a way of their own, as below.
+
+| entry                                   | measured as                                                        |
+|-----------------------------------------|--------------------------------------------------------------------|
+| setup of N E W S M (rf_rmerge4_1)       | the input at 50% falling to x at 90% of VDD with PCHB low (release_rmerge4) |
+| hold of N E W S M (rf_rmerge4_1)        | 0: an input falls only after PCHB falls, a rule rather than a race  |
+| min_pulse_width_low on PCHB             | PCHB at 50% falling to x, or BL, at 90% of VDD, as in the precharge benches |
+| PCHB to Y falling (rf_pchg_keep_2)      | BL discharged, with sixteen rf_rdpd_1 and 4 fF on it, as in the BL precharge bench |
+| BL capacitance (rf_pchg_keep_2)         | charge over swing with PCHB high, less the keeper pfet's channel current |
+| RBL capacitance (rf_rdpd_1)             | charge over swing with A and RWL low                                |
+| release of RBL (rf_rdpd_1)              | the input at 50% to the pull-down's current at 10% of its on value  |
+| setup and hold of D (rf_bit_wl_1)       | the least gap at which Q stores D with at most 10% push-out of D to Q, or keeps its value moving by at most 8% of VDD more than with D far away |
+
+A live keeper adds its own current to a ramp on BL, so a ramp measurement of
+BL moves with the ramp. With the keeper pfet's channel current taken out, the
+figure holds within 9% over 0.1 and 1 ns ramps.
+
+cell_leakage_power is the mean supply power over a few held states of each
+cell. rf_rdpd_1 has no device on VPWR and states none, since its drains leak
+from RBL, which the bitline hold bench accounts for. The libraries carry no
+internal power tables yet.
+
+The committed libraries come from `furrow lib` in the landing of the
+characteriser, and .ci/run writes them again under build/liberty, which
+sign-off's rebuilt check compares with lib/. That run took the core-minutes
+below on 8 cores.
+
+| cell           | tt_025C_1v80 | ss_n40C_1v60 | ff_125C_1v95 |
+|----------------|--------------|--------------|--------------|
+| rf_bit_wl_1    | 0.58         | 0.59         | 0.57         |
+| rf_pchg_keep_2 | 0.32         | 0.33         | 0.32         |
+| rf_rdpd_1      | 0.03         | 0.03         | 0.02         |
+| rf_rmerge4_1   | 0.59         | 0.57         | 0.47         |
+| rf_wlbuf_4     | 0.04         | 0.03         | 0.04         |
+
+## 7. Block
 
 rf8x4 is a register file of eight words of four bits built from the library
 cells. Its source netlist block/rf8x4.v is written by
@@ -159,7 +235,7 @@ platform at 70% core utilisation, with OR_SEED 1, and simulates each routed
 netlist with tests/cases/rf8x4_tb.v in Icarus Verilog. The testbench writes
 every word with its own pattern, reads each back, and does the same with all
 zeros, all ones and a checkerboard. In the run that wrote the committed block
-report (`furrow block` on 8 cores), rf8x4 and hd8x4 both routed with no
+report (`furrow block --jobs 4`), rf8x4 and hd8x4 both routed with no
 violation, and the table below is taken from it.
 
 | figure                      | rf8x4  | hd8x4  |
@@ -167,7 +243,7 @@ violation, and the table below is taken from it.
 | core area, um2              | 1301.2 | 1366.3 |
 | storage and read cells, um2 | 785.75 | 960.92 |
 | area per bit, um2           | 24.55  | 30.03  |
-| routed wire length, um      | 1732   | 1764   |
+| routed wire length, um      | 1814   | 1764   |
 
 The storage and read cells include the word drivers. The furrow bit with its
 read port takes 13.76 um2 against 26.27 um2, but the bitline keepers, the
@@ -176,10 +252,40 @@ saves 18% of that area and 5% of its core.
 
 The flow skips repair after global routing (SKIP_INCREMENTAL_REPAIR), because
 OpenROAD's repair_design stops with RSZ-0074 on a net whose pins are all
-inouts, as each local bitline is. The furrow cells have no Liberty yet, so
-OpenROAD places and routes them as boxes and no path through them is timed.
+inouts, as each local bitline is. The flow reads the furrow Liberty of
+tt_025C_1v80 from lib/, beside the views folder, as ADDITIONAL_LIBS.
+block/pre_cts.tcl keeps the clock tree off pchb and evalb, because their loads
+are dont_touch furrow cells whose pins CTS may not disconnect.
 
-## 7. Sign-off
+block/rf8x4.sdc makes pchb and evalb clocks of 10 ns, each driven by a
+sky130_fd_sc_hd__clkbuf_8. pchb is low for 1.5 ns of precharge, and evalb is
+low from 1 ns to 7 ns, inside the high phase of pchb. At ss_n40C_1v60 the low
+time of pchb covers the min_pulse_width_low of rf_rmerge4_1's PCHB, 0.641 ns.
+It also covers the PCHB to Y fall of rf_pchg_keep_2 plus the setup of N to
+PCHB on rf_rmerge4_1, 0.632 and 0.522 ns at the tables' points nearest the
+block, which is the time a merge input needs to fall and x to restore.
+
+After routing, `furrow block` times rf8x4 in OpenSTA at ss_n40C_1v60 through
+block/sta.tcl, on the routed netlist with its SPEF, the sky130_fd_sc_hd and
+furrow Liberty of that corner, and the block SDC. It fails when a pin of an
+rf_rmerge4_1 is unconstrained or a check at one has negative slack. In the run
+of the committed report the figures are as below.
+
+| figure                                      | value    | pin           |
+|---------------------------------------------|----------|---------------|
+| worst setup slack at rf_rmerge4_1, ns       | 0.492    | u_merge1/N    |
+| worst hold slack at rf_rmerge4_1, ns        | 0.537    | u_merge0/N    |
+| PCHB low width required and slack, ns       | 0.641, 0.899 | u_merge1/PCHB |
+| PCHB to Y fall that STA used, ns            | 0.551    | u_pchg_lo1/Y  |
+
+Tie cells hold W, S and M of each rf_rmerge4_1 at 0, and OpenSTA counts them
+as constant rather than unconstrained. The 32 unconstrained endpoints are the
+D pins of rf_bit_wl_1, whose WL is a decoded signal and not a clock.
+OpenSTA 3.1.0 checks PCHB of rf_pchg_keep_2 against a low width of 0, though
+its Liberty gives 0.640 ns, so only rf_rmerge4_1's width is checked there; the
+block's 1.5 ns covers both.
+
+## 8. Sign-off
 
 The project's sign-off tool is the machine's `signoff` command, run on
 signoff/furrow.toml. A library is signed off only when the last line of
@@ -187,7 +293,7 @@ signoff/furrow.toml. A library is signed off only when the last line of
 of signoff/pending, and while they stand the verdict is SIGNOFF OPEN, which
 .ci/run accepts. .ci/run prints signoff/pending last.
 
-## 8. Machine tools
+## 9. Machine tools
 
 The project uses the tools below from the machine and installs none of them.
 
@@ -201,16 +307,19 @@ The project uses the tools below from the machine and installs none of them.
 | $FLOW_HOME      | OpenROAD-flow-scripts, for `furrow block`   |
 | Yosys, OpenROAD | synthesis, place and route of the block     |
 | Icarus Verilog  | the block's testbench                       |
+| OpenSTA (`sta`) | timing of the block at ss_n40C_1v60         |
 
 Magic runs in batch with the kit's start-up file
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc.
 
-## 9. Python packages
+## 10. Python packages
 
-The package needs Python 3.11 and imports only its standard library. A package
-joins pyproject.toml in the commit whose code first imports it. The tests take
-the one below from PyPI at the pinned version.
+The package needs Python 3.11. A package joins pyproject.toml in the commit
+whose code first imports it. The package and its tests take the ones below
+from PyPI at the pinned versions.
 
-| package         | version |
-|-----------------|---------|
-| pytest (test)   | 9.2.0   |
+| package          | version | used for                                          |
+|------------------|---------|---------------------------------------------------|
+| rich             | 15.0.0  | the progress bar of `furrow lib`                  |
+| liberty-parser   | 0.0.29  | reading Liberty for the models' specify delays and in tests |
+| pytest (test)    | 9.2.0   | the tests                                         |
