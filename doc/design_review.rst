@@ -267,7 +267,11 @@ finding's failing case, its severity, the fix and what covers it now or the step
        ss_n40C_1v60 it gives 0.632 ns at a PCHB transition of 0.15 ns and 6 fF on Y
        (``furrow lib``). At tt_025C_1v80 the same entry, 0.348 ns, lies within 5% of a plain
        transient of the extracted cells, 0.349 ns (test_lib.py, ``test_pchb_to_y_arc_plain``).
-       Sign-off does not simulate this arc again, since its logic model drives BL itself. The
+       Sign-off does not simulate this arc again, since its logic model drives BL itself. In the
+       routed rf8x4, OpenSTA at ss_n40C_1v60 launches the fall of N from PCHB's falling edge
+       through this arc, 0.551 ns at the block's 0.082 ns PCHB transition, and finds 0.492 ns of
+       setup slack at u_merge1/N against its 0.497 ns setup, with PCHB low for 1.5 ns of each
+       10 ns (``furrow block``, the block report's timing section). The
        bench precharge_pchg records the least PCHB low time that restores a discharged BL with sixteen
        rf_rdpd_1 and 4 fF of wiring: 0.29 ns at ff_125C_1v95, 0.36 ns at tt_025C_1v80 and
        0.65 ns at ss_n40C_1v60 on the extracted cells (``signoff run``).

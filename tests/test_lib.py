@@ -131,6 +131,49 @@ def test_edges_overlap():
 
 
 # ----------------------------------------------------------------------------
+# one ngspice session
+# ----------------------------------------------------------------------------
+
+def rc_session(folder, timeout=600):
+    circuit = ["Rload a y 10k"]
+    return bench.Session(spice.corner("tt_025C_1v80"), circuit, {"a": 0}, {"y": 1e-15}, folder=folder,
+                         timeout=timeout)
+
+
+def test_session_rounds(tmp_path):
+    """A round that measures, then one whose measure finds no crossing,
+    which fails rather than giving a figure."""
+    with rc_session(tmp_path) as session:
+        trial = bench.Trial("t", {"a": 0}, [bench.Edge("a", 1e-9, 1, 0.06e-9)], stop=2e-9, watch=0.9e-9)
+        trial.measures = [bench.crossing("t_m", "y", 0.9, True, 0.9e-9)]
+        found = session.run([trial])
+        # 10 kohm and 1 fF behind a 0.1 ns ramp: 50% comes RC = 10 ps late
+        assert found["t_m"] - 1e-9 == pytest.approx(10e-12, abs=1e-12)
+        late = bench.Trial("u", {"a": 0}, [bench.Edge("a", 1e-9, 1, 0.06e-9)], stop=2e-9, watch=0.9e-9)
+        late.measures = [bench.crossing("u_m", "y", 0.9, False, 0.9e-9)]
+        with pytest.raises(spice.SpiceError, match="u_m"):
+            session.run([late])
+
+
+def test_session_timeout(tmp_path):
+    """ngspice is killed when it runs past its time, and that is an error:
+    here a millisecond of circuit time in steps of at most 0.05 fs."""
+    trial = bench.Trial("t", {"a": 0}, [bench.Edge("a", 1e-9, 1)], stop=1e-3, watch=1e-3 - 1e-12)
+    trial.measures = [bench.crossing("t_m", "y", 0.9, True, 0.9e-9)]
+    with pytest.raises(spice.SpiceError, match="took over"):
+        with rc_session(tmp_path, timeout=3) as session:
+            session.run([trial])
+
+
+def test_session_bad_circuit(tmp_path):
+    session = bench.Session(spice.corner("tt_025C_1v80"), ["Xbroken a y no_such_cell"], {"a": 0}, {},
+                            folder=tmp_path)
+    with pytest.raises(spice.SpiceError):
+        with session:
+            pass
+
+
+# ----------------------------------------------------------------------------
 # the slowest side state
 # ----------------------------------------------------------------------------
 

@@ -48,7 +48,6 @@ class Trial:
     loads: dict = field(default_factory=dict)
     stop: float = 10e-9
     measures: list = field(default_factory=list)
-    analysis: str = "tran"
     optional: tuple = ()
     watch: float = 0.0
 
@@ -113,7 +112,7 @@ class Session:
                 control.append(f"alter @V{name}[pwl] = [ {pwl(points(trial.start.get(name, level), edges, vdd))} ]")
             for name, farads in self.loads.items():
                 control.append(f"alter C{name} = {trial.loads.get(name, farads):.6e}")
-            control.append(trial.analysis if trial.analysis != "tran" else transient(trial))
+            control.append(transient(trial))
             control += trial.measures
             control += [f"print {name}" for name in trial.names()]
             control.append("destroy all")

@@ -72,12 +72,13 @@ def family_of(cell):
     return cell.rsplit("_", 1)[0]
 
 
+# cells that a family's trials place beside its own, as on a bitline
+BESIDE = {"rf_pchg_keep": ["rf_rdpd_1"]}
+
+
 def netlists_for(cell, extracted):
-    """The cell's own netlist first, then those its benches place beside it."""
-    found = {cell: extracted[cell]}
-    if family_of(cell) == "rf_pchg_keep":
-        found["rf_rdpd_1"] = extracted["rf_rdpd_1"]
-    return found
+    """The cell's own netlist first, then those its trials place beside it."""
+    return {name: extracted[name] for name in [cell, *BESIDE.get(family_of(cell), [])]}
 
 
 def characterise(cell, corner, netlists, size, folder, timeout):
@@ -120,7 +121,7 @@ def run(arguments, say):
         if shutil.which("ngspice") is None:
             raise BadInput("ngspice is not on PATH")
         work = Path(arguments.work)
-        needed = sorted({name for cell in cells for name in netlists_for(cell, {c: None for c in views_all()})})
+        needed = sorted({name for cell in cells for name in [cell, *BESIDE.get(family_of(cell), [])]})
         extracted = extract(needed, work, arguments.jobs)
     except BadInput as error:
         say(f"furrow lib: {error}")
@@ -156,6 +157,3 @@ def run(arguments, say):
         print(f"furrow lib: {path} written")
     return DONE
 
-
-def views_all():
-    return [f"{family}_{drive}" for family, drive in views.CELLS]

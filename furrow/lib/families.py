@@ -91,9 +91,6 @@ class Family:
     def includes(self):
         return [f".include {Path(path).resolve()}" for path in self.netlists.values()]
 
-    def signals(self):
-        return [port for port in self.ports if port not in SUPPLIES]
-
     # trials
 
     def sequence(self, name, path, moved, slew, load, load_name, pull=None):

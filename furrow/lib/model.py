@@ -15,9 +15,6 @@ class Table:
     index_2: list = None
     values: list = None
 
-    def at(self, i, j=None):
-        return self.values[i] if j is None else self.values[i][j]
-
 
 @dataclass
 class Arc:
@@ -55,6 +52,3 @@ class Cell:
     arcs: list = field(default_factory=list)
     latch: tuple = None
     leakage: float = None
-
-    def pin(self, name):
-        return next(pin for pin in self.pins if pin.name == name)

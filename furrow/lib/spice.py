@@ -1,11 +1,9 @@
 # ----------------------------------------------------------------------------
-# spice.py: corners, kit models and one ngspice session
+# spice.py: corners, kit models and ngspice output
 # ----------------------------------------------------------------------------
 
 import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -96,30 +94,3 @@ def figures(text, wanted=()):
         raise SpiceError(f"ngspice gave no value for {', '.join(missing[:3])}"
                          f"{' and more' if len(missing) > 3 else ''}{hint}")
     return found
-
-
-def run(deck, folder, wanted=(), timeout=3600):
-    """Runs one deck in its own folder with one thread; {name: value}."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise SpiceError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
-    try:
-        done = subprocess.run([program, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout, stdin=subprocess.DEVNULL, env=environment)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice took over {timeout} s in {folder}")
-    said = done.stdout + "\n" + done.stderr
-    (folder / "run.out").write_text(said)
-    # A measure that finds no crossing says Error too; its figure is then
-    # missing, which the caller judges.
-    errors = [line for line in said.splitlines()
-              if re.match(r"\s*Error\b", line) and not re.match(r"\s*Error: measure\b", line)]
-    if done.returncode != 0 or errors:
-        line = errors[0] if errors else said[-300:]
-        raise SpiceError(f"ngspice failed in {folder}: {line.strip()}")
-    return figures(said, wanted)
