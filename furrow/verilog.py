@@ -115,8 +115,9 @@ def stub(table):
 # ----------------------------------------------------------------------------
 
 # Each delay and limit is one table entry, at the middle index of every axis:
-# [2][2] of a 5 x 5 delay table, [1][1] of a 3 x 3 constraint table, [2] of
-# a 1-D table. Path delays and limits are in ns, as the Liberty's time_unit.
+# [2][2] of a 5 x 5 delay table and [1][1] of a 3 x 3 constraint table. A
+# three-state release takes the first entry of its 1-D table. Path delays
+# and limits are in ns, as the Liberty's time_unit.
 
 DELAYS = ("cell_rise", "cell_fall")
 CONSTRAINTS = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
@@ -173,6 +174,15 @@ def read(path):
 
 def middle(group):
     """The entry of one table group at the middle index of each axis."""
+    return entry(group, lambda count: (count - 1) // 2)
+
+
+def first(group):
+    """The entry of one table group at the first index of each axis."""
+    return entry(group, lambda count: 0)
+
+
+def entry(group, place):
     try:
         values = group.get_array("values")
     except (TypeError, ValueError, AttributeError) as error:
@@ -180,7 +190,7 @@ def middle(group):
     if values.ndim != 2 or values.size == 0:
         raise TableError(f"{group.group_name} holds no values")
     rows, columns = values.shape
-    row, column = (rows - 1) // 2, (columns - 1) // 2
+    row, column = place(rows), place(columns)
     if rows > 1:
         index = f"[{row}][{column}]"
     elif columns > 1:
@@ -195,14 +205,14 @@ def number(value):
     return text[:-2] if text.endswith(".0") else text
 
 
-def tables(timing, names):
+def tables(timing, names, pick=middle):
     found = {}
     for name in names:
         groups = timing.get_groups(name)
         if len(groups) > 1:
             raise TableError(f"two {name} tables in one timing group")
         if groups:
-            found[name] = middle(groups[0])
+            found[name] = pick(groups[0])
     return found
 
 
@@ -241,7 +251,9 @@ def path(cell, pin_group, related, timings, what):
         labels = [f"{ENABLE} {entry.label}" for entry in on]
         if DISABLE not in kinds:
             return f"({related} => {pin})", on, labels
-        off = list(tables(kinds[DISABLE], DELAYS).values())
+        # A slow edge lets RBL reach 50% before the input does, and specify
+        # takes no negative delay, so the release is the fastest edge's.
+        off = list(tables(kinds[DISABLE], DELAYS, first).values())
         if len(off) != 1:
             raise TableError(f"{what}: {DISABLE} needs one of cell_rise and cell_fall")
         return f"({related} => {pin})", on + off, labels + [f"{DISABLE} {off[0].label}"]
@@ -318,7 +330,7 @@ def specify(table, liberty=LIBERTY):
         return []
     width = max(len(text) for text, _ in statements)
     name = unquoted(library.args[0]) if library.args else Path(liberty).stem
-    lines = [f"// {name}, each table at its middle index", "specify"]
+    lines = [f"// {name}, each table at its middle index, a release at its first", "specify"]
     lines += [f"    {text:<{width}}  // {labels}" for text, labels in statements]
     lines.append("endspecify")
     return lines

@@ -343,18 +343,59 @@ def test_precharge_and_release_against_bench(extracted, tmp_path):
     assert 0.9 * low < found["release_ns"] < 1.1 * high
 
 
-def test_release_against_dc(extracted, tmp_path):
-    """The three-state release of rf_rdpd_1 at the slowest A edge, against
-    the time A takes to fall from VDD/2 to the level at which the
-    pull-down's DC current is a tenth of its on value, at tt_025C_1v80."""
+def test_release_plain(extracted, tmp_path):
+    """The RWL release of rf_rdpd_1 at 0.15 ns, RBL rising through
+    rf_pchg_keep_2 with sixteen rf_rdpd_1 and 4 fF, against a plain
+    transient of the extracted cells, at tt_025C_1v80."""
     typical = limits_corner("tt_025C_1v80")
-    found = decks.run(CASES / "lib_release_dc.sp", extracted["rf_rdpd_1"], typical["vdd"], typical["temp"],
-                      tmp_path, process=typical["process"])
-    arc = timing(cell_of("tt_025C_1v80", "rf_rdpd_1"), "RBL", "A", "three_state_disable")
-    table = arc.get_group("cell_rise")
+    cells = extracted["rf_rdpd_1"] + extracted["rf_pchg_keep_2"]
+    found = decks.run(CASES / "lib_release_plain.sp", cells, typical["vdd"], typical["temp"], tmp_path,
+                      process=typical["process"])
+    table = timing(cell_of("tt_025C_1v80", "rf_rdpd_1"), "RBL", "RWL", "three_state_disable").get_group("cell_rise")
     slews, values = table.get_array("index_1")[0], table.get_array("values")[0]
-    ramp = slews[-1] / 0.6
-    hand = (typical["vdd"] / 2 - found["a_release"]) / typical["vdd"] * ramp
-    # The pull-down keeps drawing while it charges its own stack node, so
-    # the transient comes some 30% later than the DC level suggests.
-    assert 1 / 1.45 < values[-1] / hand < 1.45, f"Liberty {values[-1]:.4g} ns, by hand {hand:.4g} ns"
+    assert slews[2] == pytest.approx(0.15)
+    assert values[2] * NS == pytest.approx(found["delay"], rel=0.05)
+
+
+def test_bitline_bound():
+    """BL's max_capacitance is the bitline its PCHB entries were measured on:
+    sixteen RBL pins of rf_rdpd_1 and 4 fF, by hand from the same corner's
+    Liberty. A held A changes the RBL pin a little, hence the bound."""
+    for corner in ("tt_025C_1v80", "ss_n40C_1v60"):
+        stated = float(cell_of(corner, "rf_pchg_keep_2").get_group("pin", "BL")["max_capacitance"])
+        rbl = float(cell_of(corner, "rf_rdpd_1").get_group("pin", "RBL")["capacitance"])
+        assert 1 / 1.25 < stated / (16 * rbl + 0.004) < 1.25, corner
+
+
+def power_at(cell, pin, kind, related=None, when=None, load=None):
+    """The first entry of a power table, or the one at load on the first row."""
+    for group in cell.get_group("pin", pin).get_groups("internal_power"):
+        if related and str(group["related_pin"]).strip('"') != related:
+            continue
+        if when and str(group["when"]).strip('"') != when:
+            continue
+        table = group.get_group(kind)
+        values = table.get_array("values")
+        if load is None:
+            return values[0][0]
+        loads = list(table.get_array("index_2")[0])
+        return values[0][loads.index(load)]
+    raise AssertionError(f"no {kind} of {pin}")
+
+
+def test_rmerge4_cycle_energy(extracted, tmp_path):
+    """One precharge and evaluate cycle of rf_rmerge4_1, by its Liberty's
+    entries at the first transition and 6 fF, against a plain transient of
+    the extracted cell at tt_025C_1v80. The recharge of x rides on Y's rise
+    from N, so the cycle's sum holds it once."""
+    typical = limits_corner("tt_025C_1v80")
+    found = decks.run(CASES / "lib_rmerge4_cycle.sp", extracted["rf_rmerge4_1"], typical["vdd"], typical["temp"],
+                      tmp_path, process=typical["process"])
+    cell = cell_of("tt_025C_1v80", "rf_rmerge4_1")
+    entries = [power_at(cell, "PCHB", "rise_power"),
+               power_at(cell, "EVALB", "fall_power", when="U"),
+               power_at(cell, "Y", "rise_power", related="N", load=0.006),
+               power_at(cell, "Y", "fall_power", related="EVALB", load=0.006),
+               power_at(cell, "PCHB", "fall_power")]
+    stated = sum(entries) * 1e-12 + 0.006 * PF * typical["vdd"] ** 2
+    assert 0.8 < stated / found["energy"] < 1.25, f"Liberty {stated:.4g} J, plain transient {found['energy']:.4g} J"

@@ -42,10 +42,10 @@ EXPECTED = [
     # RBL only falls when enabled, so cell_fall fills the rise place too
     ("rf_rdpd_1",      "(A => RBL)",                        0, "RBL", "A",     "three_state_enable",  "cell_fall",       (2, 2)),
     ("rf_rdpd_1",      "(A => RBL)",                        1, "RBL", "A",     "three_state_enable",  "cell_fall",       (2, 2)),
-    ("rf_rdpd_1",      "(A => RBL)",                        2, "RBL", "A",     "three_state_disable", "cell_rise",       (2,)),
+    ("rf_rdpd_1",      "(A => RBL)",                        2, "RBL", "A",     "three_state_disable", "cell_rise",       (0,)),
     ("rf_rdpd_1",      "(RWL => RBL)",                      0, "RBL", "RWL",   "three_state_enable",  "cell_fall",       (2, 2)),
     ("rf_rdpd_1",      "(RWL => RBL)",                      1, "RBL", "RWL",   "three_state_enable",  "cell_fall",       (2, 2)),
-    ("rf_rdpd_1",      "(RWL => RBL)",                      2, "RBL", "RWL",   "three_state_disable", "cell_rise",       (2,)),
+    ("rf_rdpd_1",      "(RWL => RBL)",                      2, "RBL", "RWL",   "three_state_disable", "cell_rise",       (0,)),
 
     ("rf_rmerge4_1",   "(N => Y)",                          0, "Y",   "N",     "combinational",       "cell_rise",       (2, 2)),
     ("rf_rmerge4_1",   "(E => Y)",                          0, "Y",   "E",     "combinational",       "cell_rise",       (2, 2)),

@@ -73,7 +73,7 @@ def family_of(cell):
 
 
 # cells that a family's trials place beside its own, as on a bitline
-BESIDE = {"rf_pchg_keep": ["rf_rdpd_1"]}
+BESIDE = {"rf_pchg_keep": ["rf_rdpd_1"], "rf_rdpd": ["rf_pchg_keep_2"]}
 
 
 def netlists_for(cell, extracted):

@@ -17,6 +17,8 @@ BUFFER_LOADS = [0.001 * PF, 0.005 * PF, 0.02 * PF, 0.06 * PF, 0.15 * PF]
 CONSTRAINT_TRANSITIONS = [0.01 * NS, 0.3 * NS, 1.5 * NS]
 
 DELAY = ("input_net_transition", "total_output_net_capacitance")
+ENERGY = ("input_transition_time", "total_output_net_capacitance")
+INPUT_ENERGY = ("input_transition_time",)
 CONSTRAINT = ("related_pin_transition", "constrained_pin_transition")
 DISABLE = ("input_net_transition",)
 
@@ -113,10 +115,24 @@ class Family:
                 crossing(f"{name}_l", node, SLEW_LOWER * self.vdd, rising, after),
                 crossing(f"{name}_u", node, SLEW_UPPER * self.vdd, rising, after)]
 
+    def energy_measures(self, name, trial):
+        """The main copy's supply charge over the watched time, and its
+        current as that time starts, which stands for the leakage."""
+        return [f"meas tran {name}_e integ i(vvpwr) from={trial.watch:.6e} to={trial.stop - 1e-12:.6e}",
+                f"meas tran {name}_k find i(vvpwr) at={trial.watch:.6e}"]
+
+    def energy(self, figures, name, trial):
+        """Supply energy over the watched time, less the leakage's."""
+        drawn = -figure(figures, f"{name}_e") * self.vdd
+        standing = -figure(figures, f"{name}_k") * self.vdd * (trial.stop - 1e-12 - trial.watch)
+        return drawn - standing
+
     def delay_tables(self, tag, states, moved, node, rising, load_name, pull=None,
-                     slews=None, loads=None):
+                     slews=None, loads=None, power=False, power_state=None):
         """Generator: the delay and slew tables of one output edge, the
-        slowest side state at each point."""
+        slowest side state at each point. With power, the internal energy
+        too: the supply's, less the load's C V2 on a rise, taken in the
+        slowest state or in power_state where given."""
         slews = slews or TRANSITIONS
         loads = loads or self.loads
         trials, marks = [], {}
@@ -126,24 +142,48 @@ class Family:
                     name = f"{tag}_{k}_{i}_{j}"
                     trial, at = self.sequence(name, path, moved, slew, load, load_name, pull)
                     trial.measures = self.edge_measures(name, node, rising, at - ramp(slew) / 2)
+                    if power:
+                        trial.measures += self.energy_measures(name, trial)
                     trials.append(trial)
-                    marks[k, i, j] = (name, at)
+                    marks[k, i, j] = (name, at, trial)
         figures = yield trials
-        delays, transitions = [], []
+        delays, transitions, energies = [], [], []
         for i in range(len(slews)):
             delays.append([])
             transitions.append([])
+            energies.append([])
             for j in range(len(loads)):
                 states_here = []
                 for k in range(len(states)):
-                    name, at = marks[k, i, j]
+                    name, at, _ = marks[k, i, j]
                     states_here.append(edge_figures(figures, name, at))
-                best = states_here[slowest(states_here)]
-                delays[-1].append(best[0])
-                transitions[-1].append(best[1])
+                chosen = slowest(states_here)
+                delays[-1].append(states_here[chosen][0])
+                transitions[-1].append(states_here[chosen][1])
+                if power:
+                    name, _, trial = marks[chosen if power_state is None else power_state, i, j]
+                    energies[-1].append(self.energy(figures, name, trial) - rising * loads[j] * self.vdd ** 2)
         way = "rise" if rising else "fall"
-        return {f"cell_{way}": Table(DELAY, slews, loads, delays),
-                f"{way}_transition": Table(DELAY, slews, loads, transitions)}
+        found = {f"cell_{way}": Table(DELAY, slews, loads, delays),
+                 f"{way}_transition": Table(DELAY, slews, loads, transitions)}
+        if power:
+            found[f"{way}_power"] = Table(ENERGY, slews, loads, energies)
+        return found
+
+    def pin_power(self, tag, rise_path, rise_moved, fall_path, fall_moved, load_name):
+        """Generator: 1-D rise and fall energy of an input pin whose edges
+        leave every output standing, from the supply, less its leakage."""
+        found = {}
+        for way, path, moved in (("rise", rise_path, rise_moved), ("fall", fall_path, fall_moved)):
+            trials = []
+            for i, slew in enumerate(TRANSITIONS):
+                trial, _ = self.sequence(f"{tag}{way[0]}_{i}", path, moved, slew, LIGHT, load_name)
+                trial.measures = self.energy_measures(trial.name, trial)
+                trials.append(trial)
+            figures = yield trials
+            found[f"{way}_power"] = Table(INPUT_ENERGY, TRANSITIONS, None,
+                                          [self.energy(figures, trial.name, trial) for trial in trials])
+        return found
 
     def charge(self, tag, path, moved, sources, load_name, extra=None):
         """Generator: {source: capacitance} from the charge each source gives
@@ -213,8 +253,8 @@ class WordlineBuffer(Family):
         return self.includes() + [self.instance("xmain")], {"a": 0}, {"x": LIGHT}
 
     def steps(self):
-        rise = yield from self.delay_tables("ar", [[{"a": 0}]], {"a": 1}, "x", True, "x")
-        fall = yield from self.delay_tables("af", [[{"a": 1}]], {"a": 0}, "x", False, "x")
+        rise = yield from self.delay_tables("ar", [[{"a": 0}]], {"a": 1}, "x", True, "x", power=True)
+        fall = yield from self.delay_tables("af", [[{"a": 1}]], {"a": 0}, "x", False, "x", power=True)
         capacitance = yield from self.capacitance("a", [{"a": 0}], {"a": 1}, [{"a": 1}], {"a": 0}, "x")
         a = Pin("A", "input", rise_capacitance=capacitance[0], fall_capacitance=capacitance[1])
         x = Pin("X", "output", function="A", max_capacitance=self.loads[-1])
@@ -228,43 +268,51 @@ class WordlineBuffer(Family):
 # ----------------------------------------------------------------------------
 
 class ReadPulldown(Family):
-    """RBL is released while A or RWL is low. The off copy holds its RBL at
-    VDD/2, so the pull-down's current shows when it lets go."""
+    """The off copy keeps A and RWL low and drives RBL, for its capacitance.
+    The line copy sits on a bitline as in the precharge bench, sixteen
+    rf_rdpd_1 and 4 fF of wiring held by rf_pchg_keep_2, so that its release
+    is the bitline's rise through the precharger."""
+
+    words = 16
+    wiring = 4e-15
 
     def circuit(self):
-        lines = self.includes() + [self.instance("xmain"), self.instance("xoff", "o"),
+        lines = self.includes() + [self.instance("xmain"), self.instance("xoff", "o"), self.instance("xline", "l"),
                                    ".model pullup sw vt={} vh=0 ron=100 roff=1e13".format(self.vdd / 2),
-                                   "Spull rbl avpwr pull 0 pullup"]
-        sources = {"a": 0, "rwl": 0, "pull": 0, "oa": 0, "orwl": 0, "orbl": 0.5}
-        return lines, sources, {"rbl": LIGHT}
+                                   "Spull rbl avpwr pull 0 pullup",
+                                   "xkeep lpchb vgnd vgnd avpwr avpwr lrbl ly rf_pchg_keep_2",
+                                   f"Cwire lrbl 0 {self.wiring:.3e}"]
+        lines += [f"xidle{k} avpwr vgnd vgnd vgnd avpwr avpwr lrbl {self.cell}" for k in range(1, self.words)]
+        sources = {"a": 0, "rwl": 0, "pull": 0, "oa": 0, "orwl": 0, "orbl": 0, "la": 0, "lrwl": 0, "lpchb": 1}
+        return lines, sources, {"rbl": LIGHT, "ly": BENCH_LOAD}
 
-    def release(self, tag, start, moved):
-        """Generator: 1-D tables, input edge at 50% to the pull-down current
-        at 10% of its on value, and the current's fall from 90% to 10% as
-        the transition that STA asks of every arc."""
+    def release(self, tag, pin, other):
+        """Generator: 1-D tables of the bitline's rise after the pin falls,
+        with the precharger already fighting the pull-down, from the pin at
+        50% to RBL at 50%. The fight holds RBL near 20% of VDD, so its slew is
+        twice its 50-80% rise, as a straight edge would give."""
+        path = [{f"l{pin}": 0, f"l{other}": 1, "lpchb": 1}, {f"l{pin}": 1}, {"lpchb": 0}]
         trials, marks = [], {}
         for i, slew in enumerate(TRANSITIONS):
             name = f"{tag}_{i}"
-            trial, at = self.sequence(name, [start], moved, slew, LIGHT, None)
-            before = at - ramp(slew) / 2 - 0.05 * NS
-            trial.watch = before - 0.1 * NS
-            trial.measures = [f"meas tran {name}_i find i(vorbl) at={before:.6e}",
-                              f"let {name}_x = 0.1*{name}_i",
-                              f"let {name}_n = 0.9*{name}_i",
-                              f"meas tran {name}_t when i(vorbl)=$&{name}_x cross=1 td={before:.6e}",
-                              f"meas tran {name}_s when i(vorbl)=$&{name}_n cross=1 td={before:.6e}"]
+            trial, at = self.sequence(name, path, {f"l{pin}": 0}, slew, BENCH_LOAD, "ly")
+            after = at - ramp(slew) / 2
+            trial.measures = [f"meas tran {name}_f find v(lrbl) at={after:.6e}",
+                              crossing(f"{name}_m", "lrbl", MIDDLE * self.vdd, True, after),
+                              crossing(f"{name}_u", "lrbl", SLEW_UPPER * self.vdd, True, after)]
             trials.append(trial)
             marks[i] = (name, at)
         figures = yield trials
         values, transitions = [], []
         for i in range(len(TRANSITIONS)):
             name, at = marks[i]
-            if figure(figures, f"{name}_i") >= 0:
-                raise CharacterisationError(f"{name}: the pull-down draws no current before it is released")
-            values.append(figure(figures, f"{name}_t") - at)
-            transitions.append(figure(figures, f"{name}_t") - figure(figures, f"{name}_s"))
+            if figure(figures, f"{name}_f") >= MIDDLE * self.vdd:
+                raise CharacterisationError(f"{name}: RBL is not held low before the release")
+            values.append(figure(figures, f"{name}_m") - at)
+            transitions.append((figure(figures, f"{name}_u") - figure(figures, f"{name}_m"))
+                               * (SLEW_UPPER - SLEW_LOWER) / (SLEW_UPPER - MIDDLE))
             if transitions[-1] <= 0:
-                raise CharacterisationError(f"{name}: the pull-down current does not fall from 90% to 10%")
+                raise CharacterisationError(f"{name}: RBL's rise has no length")
         return {"cell_rise": Table(DISABLE, TRANSITIONS, None, values),
                 "rise_transition": Table(DISABLE, TRANSITIONS, None, transitions)}
 
@@ -275,8 +323,10 @@ class ReadPulldown(Family):
                                                   "rbl", False, "rbl", pull="pull")
             arcs.append(Arc("RBL", pin.upper(), "three_state_enable", "positive_unate", tables))
         for pin, other in (("a", "rwl"), ("rwl", "a")):
-            tables = yield from self.release(f"d{pin}", {f"o{pin}": 1, f"o{other}": 1}, {f"o{pin}": 0})
-            arcs.append(Arc("RBL", pin.upper(), "three_state_disable", "positive_unate", tables))
+            tables = yield from self.release(f"d{pin}", pin, other)
+            arcs.append(Arc("RBL", pin.upper(), "three_state_disable", "positive_unate", tables,
+                            note=f"RBL rising through rf_pchg_keep_2 with {self.words} rf_rdpd_1 and "
+                                 f"{self.wiring * 1e15:g} fF"))
         pins = []
         for pin, other in (("a", "rwl"), ("rwl", "a")):
             capacitance = yield from self.capacitance(pin, [{pin: 0, other: 1, "pull": 1}], {pin: 1},
@@ -324,7 +374,9 @@ class PrechargeKeeper(Family):
         lines += [f"xword{k} avpwr {'lread' if k < 2 else 'vgnd'} vgnd vgnd avpwr avpwr lbl rf_rdpd_1"
                   for k in range(self.words)]
         lines.append(f"Cwire lbl 0 {self.wiring:.3e}")
-        sources = {"pchb": 1, "bl": 1, "lpchb": 1, "lread": 0}
+        lines += [f"xload{k} avpwr vgnd vgnd vgnd avpwr avpwr cbl rf_rdpd_1" for k in range(self.words)]
+        lines.append(f"Cload cbl 0 {self.wiring:.3e}")
+        sources = {"pchb": 1, "bl": 1, "lpchb": 1, "lread": 0, "cbl": 0}
         return lines, sources, {"y": LIGHT, "ly": BENCH_LOAD}
 
     def saves(self):
@@ -333,8 +385,10 @@ class PrechargeKeeper(Family):
     def steps(self):
         states_rise = [[{"pchb": 1, "bl": 1}], [{"pchb": 0, "bl": 1}]]
         states_fall = [[{"pchb": 1, "bl": 0}], [{"pchb": 0, "bl": 0}]]
-        rise = yield from self.delay_tables("br", states_rise, {"bl": 0}, "y", True, "y")
-        fall = yield from self.delay_tables("bf", states_fall, {"bl": 1}, "y", False, "y")
+        # energy with PCHB high, where BL moves in use; with PCHB low the
+        # precharger would fight the source that drives BL here
+        rise = yield from self.delay_tables("br", states_rise, {"bl": 0}, "y", True, "y", power=True, power_state=0)
+        fall = yield from self.delay_tables("bf", states_fall, {"bl": 1}, "y", False, "y", power=True, power_state=0)
         arcs = [Arc("Y", "BL", "combinational", "negative_unate", rise | fall)]
 
         discharged = [{"lpchb": 1, "lread": 0}, {"lread": 1}, {"lread": 0}]
@@ -346,9 +400,15 @@ class PrechargeKeeper(Family):
         pchb = yield from self.capacitance("pchb", [{"pchb": 0, "bl": 1}], {"pchb": 1},
                                            [{"pchb": 1, "bl": 1}], {"pchb": 0}, "y")
         bl = yield from self.line_capacitance()
+
+        # The PCHB entries hold for the bitline they were measured on, so BL
+        # takes no more than that bitline's charge over swing.
+        rise = yield from self.charge("cr_cbl", [{"cbl": 0}], {"cbl": 1}, ["cbl"], None)
+        fall = yield from self.charge("cf_cbl", [{"cbl": 1}], {"cbl": 0}, ["cbl"], None)
+        line = (rise["cbl"] + fall["cbl"]) / 2
         pins = [Pin("PCHB", "input", rise_capacitance=pchb[0], fall_capacitance=pchb[1],
                     attributes={"min_pulse_width_low": precharge}),
-                Pin("BL", "inout", rise_capacitance=bl[0], fall_capacitance=bl[1]),
+                Pin("BL", "inout", rise_capacitance=bl[0], fall_capacitance=bl[1], max_capacitance=line),
                 Pin("Y", "output", function="!BL", max_capacitance=self.loads[-1])]
         leakage = yield from self.leakage([[{"pchb": 1, "bl": 1}], [{"pchb": 0, "bl": 1}], [{"pchb": 1, "bl": 0}]], "y")
         return Cell(self.cell, self.area, pins, arcs, leakage=leakage)
@@ -377,16 +437,17 @@ class ReadMerge(Family):
         arcs = []
         evaluate = [{"pchb": 0, "evalb": 1, "u": 1}, {"pchb": 1}, {"evalb": 0}]
         for pin in self.inputs:
-            tables = yield from self.delay_tables(f"{pin}r", [evaluate], {pin: 1}, "y", True, "y")
+            tables = yield from self.delay_tables(f"{pin}r", [evaluate], {pin: 1}, "y", True, "y", power=True)
             arcs.append(Arc("Y", pin.upper(), "combinational", "positive_unate", tables))
 
         discharged = [{"pchb": 0, "evalb": 1, "u": 1}, {"pchb": 1}, {"n": 1}]
         blocked = [{"pchb": 0, "evalb": 1, "u": 0}, {"pchb": 1}, {"n": 1}, {"evalb": 0}]
-        rise = yield from self.delay_tables("ur", [blocked], {"u": 1}, "y", True, "y")
-        fall = yield from self.delay_tables("uf", [discharged + [{"evalb": 0}]], {"u": 0}, "y", False, "y")
+        rise = yield from self.delay_tables("ur", [blocked], {"u": 1}, "y", True, "y", power=True)
+        fall = yield from self.delay_tables("uf", [discharged + [{"evalb": 0}]], {"u": 0}, "y", False, "y", power=True)
         arcs.append(Arc("Y", "U", "combinational", "positive_unate", rise | fall))
-        rise = yield from self.delay_tables("er", [discharged], {"evalb": 0}, "y", True, "y")
-        fall = yield from self.delay_tables("ef", [discharged + [{"evalb": 0}]], {"evalb": 1}, "y", False, "y")
+        rise = yield from self.delay_tables("er", [discharged], {"evalb": 0}, "y", True, "y", power=True)
+        fall = yield from self.delay_tables("ef", [discharged + [{"evalb": 0}]], {"evalb": 1}, "y", False, "y",
+                                            power=True)
         arcs.append(Arc("Y", "EVALB", "combinational", "negative_unate", rise | fall))
 
         spent = evaluate + [{"n": 1}, {"n": 0}, {"evalb": 1}]
@@ -414,11 +475,28 @@ class ReadMerge(Family):
         pins.append(Pin("U", "input", rise_capacitance=capacitance[0], fall_capacitance=capacitance[1]))
         capacitance = yield from self.capacitance("pchb", [{"pchb": 0, "evalb": 1, "u": 1}], {"pchb": 1},
                                                   [{"pchb": 0, "evalb": 1, "u": 1}, {"pchb": 1}], {"pchb": 0}, "y")
+        # PCHB's own energy is taken with x high. Recharging a discharged x
+        # costs more, and that goes with the evaluation that spent it, on the
+        # rise of Y from N E W S M, since that is when x is discharged.
+        power = yield from self.pin_power("qp", evaluate[:1], {"pchb": 1}, evaluate[:2], {"pchb": 0}, "y")
+        recharge = yield from self.pin_power("qr", evaluate[:1], {"pchb": 1}, spent, {"pchb": 0}, "y")
+        extra = recharge["fall_power"].values[0] - power["fall_power"].values[0]
+        if extra <= 0:
+            raise CharacterisationError(f"{self.cell}: recharging x costs no energy")
+        for arc in arcs:
+            if arc.related.lower() in self.inputs and arc.kind == "combinational":
+                table = arc.tables["rise_power"]
+                table.values = [[value + extra for value in values] for values in table.values]
         pins.append(Pin("PCHB", "input", rise_capacitance=capacitance[0], fall_capacitance=capacitance[1],
-                        attributes={"min_pulse_width_low": precharge}))
+                        attributes={"min_pulse_width_low": precharge}, power=[(None, power)]))
         capacitance = yield from self.capacitance("evalb", discharged + [{"evalb": 0}], {"evalb": 1},
                                                   discharged, {"evalb": 0}, "y")
-        pins.append(Pin("EVALB", "input", rise_capacitance=capacitance[0], fall_capacitance=capacitance[1]))
+        # with U high, EVALB also switches the Y stack's gate
+        evaluating = yield from self.pin_power("qe", evaluate, {"evalb": 1}, evaluate[:2], {"evalb": 0}, "y")
+        idle = [{"pchb": 0, "evalb": 1, "u": 0}, {"pchb": 1}]
+        waiting = yield from self.pin_power("qi", idle + [{"evalb": 0}], {"evalb": 1}, idle, {"evalb": 0}, "y")
+        pins.append(Pin("EVALB", "input", rise_capacitance=capacitance[0], fall_capacitance=capacitance[1],
+                        power=[("U", evaluating), ("!U", waiting)]))
         pins.append(Pin("Y", "output", function="!EVALB & U & XD", max_capacitance=self.loads[-1]))
         held = [evaluate[:1], evaluate, discharged, discharged + [{"evalb": 0}]]
         leakage = yield from self.leakage(held, "y")
@@ -439,11 +517,13 @@ class WriteBit(Family):
     def steps(self):
         open_ = {"wl": 1, "wlb": 0}
         close = {"wl": 0, "wlb": 1}
-        rise = yield from self.delay_tables("dr", [[open_ | {"d": 0}]], {"d": 1}, "q", True, "q")
-        fall = yield from self.delay_tables("df", [[open_ | {"d": 1}]], {"d": 0}, "q", False, "q")
+        rise = yield from self.delay_tables("dr", [[open_ | {"d": 0}]], {"d": 1}, "q", True, "q", power=True)
+        fall = yield from self.delay_tables("df", [[open_ | {"d": 1}]], {"d": 0}, "q", False, "q", power=True)
         arcs = [Arc("Q", "D", "combinational", "positive_unate", rise | fall)]
-        rise = yield from self.delay_tables("wr", [[open_ | {"d": 0}, close, {"d": 1}]], open_, "q", True, "q")
-        fall = yield from self.delay_tables("wf", [[open_ | {"d": 1}, close, {"d": 0}]], open_, "q", False, "q")
+        rise = yield from self.delay_tables("wr", [[open_ | {"d": 0}, close, {"d": 1}]], open_, "q", True, "q",
+                                            power=True)
+        fall = yield from self.delay_tables("wf", [[open_ | {"d": 1}, close, {"d": 0}]], open_, "q", False, "q",
+                                            power=True)
         arcs.append(Arc("Q", "WL", "rising_edge", None, rise | fall))
 
         for kind in ("setup", "hold"):
@@ -456,9 +536,14 @@ class WriteBit(Family):
         d = yield from self.capacitance("d", [open_ | {"d": 0}], {"d": 1}, [open_ | {"d": 1}], {"d": 0}, "q")
         opening = yield from self.charge("cr_w", [open_ | {"d": 0}, close, {"d": 1}], open_, ["wl", "wlb"], "q")
         closing = yield from self.charge("cf_w", [open_ | {"d": 0}], close, ["wl", "wlb"], "q")
-        pins = [Pin("D", "input", rise_capacitance=d[0], fall_capacitance=d[1]),
+        # both with Q standing: D while the latch is shut, WL and WLB opening
+        # and shutting on the value already held
+        shut = [open_ | {"d": 0}, close]
+        d_power = yield from self.pin_power("qd", shut, {"d": 1}, shut + [{"d": 1}], {"d": 0}, "q")
+        wl_power = yield from self.pin_power("qw", shut, open_, shut[:1], close, "q")
+        pins = [Pin("D", "input", rise_capacitance=d[0], fall_capacitance=d[1], power=[(None, d_power)]),
                 Pin("WL", "input", rise_capacitance=opening["wl"], fall_capacitance=closing["wl"],
-                    attributes={"clock": "true"}),
+                    attributes={"clock": "true"}, power=[(None, wl_power)]),
                 Pin("WLB", "input", rise_capacitance=closing["wlb"], fall_capacitance=opening["wlb"]),
                 Pin("Q", "output", function="IQ", max_capacitance=self.loads[-1])]
         held = [[open_ | {"d": 0}, close], [open_ | {"d": 1}, close], [open_ | {"d": 1}, close, {"d": 0}],

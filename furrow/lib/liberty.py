@@ -11,7 +11,12 @@ TEMPLATES = {
     ("input_net_transition", "total_output_net_capacitance"): "delay_template",
     ("related_pin_transition", "constrained_pin_transition"): "constraint_template",
     ("input_net_transition",): "transition_template",
+    ("input_transition_time", "total_output_net_capacitance"): "power_template",
+    ("input_transition_time",): "power_input_template",
 }
+
+# energy in pJ, as the pF and V units give it
+PJ = 1e-12
 
 HEADER = """\
     technology ("cmos");
@@ -74,16 +79,17 @@ def row(values, scale):
 
 def table(kind, found, depth):
     pad = " " * depth
+    unit = PJ if kind.endswith("_power") else NS
     if not isinstance(found, Table):
-        return [f"{pad}{kind} (scalar) {{", f'{pad}    values ("{number(found / NS)}");', f"{pad}}}"]
+        return [f"{pad}{kind} (scalar) {{", f'{pad}    values ("{number(found / unit)}");', f"{pad}}}"]
     lines = [f"{pad}{kind} ({TEMPLATES[found.variables]}) {{"]
     second = PF if found.variables[-1].endswith("capacitance") else NS
     lines.append(f'{pad}    index_1 ("{row(found.index_1, NS)}");')
     if found.index_2 is None:
-        lines.append(f'{pad}    values ("{row(found.values, NS)}");')
+        lines.append(f'{pad}    values ("{row(found.values, unit)}");')
     else:
         lines.append(f'{pad}    index_2 ("{row(found.index_2, second)}");')
-        values = [f'"{row(values, NS)}"' for values in found.values]
+        values = [f'"{row(values, unit)}"' for values in found.values]
         lines.append(f"{pad}    values ( \\")
         ends = [", \\"] * (len(values) - 1) + [");"]
         lines += [f"{pad}        {text}{end}" for text, end in zip(values, ends)]
@@ -107,6 +113,19 @@ def timing(arc):
     return lines
 
 
+def power(tables, related=None, when=None):
+    lines = ["            internal_power () {"]
+    if related:
+        lines.append(f'                related_pin : "{related}";')
+    if when:
+        lines.append(f'                when : "{when}";')
+    for kind in ("rise_power", "fall_power"):
+        if kind in tables:
+            lines += table(kind, tables[kind], 16)
+    lines.append("            }")
+    return lines
+
+
 def pin(cell, found):
     lines = [f'        pin ("{found.name}") {{', f'            direction : "{found.direction}";']
     if found.function is not None:
@@ -123,9 +142,14 @@ def pin(cell, found):
         text = f'"{value}"' if isinstance(value, str) else number(value / NS)
         lines.append(f"            {key} : {text};")
     lines += ['            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";']
+    for when, tables in found.power:
+        lines += power(tables, when=when)
     for arc in cell.arcs:
         if arc.pin == found.name:
             lines += timing(arc)
+    for arc in cell.arcs:
+        if arc.pin == found.name and any(kind.endswith("_power") for kind in arc.tables):
+            lines += power(arc.tables, arc.related)
     lines.append("        }")
     return lines
 
@@ -157,7 +181,8 @@ def library(name, corner, cells, command):
     for supply, volts in (("VGND", 0), ("VNB", 0), ("VPB", corner.vdd), ("VPWR", corner.vdd)):
         lines.append(f'    voltage_map ("{supply}", {number(volts)});')
     for variables, template in TEMPLATES.items():
-        lines.append(f'    lu_table_template ("{template}") {{')
+        kind = "power_lut_template" if template.startswith("power") else "lu_table_template"
+        lines.append(f'    {kind} ("{template}") {{')
         for k, variable in enumerate(variables, 1):
             lines.append(f'        variable_{k} : "{variable}";')
         for k in range(1, len(variables) + 1):

@@ -36,6 +36,7 @@ class Pin:
     fall_capacitance: float = None
     max_capacitance: float = None
     attributes: dict = field(default_factory=dict)
+    power: list = field(default_factory=list)
 
     @property
     def capacitance(self):

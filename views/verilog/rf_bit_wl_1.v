@@ -23,7 +23,7 @@ module rf_bit_wl_1 (
 
     assign Q = stored;
 
-    // furrow_tt_025C_1v80, each table at its middle index
+    // furrow_tt_025C_1v80, each table at its middle index, a release at its first
     specify
         (D => Q) = (0.2882, 0.22645);                            // cell_rise[2][2], cell_fall[2][2]
         (posedge WL => (Q +: D)) = (0.320579, 0.212823);         // cell_rise[2][2], cell_fall[2][2]

@@ -16,7 +16,7 @@ module rf_pchg_keep_2 (
     assign (weak1, weak0) BL = Y ? 1'bz : 1'b1;
     assign Y = !BL;
 
-    // furrow_tt_025C_1v80, each table at its middle index
+    // furrow_tt_025C_1v80, each table at its middle index, a release at its first
     specify
         (BL => Y) = (0.108204, 0.111886);  // cell_rise[2][2], cell_fall[2][2]
         (PCHB => Y) = 0.347894;            // cell_fall[2][2]

@@ -28,7 +28,7 @@ module rf_rmerge4_1 (
 
     assign Y = !EVALB & U & XD;
 
-    // furrow_tt_025C_1v80, each table at its middle index
+    // furrow_tt_025C_1v80, each table at its middle index, a release at its first
     specify
         (N => Y) = 0.176136;                        // cell_rise[2][2]
         (E => Y) = 0.176149;                        // cell_rise[2][2]
