@@ -14,7 +14,8 @@ first review of the plan and the locked specification, made before any design wo
 holds the cases of the second review, found by reading the plan and not simulated by their
 author. Section 4 holds the review of the plan as changed in the first landing. A step is a step
 of the order of work in the architecture, section 12. Section 5 holds the review of the plan's
-changed sections, numbered as in that review. A figure names the run that made it.
+changed sections, numbered as in that review. Section 6 holds the review of the changes that the
+characteriser made to the plan. A figure names the run that made it.
 
 2. First review of the plan
 ===========================
@@ -269,8 +270,8 @@ finding's failing case, its severity, the fix and what covers it now or the step
        transient of the extracted cells, 0.349 ns (test_lib.py, ``test_pchb_to_y_arc_plain``).
        Sign-off does not simulate this arc again, since its logic model drives BL itself. In the
        routed rf8x4, OpenSTA at ss_n40C_1v60 launches the fall of N from PCHB's falling edge
-       through this arc, 0.551 ns at the block's 0.082 ns PCHB transition, and finds 0.492 ns of
-       setup slack at u_merge1/N against its 0.497 ns setup, with PCHB low for 1.5 ns of each
+       through this arc, 0.557 ns at the block's 0.083 ns PCHB transition, and finds 0.488 ns of
+       setup slack at u_merge3/N against its 0.496 ns setup, with PCHB low for 1.5 ns of each
        10 ns (``furrow block``, the block report's timing section). The
        bench precharge_pchg records the least PCHB low time that restores a discharged BL with sixteen
        rf_rdpd_1 and 4 fF of wiring: 0.29 ns at ff_125C_1v95, 0.36 ns at tt_025C_1v80 and
@@ -287,7 +288,8 @@ finding's failing case, its severity, the fix and what covers it now or the step
        The pin tests hold the rule just past each limit and read the committed LEF and layout of
        every library cell. In the routed rf8x4 of ``furrow block`` (the block report, rf8x4
        beside hd8x4, section 4) the detailed router counted 14, 20, 11 and 0 violations after
-       its four iterations and gave no pin access warning on a furrow instance. The first routed
+       its four iterations and gave no pin access warning on a furrow instance. Rebuilt with the
+       furrow Liberty, the block's router counted 21, 3, 1 and 0, again with no such warning. The first routed
        block showed one more fault. Magic's LEF carries no cut layer, so the router put its own
        mcon on the li1 of BL in rf_pchg_keep_2 0.09 um from the cell's mcon, which sign-off's
        routed check found as mcon.2. Every mcon of a cell is now an obstruction in its LEF, and
@@ -318,3 +320,81 @@ finding's failing case, its severity, the fix and what covers it now or the step
      - The bench hold_pchg, which runs both loads and prints the worse. On the extracted cells at
        ff_125C_1v95 the sixteen rf_rdpd_1 give a droop of 0.0016% of VDD quiet and 0.37% with
        the RWL step, against 0.0008% and 0.18% for eight (``signoff run``).
+
+6. Review of the characteriser's changes to the plan
+====================================================
+
+Building the characteriser changed the plan in four places: Liberty at all three corners of the
+specification, the ways of measuring the entries that sign-off does not simulate, the specify
+entries of the Verilog models, and the timed block. One reviewer with no part in them read the
+requirements of the step, the plan, the locked specification and a note of the changes, and ran
+ngspice decks of its own on the extracted cells. It reported five faults. Three were fixed, one in
+part, and one was not, as the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The PCHB to Y arc and PCHB's pulse width of rf_pchg_keep_2 are measured on one bitline,
+       sixteen rf_rdpd_1 and 4 fF, and nothing bounds the bitline a user hangs on BL. At
+       ss_n40C_1v60 the reviewer's deck gave 0.357, 0.534 and 0.789 ns for the arc with four,
+       sixteen and thirty-two rf_rdpd_1, so a longer bitline would time clean and be slow.
+     - high
+     - BL carries a max_capacitance equal to the charge over swing of the bitline the entries
+       were measured on, 12.6 fF at ss_n40C_1v60, so STA flags a longer one. A longer bitline
+       takes a stronger keeper and its own tables.
+     - test_lib.py, ``test_bitline_bound``: the figure against sixteen RBL pins of rf_rdpd_1 and
+       4 fF by hand from the same Liberty.
+   * - 19
+     - The setup of N E W S M to PCHB rising is release_rmerge4, x at 90% of VDD after the input
+       falls. At ss_n40C_1v60 and a 0.3 ns input edge that gives 0.447 ns, yet the reviewer's
+       deck still restored x and kept Y low with PCHB rising 0.25 ns after the input, and failed
+       only at 0.20 ns. The setup is about twice what the cell needs.
+     - medium
+     - Not fixed. The plan defines the block's PCHB low time by release_rmerge4, and the Liberty
+       setup is that figure, so it errs long. Sign-off reaches no input sequence that shows this
+       race and does not simulate it. The cost is about 0.2 ns of PCHB low time at
+       ss_n40C_1v60. A least-gap search, as for rf_bit_wl_1, would need the plan changed first.
+     - test_lib.py, ``test_precharge_and_release_against_bench`` holds the entry to the bench's
+       own figure.
+   * - 20
+     - The models' specify values come from tt_025C_1v80, while the ss_n40C_1v60 and
+       ff_125C_1v95 tables of a limit do not overlap, so no one value lies within every corner's
+       tables. The kit's hd Liberty has no ff_125C_1v95, so furrow and hd cells cannot be timed
+       together there.
+     - medium
+     - Not a fault as it stands. Sign-off's specify check takes the range of all the timed
+       corners' tables together, and every model passes it. A Verilog model carries typical
+       values, and a gate-level run at a corner takes its delays and limits from STA's SDF. The
+       ff_125C_1v95 Liberty serves the logic and leakage of that corner, not block timing.
+     - ``signoff run``, liberty: the five specify items pass at the three corners.
+   * - 21
+     - The release of RBL was measured with RBL held at VDD/2, as the pull-down's current falling
+       to 10%. A late wordline then reaches STA with no bitline rise: the reviewer saw BL held at
+       0.31 V by the fight with the precharger, then 0.35 ns from RWL at 50% to Y at 50% and a
+       0.38 ns rise of BL, none of which the arc carried.
+     - medium
+     - The release is now RBL's rise through rf_pchg_keep_2 already precharging a bitline of
+       sixteen rf_rdpd_1 and 4 fF: the input at 50% falling to RBL at 50% rising, and its slew.
+       STA takes that slew into the BL to Y arc.
+     - test_lib.py, ``test_release_plain``: the RWL entry at 0.15 ns against a plain transient
+       of the extracted cells within 5%, at tt_025C_1v80.
+   * - 22
+     - The Liberty had no internal power, so a power report would miss most of a read: the
+       reviewer measured 120 fJ from VPWR in one cycle of rf_rmerge4_1 at tt_025C_1v80, of which
+       13.3 fJ is its 4.1 fF load. rf_rdpd_1 states no leakage, though each leaks 16 to 79 pA from
+       RBL at ff_125C_1v95.
+     - medium
+     - Output arcs carry rise_power and fall_power, and the clock and data inputs 1-D tables.
+       The recharge of x, about 26 fJ, rides on Y's rise from the input that discharged it. The
+       leakage of rf_rdpd_1 stays out of Liberty, whose leakage is power from the cell's supply
+       pins, and the bitline hold bench carries it.
+     - ``signoff run``, arcs: every energy item passes within its bound at the three corners.
+       test_lib.py, ``test_rmerge4_cycle_energy``: one cycle by the Liberty's entries,
+       115 fJ at 6 fF, against a plain transient, 118.6 fJ.

@@ -135,9 +135,10 @@ comment in its own syntax. The .mag files are the exception. Magic reads
 
 Each Verilog model carries a specify block taken from the committed Liberty of
 tt_025C_1v80, so `furrow views` reads lib/. Every delay and limit is the middle
-entry of its table: [2][2] of a 5 by 5 delay table, [1][1] of a 3 by 3
-constraint table and [2] of a 1-D table. A comment after each line names the
-tables. A cell that the Liberty does not hold yet gets no specify block.
+entry of its table: [2][2] of a 5 by 5 delay table and [1][1] of a 3 by 3
+constraint table. The release of rf_rdpd_1's RBL takes the first entry of its
+1-D table, since slower inputs let RBL rise past 50% before they do and
+specify takes no negative delay. A comment after each line names the tables. A cell that the Liberty does not hold yet gets no specify block.
 
 The LEF takes its class CORE, site unithd and symmetry X Y from the properties
 of the .mag file. Magic writes no cut layer, so furrow adds every mcon of the
@@ -169,7 +170,7 @@ lists.
 | rf_rmerge4_1   | latch XD, enable "!PCHB \| N \| E \| W \| S \| M", data_in "PCHB"; Y = !EVALB & U & XD; min_pulse_width_low on PCHB; setup of N E W S M to PCHB rising; a hold of 0 of each to PCHB falling |
 | rf_bit_wl_1    | latch IQ, enable WL, data_in D; D to Q and WL to Q arcs; setup and hold of D to WL falling |
 | rf_rdpd_1      | RBL inout, function "0", three_state "!(A & RWL)"; enable and release arcs from A and RWL |
-| rf_pchg_keep_2 | BL inout with no function; Y = !BL; a falling arc from PCHB to Y; min_pulse_width_low on PCHB |
+| rf_pchg_keep_2 | BL inout with no function and a max_capacitance; Y = !BL; a falling arc from PCHB to Y; min_pulse_width_low on PCHB |
 
 Some entries are measured in a way of their own, as below.
 
@@ -181,7 +182,8 @@ Some entries are measured in a way of their own, as below.
 | PCHB to Y falling (rf_pchg_keep_2)      | BL discharged, with sixteen rf_rdpd_1 and 4 fF on it, as in the BL precharge bench |
 | BL capacitance (rf_pchg_keep_2)         | charge over swing with PCHB high, less the keeper pfet's channel current |
 | RBL capacitance (rf_rdpd_1)             | charge over swing with A and RWL low                                |
-| release of RBL (rf_rdpd_1)              | the input at 50% to the pull-down's current at 10% of its on value  |
+| release of RBL (rf_rdpd_1)              | the input at 50% falling to RBL at 50% rising, with rf_pchg_keep_2 already precharging a bitline of sixteen rf_rdpd_1 and 4 fF; the slew is twice the 50-80% rise, since the fight holds RBL near 20% of VDD |
+| max_capacitance of BL (rf_pchg_keep_2)  | charge over swing of that bitline: the PCHB entries hold up to it    |
 | setup and hold of D (rf_bit_wl_1)       | the least gap at which Q stores D with at most 10% push-out of D to Q, or keeps its value moving by at most 8% of VDD more than with D far away |
 
 A live keeper adds its own current to a ramp on BL, so a ramp measurement of
@@ -189,9 +191,20 @@ BL moves with the ramp. With the keeper pfet's channel current taken out, the
 figure holds within 9% over 0.1 and 1 ns ramps.
 
 cell_leakage_power is the mean supply power over a few held states of each
-cell. rf_rdpd_1 has no device on VPWR and states none, since its drains leak
-from RBL, which the bitline hold bench accounts for. The libraries carry no
-internal power tables yet.
+cell, each held for 10 us, since a node that a pfet pulls toward ground draws
+current for microseconds. rf_rdpd_1 has no device on VPWR and states none,
+since its drains leak from RBL, which the bitline hold bench accounts for.
+
+Internal power is the energy that VPWR gives over an edge, less the leakage's
+over the same time and, on an output's rise, less the load's C V2. Each output
+arc has rise_power and fall_power tables on the delay grid. PCHB and EVALB of
+rf_rmerge4_1 and D and WL of rf_bit_wl_1 have 1-D tables for edges that leave
+the outputs standing, EVALB's in two states, with U high and with U low.
+rf_rmerge4_1's PCHB energy is taken with x high. Recharging a discharged x
+costs about 26 fJ at tt_025C_1v80, and that energy rides on the rise of Y
+from N, E, W, S or M, the evaluation that spent it, so a read cycle counts it
+once. rf_rdpd_1 has no power tables, since no current of its own comes from
+VPWR, and rf_pchg_keep_2's BL to Y energy is taken with PCHB high.
 
 The committed libraries come from `furrow lib` in the landing of the
 characteriser, and .ci/run writes them again under build/liberty, which
@@ -243,7 +256,7 @@ violation, and the table below is taken from it.
 | core area, um2              | 1301.2 | 1366.3 |
 | storage and read cells, um2 | 785.75 | 960.92 |
 | area per bit, um2           | 24.55  | 30.03  |
-| routed wire length, um      | 1814   | 1764   |
+| routed wire length, um      | 1793   | 1764   |
 
 The storage and read cells include the word drivers. The furrow bit with its
 read port takes 13.76 um2 against 26.27 um2, but the bitline keepers, the
@@ -273,10 +286,10 @@ of the committed report the figures are as below.
 
 | figure                                      | value    | pin           |
 |---------------------------------------------|----------|---------------|
-| worst setup slack at rf_rmerge4_1, ns       | 0.492    | u_merge1/N    |
-| worst hold slack at rf_rmerge4_1, ns        | 0.537    | u_merge0/N    |
-| PCHB low width required and slack, ns       | 0.641, 0.899 | u_merge1/PCHB |
-| PCHB to Y fall that STA used, ns            | 0.551    | u_pchg_lo1/Y  |
+| worst setup slack at rf_rmerge4_1, ns       | 0.488    | u_merge3/N    |
+| worst hold slack at rf_rmerge4_1, ns        | 0.541    | u_merge2/N    |
+| PCHB low width required and slack, ns       | 0.641, 0.900 | u_merge1/PCHB |
+| PCHB to Y fall that STA used, ns            | 0.557    | u_pchg_lo3/Y  |
 
 Tie cells hold W, S and M of each rf_rmerge4_1 at 0, and OpenSTA counts them
 as constant rather than unconstrained. The 32 unconstrained endpoints are the
