@@ -208,16 +208,16 @@ VPWR, and rf_pchg_keep_2's BL to Y energy is taken with PCHB high.
 
 The committed libraries come from `furrow lib` in the landing of the
 characteriser, and .ci/run writes them again under build/liberty, which
-sign-off's rebuilt check compares with lib/. That run took the core-minutes
-below on 8 cores.
+sign-off's rebuilt check compares with lib/. The .ci/run of that landing took
+the core-minutes below on 8 cores, 6.0 in all and 74 s of wall time.
 
 | cell           | tt_025C_1v80 | ss_n40C_1v60 | ff_125C_1v95 |
 |----------------|--------------|--------------|--------------|
-| rf_bit_wl_1    | 0.58         | 0.59         | 0.57         |
-| rf_pchg_keep_2 | 0.32         | 0.33         | 0.32         |
-| rf_rdpd_1      | 0.03         | 0.03         | 0.02         |
-| rf_rmerge4_1   | 0.59         | 0.57         | 0.47         |
-| rf_wlbuf_4     | 0.04         | 0.03         | 0.04         |
+| rf_bit_wl_1    | 0.60         | 0.65         | 0.60         |
+| rf_pchg_keep_2 | 0.70         | 0.55         | 0.49         |
+| rf_rdpd_1      | 0.15         | 0.14         | 0.12         |
+| rf_rmerge4_1   | 0.67         | 0.65         | 0.57         |
+| rf_wlbuf_4     | 0.04         | 0.05         | 0.05         |
 
 ## 7. Block
 
