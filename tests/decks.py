@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 from conftest import ROOT
@@ -13,6 +14,7 @@ from conftest import ROOT
 from furrow.lib import spice
 
 BENCHES = ROOT / "benches"
+EXTRACTED = ROOT / "build" / "extracted"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 TIMEOUT = 300
 
@@ -84,3 +86,17 @@ def run(deck, cells, vdd=1.8, temp=25, folder=None, process=None):
     if not figures:
         raise DeckError(f"{Path(deck).name} printed no figure")
     return figures
+
+
+def corner(name):
+    """A corner of the locked specification."""
+    limits = tomllib.loads((ROOT / "signoff" / "furrow.limits.toml").read_text())
+    return next(entry for entry in limits["corner"] if entry["name"] == name)
+
+
+def extracted(*cells):
+    """Netlists that sign-off simulates, extracted afresh from the committed views."""
+    done = subprocess.run(["signoff", "extract", "signoff/furrow.toml", *cells], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return [EXTRACTED / f"{cell}.spice" for cell in cells]

@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import subprocess
-import tomllib
 
 import pytest
 
@@ -15,7 +13,6 @@ from conftest import CASES, ROOT
 HOLD = decks.BENCHES / "hold_pchg.sp"
 PRECHARGE = decks.BENCHES / "precharge_pchg.sp"
 HAND = CASES / "hold_pchg_hand.sp"
-EXTRACTED = ROOT / "build" / "extracted"
 VDD = 1.8
 
 # bench timing, s
@@ -103,25 +100,12 @@ def test_precharge_time(tmp_path):
 # hand calculation on the kit's models
 # ----------------------------------------------------------------------------
 
-def corner(name):
-    limits = tomllib.loads((ROOT / "signoff" / "furrow.limits.toml").read_text())
-    return next(entry for entry in limits["corner"] if entry["name"] == name)
-
-
-def extracted(cell):
-    """The netlist that sign-off simulates, extracted afresh from the committed views."""
-    done = subprocess.run(["signoff", "extract", "signoff/furrow.toml", cell], cwd=ROOT,
-                          capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return EXTRACTED / f"{cell}.spice"
-
-
 def test_hand_droop(tmp_path):
     """BL droop at ff_125C_1v95 is the pull-downs' leakage over the keeper's
     conductance near VDD with Y low, on the extracted rf_rdpd_1 and
     rf_pchg_keep_2; the bench runs on the same two netlists."""
-    hot = corner("ff_125C_1v95")
-    paths = [extracted("rf_rdpd_1"), extracted("rf_pchg_keep_2")]
+    hot = decks.corner("ff_125C_1v95")
+    paths = decks.extracted("rf_rdpd_1", "rf_pchg_keep_2")
     cells = "".join(path.read_text() for path in paths)
     used = " and ".join(str(path.relative_to(ROOT)) for path in paths)
 

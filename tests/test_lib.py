@@ -2,9 +2,6 @@
 # test_lib.py: the characteriser and its Liberty
 # ----------------------------------------------------------------------------
 
-import subprocess
-import tomllib
-
 import pytest
 from liberty.parser import parse_liberty
 
@@ -14,7 +11,6 @@ from furrow.lib import bench, families, liberty, spice
 from furrow.lib.model import Arc, Cell, Pin, Table
 
 LIB = ROOT / "lib"
-EXTRACTED = ROOT / "build" / "extracted"
 STANDIN = CASES / "lib_standin.spice"
 NS, PF = 1e-9, 1e-12
 
@@ -39,19 +35,11 @@ def grid(group, name):
     return table.get_array("index_1")[0], table.get_array("index_2")[0], table.get_array("values")
 
 
-def limits_corner(name):
-    limits = tomllib.loads((ROOT / "signoff" / "furrow.limits.toml").read_text())
-    return next(entry for entry in limits["corner"] if entry["name"] == name)
-
-
 @pytest.fixture(scope="module")
 def extracted():
     """The netlists that sign-off simulates, extracted afresh from the committed views."""
-    cells = ["rf_pchg_keep_2", "rf_rdpd_1", "rf_rmerge4_1"]
-    done = subprocess.run(["signoff", "extract", "signoff/furrow.toml", *cells], cwd=ROOT,
-                          capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return {cell: (EXTRACTED / f"{cell}.spice").read_text() for cell in cells}
+    paths = decks.extracted("rf_pchg_keep_2", "rf_rdpd_1", "rf_rmerge4_1")
+    return {path.stem: path.read_text() for path in paths}
 
 
 # ----------------------------------------------------------------------------
@@ -292,9 +280,9 @@ def test_liberty_read_back():
 def test_bl_capacitance_keeper_off(extracted, tmp_path):
     """BL's capacitance with the keeper's current removed, against a run
     whose keeper gate is tied to VPWR, at tt_025C_1v80."""
-    typical = limits_corner("tt_025C_1v80")
+    typical = decks.corner("tt_025C_1v80")
     family = families.PrechargeKeeper("rf_pchg_keep_2", spice.corner("tt_025C_1v80"),
-                                      {"rf_pchg_keep_2": EXTRACTED / "rf_pchg_keep_2.spice"}, 11.26)
+                                      {"rf_pchg_keep_2": decks.EXTRACTED / "rf_pchg_keep_2.spice"}, 11.26)
     device = family.keeper().split(".")[2].upper()
     lines = extracted["rf_pchg_keep_2"].splitlines()
     tied = []
@@ -317,7 +305,7 @@ def test_bl_capacitance_keeper_off(extracted, tmp_path):
 def test_pchb_to_y_arc_plain(extracted, tmp_path):
     """The falling arc from PCHB to Y at 0.15 ns and 0.006 pF, against a
     plain transient of the extracted cell with its bitline, at tt_025C_1v80."""
-    typical = limits_corner("tt_025C_1v80")
+    typical = decks.corner("tt_025C_1v80")
     arc = timing(cell_of("tt_025C_1v80", "rf_pchg_keep_2"), "Y", "PCHB", "falling_edge")
     index_1, index_2, values = grid(arc, "cell_fall")
     assert index_1[2] == pytest.approx(0.15) and index_2[2] == pytest.approx(0.006)
@@ -332,7 +320,7 @@ def test_precharge_and_release_against_bench(extracted, tmp_path):
     rf_rmerge4_1 at ss_n40C_1v60, against the precharge bench's own run.
     The bench's N edge, 0.059 ns, lies between the setup table's first two
     transitions."""
-    slow = limits_corner("ss_n40C_1v60")
+    slow = decks.corner("ss_n40C_1v60")
     found = decks.run(decks.BENCHES / "precharge_rmerge4.sp", extracted["rf_rmerge4_1"], slow["vdd"],
                       slow["temp"], tmp_path, process=slow["process"])
     cell = cell_of("ss_n40C_1v60", "rf_rmerge4_1")
@@ -347,7 +335,7 @@ def test_release_plain(extracted, tmp_path):
     """The RWL release of rf_rdpd_1 at 0.15 ns, RBL rising through
     rf_pchg_keep_2 with sixteen rf_rdpd_1 and 4 fF, against a plain
     transient of the extracted cells, at tt_025C_1v80."""
-    typical = limits_corner("tt_025C_1v80")
+    typical = decks.corner("tt_025C_1v80")
     cells = extracted["rf_rdpd_1"] + extracted["rf_pchg_keep_2"]
     found = decks.run(CASES / "lib_release_plain.sp", cells, typical["vdd"], typical["temp"], tmp_path,
                       process=typical["process"])
@@ -388,7 +376,7 @@ def test_rmerge4_cycle_energy(extracted, tmp_path):
     entries at the first transition and 6 fF, against a plain transient of
     the extracted cell at tt_025C_1v80. The recharge of x rides on Y's rise
     from N, so the cycle's sum holds it once."""
-    typical = limits_corner("tt_025C_1v80")
+    typical = decks.corner("tt_025C_1v80")
     found = decks.run(CASES / "lib_rmerge4_cycle.sp", extracted["rf_rmerge4_1"], typical["vdd"], typical["temp"],
                       tmp_path, process=typical["process"])
     cell = cell_of("tt_025C_1v80", "rf_rmerge4_1")
