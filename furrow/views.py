@@ -7,8 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cdl, magic, table, verilog
-from .layout import cell as layout_cell
-from .recipes import recipe
+from .recipes import layout as recipe_layout
 
 # library cells
 CELLS = [
@@ -63,8 +62,7 @@ def make(sized):
 
     TableError when the cell cannot be drawn, MagicError when Magic fails."""
     line = command(sized.family, sized.drive)
-    plan = recipe(sized.family)
-    layout = layout_cell.build(sized, plan.columns(sized), plan.PROBES)
+    layout = recipe_layout(sized)
     mag_text = layout.mag_text()
     texts = {
         "mag": mag_text,

@@ -489,7 +489,9 @@ def test_timing_of_the_routed_block():
     assert all(pin.endswith("/D") and pin.startswith("u_bit") for pin in found.unconstrained)
     assert len(found.checks("setup")) == len(found.checks("hold")) == 8
     merges = [pulse for pulse in found.pulses if pulse.pin.startswith("u_merge")]
-    assert len(merges) == 4 and all(pulse.required > 0.6 for pulse in merges)
+    width = liberty_cell("ss_n40C_1v60", "rf_rmerge4_1").get_group("pin", "PCHB")["min_pulse_width_low"]
+    assert len(merges) == 4 and all(pulse.required == pytest.approx(float(width), abs=0.005)
+                                    for pulse in merges)
     assert found.arc.keeper.startswith("u_pchg_")
     assert found.arc.endpoint.rsplit("/", 1)[1] in ("N", "E")
 

@@ -9,8 +9,7 @@ import shutil
 import pytest
 
 from furrow import table
-from furrow.layout import cell
-from furrow.recipes import recipe
+from furrow.recipes import layout
 
 from conftest import CASES
 
@@ -57,9 +56,7 @@ NOT_DRAWN = pytest.mark.xfail(raises=table.TableError, strict=True,
 def test_width_on_site_grid(family, drive):
     found, _ = table.family_of(family)
     sized = table.at_drive(found, drive)
-    plan = recipe(family)
-    layout = cell.build(sized, plan.columns(sized), plan.PROBES)
-    text = layout.mag_text()
+    text = layout(sized).mag_text()
     assert "magscale 1 2" in text
     box = re.search(r"^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", text, re.M)
     x0, _, x1, _ = map(int, box.groups())
@@ -109,7 +106,7 @@ def test_magic_missing(furrow, tmp_path):
 
 
 # nand2 has no layout recipe. The case rf_rmerge4's keeper pfet is 0.005 um
-# wider than the 0.465 um that fits above a 0.65 um pull-down.
+# wider than the 0.465 um that keeps licon.9 from its gate contact.
 @pytest.mark.parametrize("family, code, words", [
     ("nand2",      1, "no layout recipe"),
     ("rf_rmerge4", 2, "does not fit"),
@@ -124,12 +121,7 @@ def test_case_tables_leave_nothing(furrow, tmp_path, family, code, words):
     assert not out.exists() or not any(out.iterdir())
 
 
-# A listed miss: rf_rmerge4_1 is 19 sites, where 16 (7.36 um) is the target.
-# Every tighter column order tried so far leaves x or keep unrouted.
-@pytest.mark.xfail(strict=True, reason="rf_rmerge4_1 is 19 sites, over the 16-site target")
+# rf_rmerge4_1 within 16 sites (7.36 um), beside or4_1's 6
 def test_rmerge4_in_sixteen_sites():
     found, _ = table.family_of("rf_rmerge4")
-    sized = table.at_drive(found, 1)
-    plan = recipe("rf_rmerge4")
-    layout = cell.build(sized, plan.columns(sized), plan.PROBES)
-    assert layout.width <= 16 * SITE
+    assert layout(table.at_drive(found, 1)).width <= 16 * SITE

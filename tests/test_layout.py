@@ -87,19 +87,19 @@ def mixed():
 # A change of threshold between neighbouring pfets keeps hvtp.4's 0.18 um on
 # each side of an opening that ends on a site line.
 def test_threshold_change_keeps_a_site_line_between():
-    from furrow.layout.cell import hvt_spans
+    from furrow.layout.cell import hvt_spans, _pfet_gates
     from furrow.layout import rules as R
     t = mixed()
     order = [("MNA", "MPB_1"), (None, "MPB_2"), (None, "MPA_1"), (None, "MPA_2")]
     placed = place.place(t, order)
-    spans = hvt_spans(t, placed)
+    spans = hvt_spans(t.cell, _pfet_gates(placed), placed.width)
     assert all(x % R.SITE == 0 for span in spans for x in span)
 
 
 @pytest.mark.parametrize("offset, fits", [(0.18, True), (0.175, False)])
 def test_hvt_gate_beside_an_opening(offset, fits):
     """An hvt gate 0.005 um inside hvtp.4 of the opening fails."""
-    from furrow.layout.cell import hvt_spans
+    from furrow.layout.cell import hvt_spans, _pfet_gates
     from furrow.layout import rules as R
     t = mixed()
     order = [("MNA", "MPB_1"), (None, "MPB_2"), (None, "MPA_1"), (None, "MPA_2")]
@@ -110,10 +110,10 @@ def test_hvt_gate_beside_an_opening(offset, fits):
     placed.centres[2] += shift
     placed.centres[3] += shift
     if fits:
-        hvt_spans(t, placed)
+        hvt_spans(t.cell, _pfet_gates(placed), placed.width)
     else:
         with pytest.raises(table.TableError, match="hvtp hole"):
-            hvt_spans(t, placed)
+            hvt_spans(t.cell, _pfet_gates(placed), placed.width)
 
 
 def test_crossover_needs_one_gate():

@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from ..table import SUPPLIES, TableError
+from ..table import TableError
 from . import mag, pins
 from . import rules as R
 from .mag import Label, Rect
@@ -152,20 +152,51 @@ def _islands(shapes):
     return pieces
 
 
-def hvt_spans(table, placement):
+def check_areas(cell, drawn):
+    """Each connected piece of li1 and met1 at or over li.6 and met1.6."""
+    for layer, limit in (("li", R.LI_AREA), ("met1", R.MET1_AREA)):
+        for net in sorted({n for l, _, n in drawn if l == layer}):
+            for piece in _islands([r for l, r, n in drawn if l == layer and n == net]):
+                if area(piece) < limit:
+                    raise TableError(f"{cell}: {layer} piece of {net} is under the least area")
+
+
+def port_labels(table, width, places):
+    """A label for each port: rails on met1, wells on their tie spots, and
+    each signal on li1 over its mcon place (places: pin -> (x, y))."""
+    labels = []
+    number = {port: index + 1 for index, port in enumerate(table.ports)}
+    rails = {"VGND": Rect(0, -R.RAIL_MET1_HALF, width, R.RAIL_MET1_HALF),
+             "VPWR": Rect(0, R.HEIGHT - R.RAIL_MET1_HALF, width, R.HEIGHT + R.RAIL_MET1_HALF)}
+    for port in table.ports:
+        if port in rails:
+            labels.append(Label("metal1", rails[port], port, number[port], *PORT_KIND[port]))
+        elif port == "VPB":
+            spot = Rect(R.SITE // 2 - R.MCON // 2, R.HEIGHT - R.MCON // 2,
+                        R.SITE // 2 + R.MCON // 2, R.HEIGHT + R.MCON // 2)
+            labels.append(Label("nwell", spot, port, number[port], *PORT_KIND[port]))
+        elif port == "VNB":
+            spot = Rect(R.SITE // 2 - R.MCON // 2, 0, R.SITE // 2 + R.MCON // 2, R.MCON // 2)
+            labels.append(Label("pwell", spot, port, number[port], *PORT_KIND[port]))
+        else:
+            direction = ("input" if port in table.inputs else
+                         "output" if port in table.outputs else "bidirectional")
+            labels.append(Label("locali", pins.place_square(*places[port]), port, number[port],
+                                "signal", direction))
+    return labels
+
+
+def hvt_spans(cell, gates, width):
     """The hvtp band with holes over the standard-threshold pfet gates: hvtp.4
-    keeps 0.18 um from such a gate, and hvtp.3 0.18 um around an hvt one."""
+    keeps 0.18 um from such a gate, and hvtp.3 0.18 um around an hvt one.
+    gates holds (x0, x1, model) of each pfet gate."""
     holes = []
     hvt = []
-    for j, (_, p) in enumerate(placement.columns):
-        if p is None:
-            continue
-        half = p.length // 2
-        gate = (placement.centres[j] - half, placement.centres[j] - half + p.length)
-        if p.device.model == "pfet_01v8_hvt":
-            hvt.append(gate)
+    for x0, x1, model in gates:
+        if model == "pfet_01v8_hvt":
+            hvt.append((x0, x1))
         else:
-            holes.append((gate[0] - R.HVTP_TO_PFET, gate[1] + R.HVTP_TO_PFET))
+            holes.append((x0 - R.HVTP_TO_PFET, x1 + R.HVTP_TO_PFET))
     # Openings end on site lines, so that cells abutting in any flip or offset
     # meet with openings aligned or a site apart (hvtp.2).
     holes = [(low // R.SITE * R.SITE, -(-high // R.SITE) * R.SITE) for low, high in holes]
@@ -175,13 +206,22 @@ def hvt_spans(table, placement):
             merged[-1] = (merged[-1][0], max(merged[-1][1], high))
         else:
             merged.append((low, high))
-    edges = [0] + [v for hole in merged for v in hole] + [placement.width]
+    edges = [0] + [v for hole in merged for v in hole] + [width]
     spans = [(x0, x1) for x0, x1 in zip(edges[::2], edges[1::2]) if x1 - x0 >= R.HVTP_WIDTH]
     for x0, x1 in hvt:
         if not any((a == 0 or a + R.HVTP_TO_PFET <= x0) and
-                   (b == placement.width or x1 <= b - R.HVTP_TO_PFET) for a, b in spans):
-            raise TableError(f"{table.cell}: an hvt pfet stands in the standard pfets' hvtp hole")
+                   (b == width or x1 <= b - R.HVTP_TO_PFET) for a, b in spans):
+            raise TableError(f"{cell}: an hvt pfet stands in the standard pfets' hvtp hole")
     return spans
+
+
+def _pfet_gates(placement):
+    found = []
+    for j, (_, p) in enumerate(placement.columns):
+        if p is not None:
+            x0 = placement.centres[j] - p.length // 2
+            found.append((x0, x0 + p.length, p.device.model))
+    return found
 
 
 def _connect(table, signals, nets, terminals, xs, ys, board, width, pins_first):
@@ -208,7 +248,7 @@ def _connect(table, signals, nets, terminals, xs, ys, board, width, pins_first):
 
 def build(table, order, probes=()):
     placement = place(table, order)
-    spans = hvt_spans(table, placement)
+    spans = hvt_spans(table.cell, _pfet_gates(placement), placement.width)
     width = placement.width
     drawn = list(placement.drawn)
     board = Board()
@@ -256,34 +296,8 @@ def build(table, order, probes=()):
         raise TableError(" and ".join(failures))
     drawn = done
 
-    for layer, limit in (("li", R.LI_AREA), ("met1", R.MET1_AREA)):
-        nets_here = {n for l, _, n in drawn if l == layer}
-        for net in sorted(nets_here):
-            shapes = [r for l, r, n in drawn if l == layer and n == net]
-            for piece in _islands(shapes):
-                if area(piece) < limit:
-                    raise TableError(f"{table.cell}: {layer} piece of {net} is under the least area")
-
-    labels = []
-    number = {port: index + 1 for index, port in enumerate(table.ports)}
-    rails = {"VGND": Rect(0, -R.RAIL_MET1_HALF, width, R.RAIL_MET1_HALF),
-             "VPWR": Rect(0, R.HEIGHT - R.RAIL_MET1_HALF, width, R.HEIGHT + R.RAIL_MET1_HALF)}
-    for port in table.ports:
-        if port in ("VGND", "VPWR"):
-            use, direction = PORT_KIND[port]
-            labels.append(Label("metal1", rails[port], port, number[port], use, direction))
-        elif port == "VPB":
-            spot = Rect(R.SITE // 2 - R.MCON // 2, R.HEIGHT - R.MCON // 2,
-                        R.SITE // 2 + R.MCON // 2, R.HEIGHT + R.MCON // 2)
-            labels.append(Label("nwell", spot, port, number[port], *PORT_KIND[port]))
-        elif port == "VNB":
-            spot = Rect(R.SITE // 2 - R.MCON // 2, 0, R.SITE // 2 + R.MCON // 2, R.MCON // 2)
-            labels.append(Label("pwell", spot, port, number[port], *PORT_KIND[port]))
-        else:
-            direction = ("input" if port in table.inputs else
-                         "output" if port in table.outputs else "bidirectional")
-            labels.append(Label("locali", pins.place_square(*places[port][0]), port, number[port],
-                                "signal", direction))
+    check_areas(table.cell, drawn)
+    labels = port_labels(table, width, {pin: spot for pin, (spot, _) in places.items()})
     li = {}
     for layer, rect, net in drawn:
         if layer == "li":

@@ -26,6 +26,16 @@ def pair(n_names, p_names):
     return list(zip(n_names, p_names))
 
 
+def layout(sized):
+    """A sized table's layout: drawn at its recipe's own places, or placed and
+    routed from the recipe's columns."""
+    from ..layout import cell
+    plan = recipe(sized.family)
+    if hasattr(plan, "draw"):
+        return plan.draw(sized)
+    return cell.build(sized, plan.columns(sized), plan.PROBES)
+
+
 def recipe(family):
     try:
         return importlib.import_module(f"{__name__}.{family}")

@@ -1,30 +1,162 @@
 # ----------------------------------------------------------------------------
-# rf_rmerge4: read merge columns
+# rf_rmerge4: read merge drawn at fixed places in sixteen sites
 # ----------------------------------------------------------------------------
 
+from ..layout.sheet import Sheet
 from ..table import FitError
-from . import fingers
 
-PROBES = ("x",)
+SITES = 16
+
+# gate centres, um: the NAND and inverter that make block, the Y stack, then
+# the pull-downs with the precharge and keeper pfets over two of them, and the
+# keeper's inverter at the right edge
+EV, BE, BU = 0.51, 0.93, 1.35
+YB1, YX1, YX2, YB2 = 2.36, 2.78, 3.20, 3.81
+M, N, E, W, S, KINV = 4.43, 4.85, 5.27, 5.75, 6.23, 6.84
+EDGE = SITES * 0.46
+
+# x reaches the Y stack's gates through a contact jogged off YX2, clear of
+# the Y riser between the two x gates
+X_JOG = YX2 + 0.13
+X_HEIGHT = 1.0
+KINV_JOG = KINV - 0.13
 
 
-def columns(table):
-    """The keeper inverter at the left edge and the five pull-downs after it on
-    one n diffusion, the keeper over the last, then the precharge pfet, the Y
-    stack and the block and evaluate gates on one p diffusion to EV at the
-    right edge. A device the table lacks drops out of its column."""
+def slot(a, b):
+    return (a + b) / 2
+
+
+def draw(table):
     if table.drive != 1:
         raise FitError(f"{table.cell}: the recipe draws drive 1 only")
-    f = lambda name: (fingers(table, name) or [name])[0]
-    x1, x2 = fingers(table, "MPYX")
-    b1, b2 = fingers(table, "MPYB")
-    n1, n2 = fingers(table, "MNYX")
-    order = [(f("MNKINV"), f("MPKINV"))]
-    order += [(f(name), None) for name in ("MNS", "MNW", "MNE", "MNN")]
-    # Without a keeper to share its slot, x climbs to the precharge pfet in an
-    # empty column, and block gets one beside the Y stack.
-    spare = [] if fingers(table, "MPKEEP") else [(None, None)]
-    order += [(f("MNM"), f("MPKEEP"))] + spare + [(None, f("MPPRE"))]
-    order += [(f("MNYB"), b1), (n1, x1), (n2, x2), (None, b2)] + spare
-    order += [(f("MNBU"), f("MPBU")), (f("MNBE"), f("MPBE"), {"riser": True}), (f("MNEV"), f("MPEV"))]
-    return order
+    sheet = Sheet(table, SITES)
+    _runs(sheet)
+    _gates(sheet)
+    _wires(sheet)
+    return sheet.finish()
+
+
+def _runs(sheet):
+    # The evaluate contact leaves room at the left edge for its riser, 0.17 um
+    # from the EVALB contact.
+    sheet.run("n", ["evaluate", ("MNEV", EV), "VGND", ("MNBE", BE), "block_stack", ("MNBU", BU), "block"],
+              left=0.30)
+    sheet.run("p", ["evaluate", ("MPEV", EV), "VPWR", ("MPBE", BE), "block", ("MPBU", BU), "VPWR"],
+              left=0.30)
+    sheet.run("n", ["Y", ("MNYB", YB1), "VGND", ("MNYX_1", YX1), "Y", ("MNYX_2", YX2), "VGND"])
+    sheet.run("p", ["VPWR", ("MPYB_1", YB1), "y_stack_1", ("MPYX_1", YX1), "Y", ("MPYX_2", YX2),
+                    "y_stack_2", ("MPYB_2", YB2), "VPWR"])
+    sheet.run("n", ["x", ("MNM", M), "VGND", ("MNN", N), "x", ("MNE", E), "VGND", ("MNW", W), "x",
+                    ("MNS", S), "VGND", ("MNKINV", KINV), "keep"])
+    sheet.run("p", ["VPWR", ("MPPRE", W), "x", ("MPKEEP", S), "VPWR", ("MPKINV", KINV), "keep"])
+
+    sheet.contact("n", EV - 0.21, 0.51)
+    sheet.contact("p", EV - 0.21, 2.21)
+    sheet.ground(slot(EV, BE))
+    sheet.power(slot(EV, BE))
+    sheet.contact("p", slot(BE, BU), 2.21)
+    sheet.contact("n", BU + 0.21, 0.51)
+    sheet.power(BU + 0.21)
+
+    sheet.contact("n", YB1 - 0.21, 0.51)
+    sheet.ground(slot(YB1, YX1))
+    sheet.contact("n", slot(YX1, YX2), 0.51)
+    sheet.contact("p", slot(YX1, YX2), 1.65)
+    sheet.ground(YX2 + 0.21)
+    sheet.power(YB1 - 0.21)
+    sheet.power(YB2 + 0.21)
+
+    sheet.contact("n", M - 0.21, 0.51)
+    sheet.ground(slot(M, N))
+    sheet.contact("n", slot(N, E), 0.51)
+    sheet.ground(slot(E, W))
+    sheet.contact("n", slot(W, S), 0.51)
+    sheet.ground(slot(S, KINV))
+    sheet.contact("n", KINV + 0.21, 0.51)
+    # Raised supply contacts beside the precharge and keeper pfets leave room
+    # under them for the PCHB pin.
+    sheet.power(W - 0.21, high=True)
+    sheet.contact("p", slot(W, S), 2.21)
+    sheet.power(KINV - 0.21, high=True)
+    sheet.contact("p", KINV + 0.21, 2.21)
+
+
+def _gates(sheet):
+    for x, finger in ((EV, "MNEV"), (BE, "MNBE"), (BU, "MNBU"), (KINV, "MNKINV")):
+        sheet.poly(x, 0.655, 2.065, finger=finger)
+    for x, finger in ((YB1, "MNYB"), (YX1, "MNYX_1"), (YX2, "MNYX_2")):
+        sheet.poly(x, 0.655, 1.525, finger=finger)
+
+    sheet.pad("MNEV", EV, 1.53)
+    sheet.pin("MNEV", 0.69, 1.53)
+    sheet.pad("MNBE", BE, 0.93)
+    sheet.pad("MNBU", BU, 1.445)
+    sheet.pin("MNBU", 1.15, 1.53)
+
+    sheet.pad("MNYB", YB1, 1.19)
+    sheet.poly(YX1 - 0.075, X_HEIGHT - 0.075, X_HEIGHT + 0.075, X_JOG, finger="MNYX_2")
+    sheet.pad("MNYX_2", X_JOG, X_HEIGHT)
+    sheet.poly(YB2, 1.025, 1.525, finger="MPYB_2")
+    sheet.pad("MPYB_2", YB2, 1.19)
+
+    # pull-downs at contact heights 0.54 um or more apart, or 0.48 um pitch
+    for x, finger, height, place in ((M, "MNM", 1.19, (4.37, 1.19)), (N, "MNN", 1.87, (4.83, 1.87)),
+                                     (E, "MNE", 1.19, (5.29, 1.19)), (W, "MNW", 1.16, (5.75, 1.19)),
+                                     (S, "MNS", 1.16, (6.21, 1.19))):
+        sheet.poly(x, 0.885, height + 0.165, finger=finger)
+        sheet.pad(finger, x, height)
+        sheet.pin(finger, *place)
+    sheet.poly(W, 1.535, 2.025, finger="MPPRE")
+    sheet.pad("MPPRE", W, 1.70)
+    sheet.pin("MPPRE", 5.29, 1.87)
+    sheet.poly(S, 1.535, 2.065, finger="MPKEEP")
+    sheet.pad("MPKEEP", S, 1.70)
+    sheet.pad("MNKINV", KINV_JOG, 1.20)
+
+
+def _wires(sheet):
+    left = EV - 0.21
+    sheet.li("evaluate", 0.085, 0.345, left + 0.085, 0.675)
+    sheet.li("evaluate", 0.085, 2.045, left + 0.085, 2.375)
+    sheet.li("evaluate", 0.085, 0.345, 0.255, 2.375)
+    sheet.li("evaluate", 0.085, 0.845, BE + 0.085, 1.015)
+
+    # block leaves the NAND by a riser in the gap before the Y stack, and
+    # crosses the Y riser on met1 to the second Y pfet
+    strap = slot(BE, BU)
+    riser = BU + 0.255
+    sheet.li("block", strap - 0.085, 1.785, strap + 0.085, 2.375)
+    sheet.li("block", strap - 0.085, 1.785, riser + 0.17, 1.955)
+    sheet.li("block", BU + 0.125, 0.345, riser + 0.17, 0.675)
+    sheet.li("block", riser, 0.345, riser + 0.17, 1.955)
+    sheet.li("block", riser, 1.105, YB1, 1.275)
+    sheet.via("block", YB1, 1.19)
+    sheet.via("block", YB2, 1.19)
+    sheet.met1("block", YB1, 1.12, YB2, 1.26)
+
+    # Y: the pull-downs' drains along the n row, one riser to the pfets
+    out = slot(YX1, YX2)
+    sheet.li("Y", YB1 - 0.295, 0.345, YB1 - 0.125, 0.785)
+    sheet.li("Y", YB1 - 0.295, 0.615, out + 0.085, 0.785)
+    sheet.li("Y", out - 0.085, 0.345, out + 0.085, 1.815)
+    sheet.output("Y", out, 1.53)
+
+    # x: one li1 lane over the pull-downs to the Y stack and the keeper's
+    # inverter, and met1 from the precharge pfet's drain to the lane's riser
+    sheet.li("x", X_JOG - 0.085, 0.615, KINV_JOG + 0.085, 0.785)
+    sheet.li("x", X_JOG - 0.085, 0.615, X_JOG + 0.085, 2.295)
+    sheet.li("x", KINV_JOG - 0.085, 0.615, KINV_JOG + 0.085, 1.20)
+    for x in (M - 0.21, slot(N, E), slot(W, S)):
+        sheet.li("x", x - 0.085, 0.345, x + 0.085, 0.785)
+    drain = slot(W, S)
+    sheet.li("x", drain - 0.165, 2.125, drain + 0.165, 2.295)
+    sheet.via("x", X_JOG, 2.21)
+    sheet.via("x", drain, 2.21)
+    sheet.met1("x", X_JOG, 2.14, drain, 2.28)
+    sheet.probe("x")
+
+    # keep: a riser at the right edge and a line back to the keeper's gate
+    sheet.li("keep", KINV + 0.125, 0.345, EDGE - 0.085, 0.675)
+    sheet.li("keep", KINV + 0.125, 2.045, EDGE - 0.085, 2.375)
+    sheet.li("keep", EDGE - 0.255, 0.345, EDGE - 0.085, 2.375)
+    sheet.li("keep", S - 0.085, 1.615, EDGE - 0.085, 1.785)

@@ -12,15 +12,15 @@ layout, a CDL netlist, a LEF abstract and a behavioural Verilog model.
 The library holds the five cells below, the first five of the register-file
 family. Each is generated from its topology table in cells/. The areas and
 figures in this section come from `signoff run signoff/furrow.toml` on the
-extracted layouts, as run by .ci/run in the landing of rf_bit_wl_1,
-rf_pchg_keep_2 and rf_wlbuf_4.
+extracted layouts, as run by .ci/run in the landing of the sixteen-site
+rf_rmerge4_1.
 
 | cell           | function                                         | sites | area, um2 | kit cell compared, um2      |
 |----------------|--------------------------------------------------|-------|-----------|-----------------------------|
 | rf_bit_wl_1    | static bit, Q follows D while WL is high         | 8     | 10.01     | sky130_fd_sc_hd__dlxtp_1, 15.01 |
 | rf_rdpd_1      | RBL pulled low while A and RWL are high          | 3     | 3.75      | none                        |
 | rf_pchg_keep_2 | BL precharged while PCHB is low and kept, Y = !BL | 9     | 11.26     | none                        |
-| rf_rmerge4_1   | x precharged by PCHB, Y = !EVALB & U & (x fell)  | 19    | 23.77     | sky130_fd_sc_hd__or4_1, 7.51 |
+| rf_rmerge4_1   | x precharged by PCHB, Y = !EVALB & U & (x fell)  | 16    | 20.02     | sky130_fd_sc_hd__or4_1, 7.51 |
 | rf_wlbuf_4     | wordline buffer, X = A                           | 8     | 10.01     | sky130_fd_sc_hd__buf_4, 7.51 |
 
 A stored bit with its read port, rf_bit_wl_1 and rf_rdpd_1, takes 13.76 um2,
@@ -28,16 +28,30 @@ where sky130_fd_sc_hd__dlxtp_1 and sky130_fd_sc_hd__ebufn_2 take 26.27 um2.
 rf_bit_wl_1 writes D through a transmission gate and holds it through a second
 one in its loop, so it needs WLB beside WL.
 
+rf_rmerge4_1 is drawn at fixed places in its recipe. Its nineteen devices
+stand in thirteen gate columns, the pull-downs share diffusion with each other
+and with the keeper's inverter, and the precharge and keeper pfets stand over
+two of them. x runs on one li1 lane across the pull-downs. block and the pfet
+drain of x each cross the Y riser on one met1 line along the row. The table
+below gives the cell's figures beside those of the earlier drawings, each from
+sign-off on its own extracted layout.
+
+| drawing                    | sites | wiring, fF | evaluate_rmerge4, ns |
+|----------------------------|-------|------------|----------------------|
+| first landing              | 24    | 12.4       | 0.184                |
+| column generator           | 19    | 10.87      | 0.191                |
+| fixed places, this landing | 16    | 9.31       | 0.178                |
+
 The cells meet their specification rows as below.
 
 | row                  | figure       | bound    | corner        |
 |----------------------|--------------|----------|---------------|
-| hold_rmerge4         | 0.037 %      | max 10   | ff_125C_1v95  |
-| hold_rmerge4_noise   | 0.055 %      | max 10   | ff_125C_1v95  |
+| hold_rmerge4         | 0.039 %      | max 10   | ff_125C_1v95  |
+| hold_rmerge4_noise   | 0.059 %      | max 10   | ff_125C_1v95  |
 | hold_pchg            | 0.0016 %     | max 10   | ff_125C_1v95  |
 | hold_pchg_noise      | 0.37 %       | max 10   | ff_125C_1v95  |
-| evaluate_rmerge4     | 0.191 ns     | max 0.20 | ss_n40C_1v60  |
-| evaluate_rmerge4_low | 0.0000013 %  | max 10   | ss_n40C_1v60  |
+| evaluate_rmerge4     | 0.178 ns     | max 0.20 | ss_n40C_1v60  |
+| evaluate_rmerge4_low | 0.00000062 % | max 10   | ss_n40C_1v60  |
 | write_bit            | 0.32 ns      | max 0.71 | ss_n40C_1v60  |
 
 The hold rows take the worse of two bitline loads: eight rf_rdpd_1, and two
@@ -50,8 +64,8 @@ run records the timing that a block must give the cells, as below.
 
 | figure                                                  | ff_125C_1v95 | tt_025C_1v80 | ss_n40C_1v60 |
 |---------------------------------------------------------|--------------|--------------|--------------|
-| PCHB low time that restores x, ns (precharge_rmerge4)   | 0.24         | 0.35         | 0.64         |
-| last input falling to PCHB rising, ns (release_rmerge4) | 0.17         | 0.26         | 0.51         |
+| PCHB low time that restores x, ns (precharge_rmerge4)   | 0.22         | 0.32         | 0.59         |
+| last input falling to PCHB rising, ns (release_rmerge4) | 0.16         | 0.23         | 0.46         |
 | PCHB low time that restores BL, ns (precharge_pchg)     | 0.29         | 0.36         | 0.64         |
 
 Every signal pin holds an mcon place on a crossing of the sky130hd platform's
@@ -129,6 +143,13 @@ rewrites views/ in place.
 | views/verilog  | behavioural Verilog model  | furrow/verilog.py      |
 | build/gds      | GDS, not committed         | Magic `gds write`      |
 
+The recipe of rf_rmerge4 draws its cell at its own places through
+furrow/layout/sheet.py, which takes each device's width, model and gate net
+from the topology table and leaves out a device that the table lacks. It
+refuses a table whose widths break a contact, poly or diffusion spacing of the
+drawing. The other recipes give gate columns that furrow/layout/place.py
+places and furrow/layout/route.py routes.
+
 Every generated file names the command that wrote it on its first line, as a
 comment in its own syntax. The .mag files are the exception. Magic reads
 `magic` as the first line of a layout, so a .mag file carries no comment.
@@ -201,15 +222,18 @@ arc has rise_power and fall_power tables on the delay grid. PCHB and EVALB of
 rf_rmerge4_1 and D and WL of rf_bit_wl_1 have 1-D tables for edges that leave
 the outputs standing, EVALB's in two states, with U high and with U low.
 rf_rmerge4_1's PCHB energy is taken with x high. Recharging a discharged x
-costs about 26 fJ at tt_025C_1v80, and that energy rides on the rise of Y
+costs about 23 fJ at tt_025C_1v80 on the sixteen-site cell (26 fJ on the
+19-site one, by the same transient of each extracted cell), and that energy
+rides on the rise of Y
 from N, E, W, S or M, the evaluation that spent it, so a read cycle counts it
 once. rf_rdpd_1 has no power tables, since no current of its own comes from
 VPWR, and rf_pchg_keep_2's BL to Y energy is taken with PCHB high.
 
 The committed libraries come from `furrow lib` in the landing of the
-characteriser, and .ci/run writes them again under build/liberty, which
-sign-off's rebuilt check compares with lib/. The .ci/run of that landing took
-the core-minutes below on 8 cores, 6.0 in all and 74 s of wall time.
+sixteen-site rf_rmerge4_1, and .ci/run writes them again under build/liberty,
+which sign-off's rebuilt check compares with lib/. The .ci/run of the
+characteriser's landing took the core-minutes below on 8 cores, 6.0 in all and
+74 s of wall time.
 
 | cell           | tt_025C_1v80 | ss_n40C_1v60 | ff_125C_1v95 |
 |----------------|--------------|--------------|--------------|
@@ -253,15 +277,18 @@ violation, and the table below is taken from it.
 
 | figure                      | rf8x4  | hd8x4  |
 |-----------------------------|--------|--------|
-| core area, um2              | 1301.2 | 1366.3 |
-| storage and read cells, um2 | 785.75 | 960.92 |
-| area per bit, um2           | 24.55  | 30.03  |
-| routed wire length, um      | 1793   | 1764   |
+| core area, um2              | 1186.1 | 1366.3 |
+| storage and read cells, um2 | 770.74 | 960.92 |
+| area per bit, um2           | 24.09  | 30.03  |
+| routed wire length, um      | 1928   | 1764   |
 
 The storage and read cells include the word drivers. The furrow bit with its
 read port takes 13.76 um2 against 26.27 um2, but the bitline keepers, the
-merge cells and sixteen rf_wlbuf_4 add 10.79 um2 a bit, so the file as a whole
-saves 18% of that area and 5% of its core.
+merge cells and sixteen rf_wlbuf_4 add 10.33 um2 a bit, so the file as a whole
+saves 20% of that area and 13% of its core. The detailed router of that run
+ended with no violation after four iterations, with 17, 27 and 33 violations
+after the first three, where the block of the 19-site rf_rmerge4_1 had 21, 3
+and 1. The denser cell leaves the router less room round its pins.
 
 The flow skips repair after global routing (SKIP_INCREMENTAL_REPAIR), because
 OpenROAD's repair_design stops with RSZ-0074 on a net whose pins are all
@@ -273,9 +300,9 @@ are dont_touch furrow cells whose pins CTS may not disconnect.
 block/rf8x4.sdc makes pchb and evalb clocks of 10 ns, each driven by a
 sky130_fd_sc_hd__clkbuf_8. pchb is low for 1.5 ns of precharge, and evalb is
 low from 1 ns to 7 ns, inside the high phase of pchb. At ss_n40C_1v60 the low
-time of pchb covers the min_pulse_width_low of rf_rmerge4_1's PCHB, 0.641 ns.
-It also covers the PCHB to Y fall of rf_pchg_keep_2 plus the setup of N to
-PCHB on rf_rmerge4_1, 0.632 and 0.522 ns at the tables' points nearest the
+time of pchb covers the min_pulse_width_low of rf_rmerge4_1's PCHB, 0.590 ns.
+It also covers the PCHB to Y fall of rf_pchg_keep_2 plus the setup of E to
+PCHB on rf_rmerge4_1, 0.632 and 0.473 ns at the tables' points nearest the
 block, which is the time a merge input needs to fall and x to restore.
 
 After routing, `furrow block` times rf8x4 in OpenSTA at ss_n40C_1v60 through
@@ -286,10 +313,10 @@ of the committed report the figures are as below.
 
 | figure                                      | value    | pin           |
 |---------------------------------------------|----------|---------------|
-| worst setup slack at rf_rmerge4_1, ns       | 0.488    | u_merge3/N    |
-| worst hold slack at rf_rmerge4_1, ns        | 0.541    | u_merge2/N    |
-| PCHB low width required and slack, ns       | 0.641, 0.900 | u_merge1/PCHB |
-| PCHB to Y fall that STA used, ns            | 0.557    | u_pchg_lo3/Y  |
+| worst setup slack at rf_rmerge4_1, ns       | 0.527    | u_merge0/E    |
+| worst hold slack at rf_rmerge4_1, ns        | 0.539    | u_merge1/N    |
+| PCHB low width required and slack, ns       | 0.590, 0.950 | u_merge0/PCHB |
+| PCHB to Y fall that STA used, ns            | 0.568    | u_pchg_hi0/Y  |
 
 Tie cells hold W, S and M of each rf_rmerge4_1 at 0, and OpenSTA counts them
 as constant rather than unconstrained. The 32 unconstrained endpoints are the
