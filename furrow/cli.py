@@ -134,8 +134,9 @@ def parser():
     timing = commands.add_parser("lib", help="characterise every library cell into Liberty")
     timing.add_argument("--corners", default="tt_025C_1v80,ss_n40C_1v60,ff_125C_1v95",
                         help="corners, comma separated; the specification's three unless given")
-    timing.add_argument("-j", "--jobs", type=whole, default=os.cpu_count() or 1,
-                        help="(cell, corner) jobs at once, one ngspice process each")
+    timing.add_argument("-j", "--jobs", type=whole, default=len(os.sched_getaffinity(0)),
+                        help="(cell, corner) jobs at once, one ngspice process each; "
+                             "the cores this process may run on unless given")
     timing.add_argument("--out", default="lib", help="folder for CORNER/furrow_CORNER.lib")
     timing.add_argument("--work", default="build/lib", help="run folders and extracted netlists")
     timing.add_argument("--views", default="views", help="folder of the library's views")

@@ -2,12 +2,16 @@
 # test_lib.py: the characteriser and its Liberty
 # ----------------------------------------------------------------------------
 
+import subprocess
+import sys
+
 import pytest
 from liberty.parser import parse_liberty
 
 import decks
 from conftest import CASES, ROOT
 from furrow.lib import bench, families, liberty, spice
+from furrow.lib.command import cpu_seconds
 from furrow.lib.model import Arc, Cell, Pin, Table
 
 LIB = ROOT / "lib"
@@ -151,6 +155,24 @@ def test_session_timeout(tmp_path):
     with pytest.raises(spice.SpiceError, match="took over"):
         with rc_session(tmp_path, timeout=3) as session:
             session.run([trial])
+
+
+BUSY = "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass"
+IDLE = "import time; time.sleep(0.4)"
+
+
+@pytest.mark.parametrize("order", [("busy", "idle"), ("idle", "busy")])
+def test_job_time_is_processor_time(order):
+    """A child that computes for 0.4 s counts about 0.4 s, one that waits as
+    long counts next to nothing, whichever runs first: the figure that
+    furrow lib prints as core-minutes is no wall time."""
+    spent = {}
+    for kind in order:
+        began = cpu_seconds()
+        subprocess.run([sys.executable, "-c", BUSY if kind == "busy" else IDLE], check=True)
+        spent[kind] = cpu_seconds() - began
+    assert spent["busy"] == pytest.approx(0.4, abs=0.15)
+    assert spent["idle"] < 0.1
 
 
 def test_session_bad_circuit(tmp_path):

@@ -4,9 +4,9 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
-import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
@@ -81,9 +81,18 @@ def netlists_for(cell, extracted):
     return {name: extracted[name] for name in [cell, *BESIDE.get(family_of(cell), [])]}
 
 
+def cpu_seconds():
+    """Processor seconds of this process and of its children that have ended."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def characterise(cell, corner, netlists, size, folder, timeout):
-    """One (cell, corner) job: (the measured cell, seconds of work)."""
-    began = time.monotonic()
+    """One (cell, corner) job: (the measured cell, processor seconds of the
+    job and its ngspice). The session ends before the count, so that its
+    ngspice has been waited for."""
+    began = cpu_seconds()
     family = FAMILIES[family_of(cell)](cell, corner, netlists, size)
     lines, sources, loads = family.circuit()
     saves = family.saves() if hasattr(family, "saves") else []
@@ -94,7 +103,8 @@ def characterise(cell, corner, netlists, size, folder, timeout):
             while True:
                 trials = steps.send(session.run(trials))
         except StopIteration as done:
-            return done.value, time.monotonic() - began
+            measured = done.value
+    return measured, cpu_seconds() - began
 
 
 def write(path, text):

@@ -174,10 +174,12 @@ libs.tech/combined. Each (cell, corner) pair is one job and one ngspice
 process with one thread, started with sign-off's `set ng_nomodcheck`. The
 process loads the models once and runs every trial of the cell through
 `alter`, so a job's rounds share one start-up. `-j N` sets the number of jobs
-at once, and a progress bar counts the jobs done. Thresholds and units are
-those of sky130_fd_sc_hd, so furrow and hd cells time together: delay at 50%,
-slew from 20% to 80%, time in ns and capacitance in pF. Inputs are straight
-ramps.
+at once, the cores that the process may run on unless given, so that
+`taskset -c 0,1` gives two. A progress bar counts the jobs done, and each job
+prints the processor time of its own work and its ngspice in core-minutes.
+Thresholds and units are those of sky130_fd_sc_hd, so furrow and hd cells
+time together: delay at 50%, slew from 20% to 80%, time in ns and capacitance
+in pF. Inputs are straight ramps.
 
 Delay and slew tables are 5 input transitions (0.01 to 1.5 ns) by 5 loads
 (0.5 to 40 fF, and 1 to 150 fF for rf_wlbuf_4). Setup and hold tables are 3
