@@ -37,6 +37,15 @@ NDIFF = ("ndiff", box(1.0, 0.235, 2.0, 0.885), None)
 PDIFF = ("pdiff", box(1.0, 2.025, 2.0, 2.485), None)
 
 
+def fit(drawn, fits, words):
+    """check_fit passes on drawn, or fails saying words."""
+    if fits:
+        sheet.check_fit("c", drawn, U(3.68))
+    else:
+        with pytest.raises(table.FitError, match=words):
+            sheet.check_fit("c", drawn, U(3.68))
+
+
 def gate_contact(x, y):
     return ("licon", box(x - 0.085, y - 0.085, x + 0.085, y + 0.085), "A")
 
@@ -44,41 +53,25 @@ def gate_contact(x, y):
 @pytest.mark.parametrize("above, fits", [(0.19, True), (0.185, False)])
 def test_gate_contact_above_an_nfet(above, fits):
     drawn = [NDIFF, gate_contact(1.5, 0.885 + above + 0.085)]
-    if fits:
-        sheet.check_fit("c", drawn, U(3.68))
-    else:
-        with pytest.raises(table.FitError, match="0.19 um from a diffusion"):
-            sheet.check_fit("c", drawn, U(3.68))
+    fit(drawn, fits, "0.19 um from a diffusion")
 
 
 @pytest.mark.parametrize("below, fits", [(0.235, True), (0.23, False)])
 def test_gate_contact_below_a_pfet(below, fits):
     drawn = [PDIFF, gate_contact(1.5, 2.025 - below - 0.085)]
-    if fits:
-        sheet.check_fit("c", drawn, U(3.68))
-    else:
-        with pytest.raises(table.FitError, match="0.235 um from a diffusion"):
-            sheet.check_fit("c", drawn, U(3.68))
+    fit(drawn, fits, "0.235 um from a diffusion")
 
 
 @pytest.mark.parametrize("side, fits", [(0.37, True), (0.365, False)])
 def test_gate_contact_beside_the_cell_side(side, fits):
     drawn = [gate_contact(3.68 - side - 0.085, 1.5)]
-    if fits:
-        sheet.check_fit("c", drawn, U(3.68))
-    else:
-        with pytest.raises(table.FitError, match="from a side"):
-            sheet.check_fit("c", drawn, U(3.68))
+    fit(drawn, fits, "from a side")
 
 
 @pytest.mark.parametrize("margin, fits", [(0.04, True), (0.035, False)])
 def test_diffusion_contact_inside_its_diffusion(margin, fits):
     drawn = [NDIFF, ("licon", box(1.5, 0.235 + margin, 1.67, 0.405 + margin), "Y")]
-    if fits:
-        sheet.check_fit("c", drawn, U(3.68))
-    else:
-        with pytest.raises(table.FitError, match="leaves its diffusion"):
-            sheet.check_fit("c", drawn, U(3.68))
+    fit(drawn, fits, "leaves its diffusion")
 
 
 @pytest.mark.parametrize("layer, space", [("poly", 0.21), ("ndiff", 0.27)])
