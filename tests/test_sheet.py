@@ -97,7 +97,7 @@ def test_li1_of_two_nets(gap, fits):
     if fits:
         sheet.check_spacing("c", drawn)
     else:
-        with pytest.raises(table.TableError, match="too near"):
+        with pytest.raises(table.TableError, match="li of B at .* is too near A"):
             sheet.check_spacing("c", drawn)
 
 

@@ -161,6 +161,17 @@ def check_areas(cell, drawn):
                     raise TableError(f"{cell}: {layer} piece of {net} is under the least area")
 
 
+def check_pins(cell, places, drawn):
+    """Every pin rule of the row template on the places (pin -> (x, y))."""
+    li = {}
+    for layer, rect, net in drawn:
+        if layer == "li":
+            li.setdefault(net, []).append(rect)
+    broken = pins.faults(places, li)
+    if broken:
+        raise TableError(f"{cell}: {broken[0]}")
+
+
 def port_labels(table, width, places):
     """A label for each port: rails on met1, wells on their tie spots, and
     each signal on li1 over its mcon place (places: pin -> (x, y))."""
@@ -298,13 +309,7 @@ def build(table, order, probes=()):
 
     check_areas(table.cell, drawn)
     labels = port_labels(table, width, {pin: spot for pin, (spot, _) in places.items()})
-    li = {}
-    for layer, rect, net in drawn:
-        if layer == "li":
-            li.setdefault(net, []).append(rect)
-    broken = pins.faults({pin: spot for pin, (spot, _) in places.items()}, li)
-    if broken:
-        raise TableError(f"{table.cell}: {broken[0]}")
+    check_pins(table.cell, {pin: spot for pin, (spot, _) in places.items()}, drawn)
     for net in table.internal_nets():
         if net in probes:
             li = sorted((r for l, r, n in drawn if l == "li" and n == net), key=lambda r: (r.y0, r.x0))

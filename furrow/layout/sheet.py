@@ -6,7 +6,8 @@ from ..cdl import finger_names
 from ..table import FitError, TableError
 from . import pins
 from . import rules as R
-from .cell import Layout, _fill_notches, _islands, _template, check_areas, hvt_spans, port_labels
+from .cell import (Layout, _fill_notches, _islands, _template, check_areas, check_pins, hvt_spans,
+                   port_labels)
 from .mag import Label, Rect
 from .place import GATE_TYPE
 from .route import Board
@@ -55,7 +56,6 @@ class Sheet:
 
     def __init__(self, table, sites):
         self.table = table
-        self.width_um = sites * 0.46
         self.width = sites * R.SITE
         self.fingers = {name: device for device in table.devices for name in finger_names(device)}
         self.placed = set()
@@ -66,9 +66,6 @@ class Sheet:
         self.pads = {}
         self.probes = []
         self.gates = []
-
-    def has(self, finger):
-        return finger in self.fingers
 
     def gate_net(self, finger):
         return self.fingers[finger].g
@@ -106,9 +103,7 @@ class Sheet:
         """Each present stretch of a run: (row, [(finger, x, width)], nets, left, right)."""
         found = []
         for row, chain, left, right in self.runs:
-            piece = []
-            nets = [chain[0]]
-            ends = [left]
+            piece, nets, start = [], [chain[0]], left
             for index in range(1, len(chain), 2):
                 name, x = chain[index]
                 if name in self.fingers:
@@ -116,10 +111,10 @@ class Sheet:
                     nets.append(chain[index + 1])
                     continue
                 if piece:
-                    found.append((row, piece, nets, ends[0], None))
-                piece, nets, ends = [], [chain[index + 1]], [None]
+                    found.append((row, piece, nets, start, None))
+                piece, nets, start = [], [chain[index + 1]], None
             if piece:
-                found.append((row, piece, nets, ends[0], right))
+                found.append((row, piece, nets, start, right))
         return found
 
     def _band(self, row, x0, x1, width):
@@ -280,13 +275,7 @@ class Sheet:
         absent = [net for net in signals if net not in self.places]
         if absent:
             raise TableError(f"{self.table.cell}: pin {absent[0]} has no place")
-        li = {}
-        for layer, rect, net in drawn:
-            if layer == "li":
-                li.setdefault(net, []).append(rect)
-        broken = pins.faults(self.places, li)
-        if broken:
-            raise TableError(f"{self.table.cell}: {broken[0]}")
+        check_pins(self.table.cell, self.places, drawn)
 
         spans = hvt_spans(self.table.cell, self.gates, self.width)
         return Layout(self.table.cell, self.width, drawn, self._labels(drawn), None, spans)
@@ -342,12 +331,11 @@ def check_spacing(cell, drawn):
     for layer in ("li", "met1", "mcon"):
         for _, rect, net in [item for item in drawn if item[0] == layer]:
             if not board.legal(layer, rect, net):
-                near = [(other, owner) for other, owner in board.near(layer, rect, R.SPACING[layer])
-                        if owner != net and (other.touches(rect) or other.gap(rect) < R.SPACING[layer])]
-                other, owner = near[0] if near else (None, "?")
+                owners = {owner for other, owner in board.near(layer, rect, R.SPACING[layer])
+                          if other.touches(rect) or other.gap(rect) < R.SPACING[layer]}
+                near = (sorted(owners - {net}) or [net])[0]
                 raise TableError(f"{cell}: {layer} of {net} at "
-                                 f"{rect.x0 * R.UNIT_UM:g} {rect.y0 * R.UNIT_UM:g} um "
-                                 f"is too near {owner}")
+                                 f"{rect.x0 * R.UNIT_UM:g} {rect.y0 * R.UNIT_UM:g} um is too near {near}")
             board.add(layer, rect, net)
 
 
