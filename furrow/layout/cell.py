@@ -308,8 +308,9 @@ def build(table, order, probes=()):
     drawn = done
 
     check_areas(table.cell, drawn)
-    labels = port_labels(table, width, {pin: spot for pin, (spot, _) in places.items()})
-    check_pins(table.cell, {pin: spot for pin, (spot, _) in places.items()}, drawn)
+    spots = {pin: spot for pin, (spot, _) in places.items()}
+    labels = port_labels(table, width, spots)
+    check_pins(table.cell, spots, drawn)
     for net in table.internal_nets():
         if net in probes:
             li = sorted((r for l, r, n in drawn if l == "li" and n == net), key=lambda r: (r.y0, r.x0))

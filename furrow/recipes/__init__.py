@@ -5,6 +5,7 @@
 import importlib
 
 from ..cdl import finger_names
+from ..layout import cell
 from ..table import TableError
 
 
@@ -29,7 +30,6 @@ def pair(n_names, p_names):
 def layout(sized):
     """A sized table's layout: drawn at its recipe's own places, or placed and
     routed from the recipe's columns."""
-    from ..layout import cell
     plan = recipe(sized.family)
     if hasattr(plan, "draw"):
         return plan.draw(sized)
