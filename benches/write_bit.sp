@@ -4,9 +4,9 @@ rf_bit_wl_1 write of each value over the other
 * ----------------------------------------------------------------------------
 * WL is high with D low until 1 ns, which stores a 0. D rises at 3 ns and WL
 * is high from 5 ns to 8 ns, writing 1 over 0. D falls at 9 ns and WL is high
-* from 11 ns to 14 ns, writing 0 over 1. WLB is the complement of WL on the
-* same edges, and every edge is a straight 0.09875 ns ramp (0.079 ns from 10%
-* to 90%). Q drives the A pin of one rf_rdpd_1 whose RWL is low.
+* from 11 ns to 14 ns, writing 0 over 1. Every edge is a straight 0.09875 ns
+* ramp (0.079 ns from 10% to 90%). Q drives the A pin of one rf_rdpd_1 whose
+* RWL is low.
 * rise_ns and fall_ns are the times from WL at 50% rising to Q at 50% in the
 * two writes, and delay_ns is the worse of them. A write counts only if Q
 * starts on the old side and crosses 50% before WL falls. When either write
@@ -18,14 +18,12 @@ rf_bit_wl_1 write of each value over the other
 * supplies and cells
 Vdd VPWR 0 {vdd}
 Vss VGND 0 0
-Xdut D WL WLB VGND VGND VPWR VPWR Q rf_bit_wl_1
+Xdut D WL VGND VGND VPWR VPWR Q rf_bit_wl_1
 Xload Q VGND VGND VGND VPWR VPWR VPWR rf_rdpd_1
 
-* wordline pair and data
+* wordline and data
 VWL  WL  0 pwl(0 {vdd} 1n {vdd} {1n+ramp} 0 5n 0 {5n+ramp} {vdd} {5n+open} {vdd}
 + {5n+open+ramp} 0 11n 0 {11n+ramp} {vdd} {11n+open} {vdd} {11n+open+ramp} 0)
-VWLB WLB 0 pwl(0 0 1n 0 {1n+ramp} {vdd} 5n {vdd} {5n+ramp} 0 {5n+open} 0
-+ {5n+open+ramp} {vdd} 11n {vdd} {11n+ramp} 0 {11n+open} 0 {11n+open+ramp} {vdd})
 VD   D   0 pwl(0 0 3n 0 {3n+ramp} {vdd} 9n {vdd} {9n+ramp} 0)
 
 .tran 2p 15n

@@ -21,7 +21,6 @@ module rf8x4 (
     // wordlines
     wire [7:0] wl;
     wire [7:0] rwl;
-    wire [7:0] wlb = ~wl;
 
     // local bitlines, words 0 to 3 and 4 to 7
     wire [3:0] bl_lo;
@@ -48,10 +47,9 @@ module rf8x4 (
         .X (rwl[0])
     );
     rf_bit_wl_1 u_bit0_0 (
-        .D   (wdata[0]),
-        .WL  (wl[0]),
-        .WLB (wlb[0]),
-        .Q   (q0[0])
+        .D  (wdata[0]),
+        .WL (wl[0]),
+        .Q  (q0[0])
     );
     rf_rdpd_1 u_rd0_0 (
         .A   (q0[0]),
@@ -59,10 +57,9 @@ module rf8x4 (
         .RBL (bl_lo[0])
     );
     rf_bit_wl_1 u_bit0_1 (
-        .D   (wdata[1]),
-        .WL  (wl[0]),
-        .WLB (wlb[0]),
-        .Q   (q0[1])
+        .D  (wdata[1]),
+        .WL (wl[0]),
+        .Q  (q0[1])
     );
     rf_rdpd_1 u_rd0_1 (
         .A   (q0[1]),
@@ -70,10 +67,9 @@ module rf8x4 (
         .RBL (bl_lo[1])
     );
     rf_bit_wl_1 u_bit0_2 (
-        .D   (wdata[2]),
-        .WL  (wl[0]),
-        .WLB (wlb[0]),
-        .Q   (q0[2])
+        .D  (wdata[2]),
+        .WL (wl[0]),
+        .Q  (q0[2])
     );
     rf_rdpd_1 u_rd0_2 (
         .A   (q0[2]),
@@ -81,10 +77,9 @@ module rf8x4 (
         .RBL (bl_lo[2])
     );
     rf_bit_wl_1 u_bit0_3 (
-        .D   (wdata[3]),
-        .WL  (wl[0]),
-        .WLB (wlb[0]),
-        .Q   (q0[3])
+        .D  (wdata[3]),
+        .WL (wl[0]),
+        .Q  (q0[3])
     );
     rf_rdpd_1 u_rd0_3 (
         .A   (q0[3]),
@@ -102,10 +97,9 @@ module rf8x4 (
         .X (rwl[1])
     );
     rf_bit_wl_1 u_bit1_0 (
-        .D   (wdata[0]),
-        .WL  (wl[1]),
-        .WLB (wlb[1]),
-        .Q   (q1[0])
+        .D  (wdata[0]),
+        .WL (wl[1]),
+        .Q  (q1[0])
     );
     rf_rdpd_1 u_rd1_0 (
         .A   (q1[0]),
@@ -113,10 +107,9 @@ module rf8x4 (
         .RBL (bl_lo[0])
     );
     rf_bit_wl_1 u_bit1_1 (
-        .D   (wdata[1]),
-        .WL  (wl[1]),
-        .WLB (wlb[1]),
-        .Q   (q1[1])
+        .D  (wdata[1]),
+        .WL (wl[1]),
+        .Q  (q1[1])
     );
     rf_rdpd_1 u_rd1_1 (
         .A   (q1[1]),
@@ -124,10 +117,9 @@ module rf8x4 (
         .RBL (bl_lo[1])
     );
     rf_bit_wl_1 u_bit1_2 (
-        .D   (wdata[2]),
-        .WL  (wl[1]),
-        .WLB (wlb[1]),
-        .Q   (q1[2])
+        .D  (wdata[2]),
+        .WL (wl[1]),
+        .Q  (q1[2])
     );
     rf_rdpd_1 u_rd1_2 (
         .A   (q1[2]),
@@ -135,10 +127,9 @@ module rf8x4 (
         .RBL (bl_lo[2])
     );
     rf_bit_wl_1 u_bit1_3 (
-        .D   (wdata[3]),
-        .WL  (wl[1]),
-        .WLB (wlb[1]),
-        .Q   (q1[3])
+        .D  (wdata[3]),
+        .WL (wl[1]),
+        .Q  (q1[3])
     );
     rf_rdpd_1 u_rd1_3 (
         .A   (q1[3]),
@@ -156,10 +147,9 @@ module rf8x4 (
         .X (rwl[2])
     );
     rf_bit_wl_1 u_bit2_0 (
-        .D   (wdata[0]),
-        .WL  (wl[2]),
-        .WLB (wlb[2]),
-        .Q   (q2[0])
+        .D  (wdata[0]),
+        .WL (wl[2]),
+        .Q  (q2[0])
     );
     rf_rdpd_1 u_rd2_0 (
         .A   (q2[0]),
@@ -167,10 +157,9 @@ module rf8x4 (
         .RBL (bl_lo[0])
     );
     rf_bit_wl_1 u_bit2_1 (
-        .D   (wdata[1]),
-        .WL  (wl[2]),
-        .WLB (wlb[2]),
-        .Q   (q2[1])
+        .D  (wdata[1]),
+        .WL (wl[2]),
+        .Q  (q2[1])
     );
     rf_rdpd_1 u_rd2_1 (
         .A   (q2[1]),
@@ -178,10 +167,9 @@ module rf8x4 (
         .RBL (bl_lo[1])
     );
     rf_bit_wl_1 u_bit2_2 (
-        .D   (wdata[2]),
-        .WL  (wl[2]),
-        .WLB (wlb[2]),
-        .Q   (q2[2])
+        .D  (wdata[2]),
+        .WL (wl[2]),
+        .Q  (q2[2])
     );
     rf_rdpd_1 u_rd2_2 (
         .A   (q2[2]),
@@ -189,10 +177,9 @@ module rf8x4 (
         .RBL (bl_lo[2])
     );
     rf_bit_wl_1 u_bit2_3 (
-        .D   (wdata[3]),
-        .WL  (wl[2]),
-        .WLB (wlb[2]),
-        .Q   (q2[3])
+        .D  (wdata[3]),
+        .WL (wl[2]),
+        .Q  (q2[3])
     );
     rf_rdpd_1 u_rd2_3 (
         .A   (q2[3]),
@@ -210,10 +197,9 @@ module rf8x4 (
         .X (rwl[3])
     );
     rf_bit_wl_1 u_bit3_0 (
-        .D   (wdata[0]),
-        .WL  (wl[3]),
-        .WLB (wlb[3]),
-        .Q   (q3[0])
+        .D  (wdata[0]),
+        .WL (wl[3]),
+        .Q  (q3[0])
     );
     rf_rdpd_1 u_rd3_0 (
         .A   (q3[0]),
@@ -221,10 +207,9 @@ module rf8x4 (
         .RBL (bl_lo[0])
     );
     rf_bit_wl_1 u_bit3_1 (
-        .D   (wdata[1]),
-        .WL  (wl[3]),
-        .WLB (wlb[3]),
-        .Q   (q3[1])
+        .D  (wdata[1]),
+        .WL (wl[3]),
+        .Q  (q3[1])
     );
     rf_rdpd_1 u_rd3_1 (
         .A   (q3[1]),
@@ -232,10 +217,9 @@ module rf8x4 (
         .RBL (bl_lo[1])
     );
     rf_bit_wl_1 u_bit3_2 (
-        .D   (wdata[2]),
-        .WL  (wl[3]),
-        .WLB (wlb[3]),
-        .Q   (q3[2])
+        .D  (wdata[2]),
+        .WL (wl[3]),
+        .Q  (q3[2])
     );
     rf_rdpd_1 u_rd3_2 (
         .A   (q3[2]),
@@ -243,10 +227,9 @@ module rf8x4 (
         .RBL (bl_lo[2])
     );
     rf_bit_wl_1 u_bit3_3 (
-        .D   (wdata[3]),
-        .WL  (wl[3]),
-        .WLB (wlb[3]),
-        .Q   (q3[3])
+        .D  (wdata[3]),
+        .WL (wl[3]),
+        .Q  (q3[3])
     );
     rf_rdpd_1 u_rd3_3 (
         .A   (q3[3]),
@@ -264,10 +247,9 @@ module rf8x4 (
         .X (rwl[4])
     );
     rf_bit_wl_1 u_bit4_0 (
-        .D   (wdata[0]),
-        .WL  (wl[4]),
-        .WLB (wlb[4]),
-        .Q   (q4[0])
+        .D  (wdata[0]),
+        .WL (wl[4]),
+        .Q  (q4[0])
     );
     rf_rdpd_1 u_rd4_0 (
         .A   (q4[0]),
@@ -275,10 +257,9 @@ module rf8x4 (
         .RBL (bl_hi[0])
     );
     rf_bit_wl_1 u_bit4_1 (
-        .D   (wdata[1]),
-        .WL  (wl[4]),
-        .WLB (wlb[4]),
-        .Q   (q4[1])
+        .D  (wdata[1]),
+        .WL (wl[4]),
+        .Q  (q4[1])
     );
     rf_rdpd_1 u_rd4_1 (
         .A   (q4[1]),
@@ -286,10 +267,9 @@ module rf8x4 (
         .RBL (bl_hi[1])
     );
     rf_bit_wl_1 u_bit4_2 (
-        .D   (wdata[2]),
-        .WL  (wl[4]),
-        .WLB (wlb[4]),
-        .Q   (q4[2])
+        .D  (wdata[2]),
+        .WL (wl[4]),
+        .Q  (q4[2])
     );
     rf_rdpd_1 u_rd4_2 (
         .A   (q4[2]),
@@ -297,10 +277,9 @@ module rf8x4 (
         .RBL (bl_hi[2])
     );
     rf_bit_wl_1 u_bit4_3 (
-        .D   (wdata[3]),
-        .WL  (wl[4]),
-        .WLB (wlb[4]),
-        .Q   (q4[3])
+        .D  (wdata[3]),
+        .WL (wl[4]),
+        .Q  (q4[3])
     );
     rf_rdpd_1 u_rd4_3 (
         .A   (q4[3]),
@@ -318,10 +297,9 @@ module rf8x4 (
         .X (rwl[5])
     );
     rf_bit_wl_1 u_bit5_0 (
-        .D   (wdata[0]),
-        .WL  (wl[5]),
-        .WLB (wlb[5]),
-        .Q   (q5[0])
+        .D  (wdata[0]),
+        .WL (wl[5]),
+        .Q  (q5[0])
     );
     rf_rdpd_1 u_rd5_0 (
         .A   (q5[0]),
@@ -329,10 +307,9 @@ module rf8x4 (
         .RBL (bl_hi[0])
     );
     rf_bit_wl_1 u_bit5_1 (
-        .D   (wdata[1]),
-        .WL  (wl[5]),
-        .WLB (wlb[5]),
-        .Q   (q5[1])
+        .D  (wdata[1]),
+        .WL (wl[5]),
+        .Q  (q5[1])
     );
     rf_rdpd_1 u_rd5_1 (
         .A   (q5[1]),
@@ -340,10 +317,9 @@ module rf8x4 (
         .RBL (bl_hi[1])
     );
     rf_bit_wl_1 u_bit5_2 (
-        .D   (wdata[2]),
-        .WL  (wl[5]),
-        .WLB (wlb[5]),
-        .Q   (q5[2])
+        .D  (wdata[2]),
+        .WL (wl[5]),
+        .Q  (q5[2])
     );
     rf_rdpd_1 u_rd5_2 (
         .A   (q5[2]),
@@ -351,10 +327,9 @@ module rf8x4 (
         .RBL (bl_hi[2])
     );
     rf_bit_wl_1 u_bit5_3 (
-        .D   (wdata[3]),
-        .WL  (wl[5]),
-        .WLB (wlb[5]),
-        .Q   (q5[3])
+        .D  (wdata[3]),
+        .WL (wl[5]),
+        .Q  (q5[3])
     );
     rf_rdpd_1 u_rd5_3 (
         .A   (q5[3]),
@@ -372,10 +347,9 @@ module rf8x4 (
         .X (rwl[6])
     );
     rf_bit_wl_1 u_bit6_0 (
-        .D   (wdata[0]),
-        .WL  (wl[6]),
-        .WLB (wlb[6]),
-        .Q   (q6[0])
+        .D  (wdata[0]),
+        .WL (wl[6]),
+        .Q  (q6[0])
     );
     rf_rdpd_1 u_rd6_0 (
         .A   (q6[0]),
@@ -383,10 +357,9 @@ module rf8x4 (
         .RBL (bl_hi[0])
     );
     rf_bit_wl_1 u_bit6_1 (
-        .D   (wdata[1]),
-        .WL  (wl[6]),
-        .WLB (wlb[6]),
-        .Q   (q6[1])
+        .D  (wdata[1]),
+        .WL (wl[6]),
+        .Q  (q6[1])
     );
     rf_rdpd_1 u_rd6_1 (
         .A   (q6[1]),
@@ -394,10 +367,9 @@ module rf8x4 (
         .RBL (bl_hi[1])
     );
     rf_bit_wl_1 u_bit6_2 (
-        .D   (wdata[2]),
-        .WL  (wl[6]),
-        .WLB (wlb[6]),
-        .Q   (q6[2])
+        .D  (wdata[2]),
+        .WL (wl[6]),
+        .Q  (q6[2])
     );
     rf_rdpd_1 u_rd6_2 (
         .A   (q6[2]),
@@ -405,10 +377,9 @@ module rf8x4 (
         .RBL (bl_hi[2])
     );
     rf_bit_wl_1 u_bit6_3 (
-        .D   (wdata[3]),
-        .WL  (wl[6]),
-        .WLB (wlb[6]),
-        .Q   (q6[3])
+        .D  (wdata[3]),
+        .WL (wl[6]),
+        .Q  (q6[3])
     );
     rf_rdpd_1 u_rd6_3 (
         .A   (q6[3]),
@@ -426,10 +397,9 @@ module rf8x4 (
         .X (rwl[7])
     );
     rf_bit_wl_1 u_bit7_0 (
-        .D   (wdata[0]),
-        .WL  (wl[7]),
-        .WLB (wlb[7]),
-        .Q   (q7[0])
+        .D  (wdata[0]),
+        .WL (wl[7]),
+        .Q  (q7[0])
     );
     rf_rdpd_1 u_rd7_0 (
         .A   (q7[0]),
@@ -437,10 +407,9 @@ module rf8x4 (
         .RBL (bl_hi[0])
     );
     rf_bit_wl_1 u_bit7_1 (
-        .D   (wdata[1]),
-        .WL  (wl[7]),
-        .WLB (wlb[7]),
-        .Q   (q7[1])
+        .D  (wdata[1]),
+        .WL (wl[7]),
+        .Q  (q7[1])
     );
     rf_rdpd_1 u_rd7_1 (
         .A   (q7[1]),
@@ -448,10 +417,9 @@ module rf8x4 (
         .RBL (bl_hi[1])
     );
     rf_bit_wl_1 u_bit7_2 (
-        .D   (wdata[2]),
-        .WL  (wl[7]),
-        .WLB (wlb[7]),
-        .Q   (q7[2])
+        .D  (wdata[2]),
+        .WL (wl[7]),
+        .Q  (q7[2])
     );
     rf_rdpd_1 u_rd7_2 (
         .A   (q7[2]),
@@ -459,10 +427,9 @@ module rf8x4 (
         .RBL (bl_hi[2])
     );
     rf_bit_wl_1 u_bit7_3 (
-        .D   (wdata[3]),
-        .WL  (wl[7]),
-        .WLB (wlb[7]),
-        .Q   (q7[3])
+        .D  (wdata[3]),
+        .WL (wl[7]),
+        .Q  (q7[3])
     );
     rf_rdpd_1 u_rd7_3 (
         .A   (q7[3]),

@@ -132,8 +132,9 @@ def parser():
     routed.set_defaults(run=block)
 
     timing = commands.add_parser("lib", help="characterise every library cell into Liberty")
-    timing.add_argument("--corners", default="tt_025C_1v80,ss_n40C_1v60,ff_125C_1v95",
-                        help="corners, comma separated; the specification's three unless given")
+    timing.add_argument("--corners", default="tt_025C_1v80,ss_n40C_1v60,ff_125C_1v95,ff_n40C_1v95",
+                        help="corners, comma separated; the specification's three and the "
+                             "kit's fast hold corner unless given")
     timing.add_argument("-j", "--jobs", type=whole, default=len(os.sched_getaffinity(0)),
                         help="(cell, corner) jobs at once, one ngspice process each; "
                              "the cores this process may run on unless given")

@@ -40,9 +40,9 @@ BODIES = {
         "reg stored;",
         "",
         "always @* begin",
-        "    if (WL & !WLB)",
+        "    if (WL)",
         "        stored = D;",
-        "    else if ((WL | !WLB) & (D !== stored))",
+        "    else if ((WL !== 1'b0) & (D !== stored))",
         "        stored = 1'bx;",
         "end",
         "",
@@ -59,7 +59,7 @@ PORTS = {
     "rf_rmerge4": ["N", "E", "W", "S", "M", "U", "PCHB", "EVALB",
                    "VGND", "VNB", "VPB", "VPWR", "Y"],
     "rf_pchg_keep": ["PCHB", "VGND", "VNB", "VPB", "VPWR", "BL", "Y"],
-    "rf_bit_wl": ["D", "WL", "WLB", "VGND", "VNB", "VPB", "VPWR", "Q"],
+    "rf_bit_wl": ["D", "WL", "VGND", "VNB", "VPB", "VPWR", "Q"],
     "rf_wlbuf": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
 }
 

@@ -61,7 +61,6 @@ def rf8x4():
         "    // wordlines",
         f"    wire [{WORDS - 1}:0] wl;",
         f"    wire [{WORDS - 1}:0] rwl;",
-        f"    wire [{WORDS - 1}:0] wlb = ~wl;",
         "",
         "    // local bitlines, words 0 to 3 and 4 to 7",
         f"    wire [{BITS - 1}:0] bl_lo;",
@@ -80,7 +79,7 @@ def rf8x4():
         for bit in range(BITS):
             text += instance("rf_bit_wl_1", f"u_bit{word}_{bit}",
                              [("D", f"wdata[{bit}]"), ("WL", f"wl[{word}]"),
-                              ("WLB", f"wlb[{word}]"), ("Q", f"q{word}[{bit}]")])
+                              ("Q", f"q{word}[{bit}]")])
             text += instance("rf_rdpd_1", f"u_rd{word}_{bit}",
                              [("A", f"q{word}[{bit}]"), ("RWL", f"rwl[{word}]"),
                               ("RBL", f"{bitline}[{bit}]")])

@@ -509,14 +509,14 @@ class ReadMerge(Family):
 # ----------------------------------------------------------------------------
 
 class WriteBit(Family):
-    """A latch open while WL is high and WLB low; the two switch together."""
+    """A latch open while WL is high; the cell makes its own WLB."""
 
     def circuit(self):
-        return self.includes() + [self.instance("xmain")], {"d": 0, "wl": 0, "wlb": 1}, {"q": LIGHT}
+        return self.includes() + [self.instance("xmain")], {"d": 0, "wl": 0}, {"q": LIGHT}
 
     def steps(self):
-        open_ = {"wl": 1, "wlb": 0}
-        close = {"wl": 0, "wlb": 1}
+        open_ = {"wl": 1}
+        close = {"wl": 0}
         rise = yield from self.delay_tables("dr", [[open_ | {"d": 0}]], {"d": 1}, "q", True, "q", power=True)
         fall = yield from self.delay_tables("df", [[open_ | {"d": 1}]], {"d": 0}, "q", False, "q", power=True)
         arcs = [Arc("Q", "D", "combinational", "positive_unate", rise | fall)]
@@ -534,17 +534,16 @@ class WriteBit(Family):
             arcs.append(Arc("D", "WL", f"{kind}_falling", None, tables))
 
         d = yield from self.capacitance("d", [open_ | {"d": 0}], {"d": 1}, [open_ | {"d": 1}], {"d": 0}, "q")
-        opening = yield from self.charge("cr_w", [open_ | {"d": 0}, close, {"d": 1}], open_, ["wl", "wlb"], "q")
-        closing = yield from self.charge("cf_w", [open_ | {"d": 0}], close, ["wl", "wlb"], "q")
-        # both with Q standing: D while the latch is shut, WL and WLB opening
-        # and shutting on the value already held
+        opening = yield from self.charge("cr_w", [open_ | {"d": 0}, close, {"d": 1}], open_, ["wl"], "q")
+        closing = yield from self.charge("cf_w", [open_ | {"d": 0}], close, ["wl"], "q")
+        # both with Q standing: D while the latch is shut, WL opening and
+        # shutting on the value already held
         shut = [open_ | {"d": 0}, close]
         d_power = yield from self.pin_power("qd", shut, {"d": 1}, shut + [{"d": 1}], {"d": 0}, "q")
         wl_power = yield from self.pin_power("qw", shut, open_, shut[:1], close, "q")
         pins = [Pin("D", "input", rise_capacitance=d[0], fall_capacitance=d[1], power=[(None, d_power)]),
                 Pin("WL", "input", rise_capacitance=opening["wl"], fall_capacitance=closing["wl"],
                     attributes={"clock": "true"}, power=[(None, wl_power)]),
-                Pin("WLB", "input", rise_capacitance=closing["wlb"], fall_capacitance=opening["wlb"]),
                 Pin("Q", "output", function="IQ", max_capacitance=self.loads[-1])]
         held = [[open_ | {"d": 0}, close], [open_ | {"d": 1}, close], [open_ | {"d": 1}, close, {"d": 0}],
                 [open_ | {"d": 0}]]
@@ -557,7 +556,7 @@ class WriteBit(Family):
         leaves WL open."""
         load = LIGHT
         step, settle = steps_for(load)
-        start = {"wl": 1, "wlb": 0, "d": 1 - level}
+        start = {"wl": 1, "d": 1 - level}
         base = step + ramp(max(related, constrained)) + 1.5 * NS
         if kind == "setup":
             moved, closed = base, None if gap is None else base + gap
@@ -565,7 +564,7 @@ class WriteBit(Family):
             closed, moved = base, base + gap
         edges = [Edge("d", moved, level, constrained)]
         if closed is not None:
-            edges += [Edge("wl", closed, 0, related), Edge("wlb", closed, 1, related)]
+            edges.append(Edge("wl", closed, 0, related))
         stop = max(moved, closed or 0) + ramp(max(related, constrained)) + settle
         watch = min(moved, closed or moved) - ramp(max(related, constrained))
         trial = Trial(name, start, edges, {"q": load}, stop=stop, watch=watch)

@@ -2,7 +2,7 @@
 * rf_bit_wl_no_fall.spice: stand-in bit that writes a 1 only
 * ----------------------------------------------------------------------------
 
-.subckt rf_bit_wl_1 D WL WLB VGND VNB VPB VPWR Q
+.subckt rf_bit_wl_1 D WL VGND VNB VPB VPWR Q
 Bwrite VGND Q i = v(WL,VGND) > 0.5*v(VPWR,VGND) ?
 + (v(D) > v(Q) ? (v(D)-v(Q))/200 : 0) : 0
 Chold Q VGND 1p

@@ -4,7 +4,7 @@
 * Q charges from D through 500 ohm and discharges through 200 ohm into 1 pF
 * while WL is above VDD/2, so Q crosses 50% ln 2 RC after WL.
 
-.subckt rf_bit_wl_1 D WL WLB VGND VNB VPB VPWR Q
+.subckt rf_bit_wl_1 D WL VGND VNB VPB VPWR Q
 Bwrite VGND Q i = v(WL,VGND) > 0.5*v(VPWR,VGND) ?
 + (v(D) > v(Q) ? (v(D)-v(Q))/500 : (v(D)-v(Q))/200) : 0
 Chold Q VGND 1p

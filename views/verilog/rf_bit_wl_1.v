@@ -4,7 +4,6 @@
 module rf_bit_wl_1 (
     input  wire D,
     input  wire WL,
-    input  wire WLB,
     input  wire VGND,
     input  wire VNB,
     input  wire VPB,
@@ -15,9 +14,9 @@ module rf_bit_wl_1 (
     reg stored;
 
     always @* begin
-        if (WL & !WLB)
+        if (WL)
             stored = D;
-        else if ((WL | !WLB) & (D !== stored))
+        else if ((WL !== 1'b0) & (D !== stored))
             stored = 1'bx;
     end
 
@@ -25,10 +24,10 @@ module rf_bit_wl_1 (
 
     // furrow_tt_025C_1v80, each table at its middle index, a release at its first
     specify
-        (D => Q) = (0.2882, 0.22645);                            // cell_rise[2][2], cell_fall[2][2]
-        (posedge WL => (Q +: D)) = (0.320579, 0.212823);         // cell_rise[2][2], cell_fall[2][2]
-        $setuphold(negedge WL, posedge D, 0.339823, -0.276084);  // setup_falling rise_constraint[1][1], hold_falling rise_constraint[1][1]
-        $setuphold(negedge WL, negedge D, 0.300017, -0.240618);  // setup_falling fall_constraint[1][1], hold_falling fall_constraint[1][1]
+        (D => Q) = (0.28877, 0.225882);                          // cell_rise[2][2], cell_fall[2][2]
+        (posedge WL => (Q +: D)) = (0.324789, 0.209786);         // cell_rise[2][2], cell_fall[2][2]
+        $setuphold(negedge WL, posedge D, 0.228735, -0.066001);  // setup_falling rise_constraint[1][1], hold_falling rise_constraint[1][1]
+        $setuphold(negedge WL, negedge D, 0.29442, -0.240347);   // setup_falling fall_constraint[1][1], hold_falling fall_constraint[1][1]
     endspecify
 
 endmodule

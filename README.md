@@ -12,21 +12,44 @@ layout, a CDL netlist, a LEF abstract and a behavioural Verilog model.
 The library holds the five cells below, the first five of the register-file
 family. Each is generated from its topology table in cells/. The areas and
 figures in this section come from `signoff run signoff/furrow.toml` on the
-extracted layouts, as run by .ci/run in the landing of the sixteen-site
-rf_rmerge4_1.
+extracted layouts, as run by .ci/run in the landing of the timed write port,
+where rf_bit_wl_1 makes its own WLB.
 
 | cell           | function                                         | sites | area, um2 | kit cell compared, um2      |
 |----------------|--------------------------------------------------|-------|-----------|-----------------------------|
-| rf_bit_wl_1    | static bit, Q follows D while WL is high         | 8     | 10.01     | sky130_fd_sc_hd__dlxtp_1, 15.01 |
+| rf_bit_wl_1    | static bit, Q follows D while WL is high         | 10    | 12.51     | sky130_fd_sc_hd__dlxtp_1, 15.01 |
 | rf_rdpd_1      | RBL pulled low while A and RWL are high          | 3     | 3.75      | none                        |
 | rf_pchg_keep_2 | BL precharged while PCHB is low and kept, Y = !BL | 9     | 11.26     | none                        |
 | rf_rmerge4_1   | x precharged by PCHB, Y = !EVALB & U & (x fell)  | 16    | 20.02     | sky130_fd_sc_hd__or4_1, 7.51 |
 | rf_wlbuf_4     | wordline buffer, X = A                           | 8     | 10.01     | sky130_fd_sc_hd__buf_4, 7.51 |
 
-A stored bit with its read port, rf_bit_wl_1 and rf_rdpd_1, takes 13.76 um2,
+A stored bit with its read port, rf_bit_wl_1 and rf_rdpd_1, takes 16.26 um2,
 where sky130_fd_sc_hd__dlxtp_1 and sky130_fd_sc_hd__ebufn_2 take 26.27 um2.
 rf_bit_wl_1 writes D through a transmission gate and holds it through a second
-one in its loop, so it needs WLB beside WL.
+one in its loop. It makes the gates' WLB from WL with an inverter of its own,
+so a block drives WL alone, and the lag of WLB behind WL lies inside the
+netlist that the Liberty and sign-off simulate. The second landing's bit took
+WLB as a pin, in 8 sites, and a block made it with an hd inverter after each
+wordline buffer. benches/skew_bit.py gives the least hold of D after WL falls,
+with WL and D on 0.3 ns transitions, for a bit with a WLB pin as WLB lags WL.
+The table below gives it for a rising D, from runs of the bench on the
+schematic of that bit, kept in benches/candidates.
+
+| WLB late by, ns | ss_n40C_1v60 | tt_025C_1v80 | ff_125C_1v95 |
+|-----------------|--------------|--------------|--------------|
+| 0               | -0.393       | -0.263       | -0.180       |
+| 0.1             | -0.298       | -0.188       | -0.113       |
+| 0.2             | -0.205       | -0.100       | -0.028       |
+| 0.3             | -0.115       | -0.010       | +0.063       |
+
+A falling D moves by 0.015 ns at most. The same bench on the extracted cell
+of this landing, in the sign-off run of .ci/run, gives the holds below. Its
+rows skew_bit_rise and skew_bit_fall record them at every corner.
+
+| data edge | ss_n40C_1v60 | tt_025C_1v80 | ff_125C_1v95 | ff_n40C_1v95 |
+|-----------|--------------|--------------|--------------|--------------|
+| rising D  | -0.118       | -0.083       | -0.048       | -0.065       |
+| falling D | -0.340       | -0.260       | -0.208       | -0.230       |
 
 rf_rmerge4_1 is drawn at fixed places in its recipe. Its nineteen devices
 stand in thirteen gate columns, the pull-downs share diffusion with each other
@@ -52,7 +75,7 @@ The cells meet their specification rows as below.
 | hold_pchg_noise      | 0.37 %       | max 10   | ff_125C_1v95  |
 | evaluate_rmerge4     | 0.178 ns     | max 0.20 | ss_n40C_1v60  |
 | evaluate_rmerge4_low | 0.00000062 % | max 10   | ss_n40C_1v60  |
-| write_bit            | 0.32 ns      | max 0.71 | ss_n40C_1v60  |
+| write_bit            | 0.35 ns      | max 0.71 | ss_n40C_1v60  |
 
 The hold rows take the worse of two bitline loads: eight rf_rdpd_1, and two
 per word, which is the circuit of rf_rdpd_2. Both carry 4 fF of wiring.
@@ -62,11 +85,11 @@ are low when PCHB rises, may rise, and once high stay high until PCHB falls,
 since a pulse on any of them before EVALB falls discharges x for good. The same
 run records the timing that a block must give the cells, as below.
 
-| figure                                                  | ff_125C_1v95 | tt_025C_1v80 | ss_n40C_1v60 |
-|---------------------------------------------------------|--------------|--------------|--------------|
-| PCHB low time that restores x, ns (precharge_rmerge4)   | 0.22         | 0.32         | 0.59         |
-| last input falling to PCHB rising, ns (release_rmerge4) | 0.16         | 0.23         | 0.46         |
-| PCHB low time that restores BL, ns (precharge_pchg)     | 0.29         | 0.36         | 0.64         |
+| figure                                                  | ff_125C_1v95 | ff_n40C_1v95 | tt_025C_1v80 | ss_n40C_1v60 |
+|---------------------------------------------------------|--------------|--------------|--------------|--------------|
+| PCHB low time that restores x, ns (precharge_rmerge4)   | 0.22         | 0.24         | 0.32         | 0.59         |
+| last input falling to PCHB rising, ns (release_rmerge4) | 0.16         | 0.16         | 0.23         | 0.46         |
+| PCHB low time that restores BL, ns (precharge_pchg)     | 0.29         | 0.29         | 0.36         | 0.64         |
 
 Every signal pin holds an mcon place on a crossing of the sky130hd platform's
 li1 and met1 tracks, wholly inside its li1, and met1 inside a cell runs across
@@ -114,7 +137,8 @@ a drive that the table cannot scale to, an --out folder that cannot be written,
 or Magic missing from PATH.
 
 `furrow lib` characterises every library cell at the corners of --corners
-(the specification's three unless given) and writes one whole library per
+(unless given, the specification's three and ff_n40C_1v95, the kit's fastest
+Liberty corner, where the block checks hold) and writes one whole library per
 corner. It exits 1 when a cell cannot be measured, and then writes no library,
 and 2 on an unknown corner, cell or kit, or a missing tool. Section 6 gives
 its method.
@@ -231,19 +255,19 @@ from N, E, W, S or M, the evaluation that spent it, so a read cycle counts it
 once. rf_rdpd_1 has no power tables, since no current of its own comes from
 VPWR, and rf_pchg_keep_2's BL to Y energy is taken with PCHB high.
 
-The committed libraries come from `furrow lib` in the landing of the
-sixteen-site rf_rmerge4_1, and .ci/run writes them again under build/liberty,
-which sign-off's rebuilt check compares with lib/. The .ci/run of the
-characteriser's landing took the core-minutes below on 8 cores, 6.0 in all and
-74 s of wall time.
+The committed libraries come from `furrow lib -j 4` in the landing of the
+timed write port, and .ci/run writes them again under build/liberty, which
+sign-off's rebuilt check compares with lib/. Each job's processor time in that
+run is below in core-minutes, 7.3 in all for twenty jobs, and the run took
+126 s of wall time on four jobs at once.
 
-| cell           | tt_025C_1v80 | ss_n40C_1v60 | ff_125C_1v95 |
-|----------------|--------------|--------------|--------------|
-| rf_bit_wl_1    | 0.60         | 0.65         | 0.60         |
-| rf_pchg_keep_2 | 0.70         | 0.55         | 0.49         |
-| rf_rdpd_1      | 0.15         | 0.14         | 0.12         |
-| rf_rmerge4_1   | 0.67         | 0.65         | 0.57         |
-| rf_wlbuf_4     | 0.04         | 0.05         | 0.05         |
+| cell           | tt_025C_1v80 | ss_n40C_1v60 | ff_125C_1v95 | ff_n40C_1v95 |
+|----------------|--------------|--------------|--------------|--------------|
+| rf_bit_wl_1    | 0.67         | 0.65         | 0.66         | 0.61         |
+| rf_pchg_keep_2 | 0.47         | 0.44         | 0.42         | 0.46         |
+| rf_rdpd_1      | 0.13         | 0.12         | 0.12         | 0.12         |
+| rf_rmerge4_1   | 0.59         | 0.53         | 0.55         | 0.57         |
+| rf_wlbuf_4     | 0.03         | 0.03         | 0.03         | 0.03         |
 
 ## 7. Block
 
@@ -266,7 +290,7 @@ cells as named instances. The ports are below.
 Each bit is one rf_bit_wl_1 and one rf_rdpd_1. Each column has two local
 bitlines of four words, each held by one rf_pchg_keep_2, whose Y outputs meet
 in N and E of one rf_rmerge4_1. rf_wlbuf_4 drives each write and read
-wordline, and an hd inverter gives WLB from WL. block/hd8x4.v is the same file
+wordline. block/hd8x4.v is the same file
 from sky130_fd_sc_hd__dlxtp_1 and sky130_fd_sc_hd__ebufn_2 alone.
 
 `furrow block` takes both through OpenROAD-flow-scripts on the sky130hd
