@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# rf8x4.sdc: the precharge and evaluate clocks and a virtual io clock
+# rf8x4.sdc: write, precharge and evaluate clocks and a virtual io clock
 # ----------------------------------------------------------------------------
 
 current_design rf8x4
@@ -14,9 +14,23 @@ create_clock -name pchb  -period 10 -waveform {0 8.5} [get_ports pchb]
 # EVALB is low from 1 ns to 7 ns to evaluate, inside the high phase of PCHB
 create_clock -name evalb -period 10 -waveform {7 11} [get_ports evalb]
 
-# a clock buffer outside the block drives both
-set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports {pchb evalb}]
+# we is high from 0 ns to 5 ns. Each WL is we gated by the decoder and driven
+# by its rf_wlbuf_4, so rf_bit_wl_1 closes on the falling edge of its WL.
+create_clock -name we    -period 10 -waveform {0 5} [get_ports we]
 
+# a clock buffer outside the block drives all three
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports {pchb evalb we}]
+
+# waddr and wdata change from 1 ns to 3 ns after we falls. The 1 ns holds D
+# past the later WL fall, which lags we through the decoder and rf_wlbuf_4,
+# and the 3 ns leaves waddr settled before we rises to open the decoder.
+set_input_delay -clock we -clock_fall -max 3 [get_ports {waddr[*] wdata[*]}]
+set_input_delay -clock we -clock_fall -min 1 [get_ports {waddr[*] wdata[*]}]
+
+# The paths from we through Q, rf_rdpd_1, the bitline and rf_pchg_keep_2 to
+# rf_rmerge4_1 and rdata are real only when a word is read in the cycle that
+# writes it, which the block never does. They stay timed all the same, since
+# they meet with margin and a cut would hide them from the checks at N and E.
 create_clock -name io -period 10
-set_input_delay  2 -clock io [delete_from_list [all_inputs] [get_ports {pchb evalb}]]
+set_input_delay  2 -clock io [get_ports {re raddr[*]}]
 set_output_delay 2 -clock io [all_outputs]

@@ -34,14 +34,19 @@ module rf8x4_tb;
         .rdata (rdata)
     );
 
-    // address and data settle before the write enable rises and after it falls
+    // A write cycle as the block's SDC times it. we is high for 5 ns of a
+    // 10 ns period, and waddr and wdata are unknown from 1 ns to 3 ns after
+    // we falls, the window of their input delays, so a latch that closes late
+    // reads back X.
     task write(input [2:0] address, input [3:0] data);
         begin
             waddr = address;
             wdata = data;
-            #20 we = 1'b1;
-            #20 we = 1'b0;
-            #20;
+            #2 we = 1'b1;
+            #5 we = 1'b0;
+            #1 waddr = 3'bx;
+            wdata = 4'bx;
+            #2;
         end
     endtask
 
