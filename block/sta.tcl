@@ -17,7 +17,7 @@ if {$::env(SPEF) ne ""} {
     read_spef $::env(SPEF)
 }
 read_sdc $::env(SDC)
-set_propagated_clock [get_clocks {pchb evalb}]
+set_propagated_clock [get_clocks {pchb evalb we}]
 
 section clocks
 report_clock_properties
@@ -39,6 +39,26 @@ foreach merge [lsort $merges] {
             -format end -digits 3
     }
 }
+
+# the bits and the checks at and through each D pin
+set bits {}
+foreach cell [get_cells -filter "ref_name == rf_bit_wl_1"] {
+    lappend bits [get_full_name $cell]
+}
+section bits
+foreach bit [lsort $bits] {
+    puts $bit
+}
+foreach bit [lsort $bits] {
+    section "pin $bit/D"
+    report_checks -unconstrained -path_delay min_max -through [get_pins $bit/D] \
+        -format end -digits 3
+}
+
+# the decoder's clock gating checks of waddr by we
+section gating
+report_checks -path_delay min_max -from [get_ports {waddr[*]}] -format end \
+    -group_path_count 1000 -digits 3
 
 section pulse
 report_check_types -min_pulse_width -format end -max_count 1000 -digits 3

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from furrow.block import command, flow, measure, sim, sources
+from furrow.block import command, flow, measure, report, sim, sources
 
 from conftest import CASES, ROOT
 
@@ -439,21 +439,35 @@ def test_a_missing_liberty_exits_2_on_one_line(furrow, tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# OpenSTA report
+# OpenSTA reports
 # ----------------------------------------------------------------------------
 
-STA_REPORT = FIXTURES / "sta_rf8x4.txt"
+SETUP = flow.SETUP_CORNER
+HOLD = flow.HOLD_CORNER
 
 
-def sta_text():
-    return STA_REPORT.read_text()
+def sta_text(corner=SETUP):
+    return (FIXTURES / f"sta_rf8x4_{corner}.txt").read_text()
+
+
+def reports(**changes):
+    """Both corners' reports, each changed by the function given for it."""
+    found = {}
+    for corner, name in ((SETUP, "setup"), (HOLD, "hold")):
+        change = changes.get(name, lambda text: text)
+        found[corner] = measure.parse_timing(change(sta_text(corner)))
+    return found
+
+
+def failures(found, merges=4, bits=32):
+    return command.timing_failures(found, merges, bits)
 
 
 def section(text, name):
     """The body of one section of the report, and where it starts and ends."""
     head = f"section {name}\n"
     start = text.index(head) + len(head)
-    following = [text.find(mark, start) for mark in ("\nsection ", "\nend\n")]
+    following = [text.find(mark, start - 1) for mark in ("\nsection ", "\nend\n")]
     end = min(place for place in following if place >= 0) + 1
     return text[start:end], start, end
 
@@ -463,37 +477,48 @@ def with_section(text, name, body):
     return text[:start] + body + text[end:]
 
 
-def with_slack(text, pin, kind, slack):
-    """The report with the check of one kind ending at pin given a new slack."""
-    body, _, _ = section(text, f"pin {pin}")
+def with_row(text, name, kind, endpoint, slack):
+    """The report with the row of one kind ending at endpoint, in section
+    name, given a new slack."""
+    body, _, _ = section(text, name)
     group = "max_delay/setup" if kind == "setup" else "min_delay/hold"
-    head = body.index(f"{group} group pchb\n")
-    row = re.compile(rf"^({re.escape(pin)} \(rf_rmerge4_1\)\s+\S+\s+\S+\s+)(\S+) \((\w+)\)$",
-                     re.M)
+    head = body.index(f"{group} group ")
+    row = re.compile(rf"^({re.escape(endpoint)} \(\S+\)\s+\S+\s+\S+\s+)(\S+) \((\w+)\)$", re.M)
     match = row.search(body, head)
     verdict = "VIOLATED" if slack < 0 else "MET"
     changed = body[:match.start()] + f"{match.group(1)}{slack:.3f} ({verdict})" + \
         body[match.end():]
-    return with_section(text, f"pin {pin}", changed)
+    return with_section(text, name, changed)
+
+
+def with_slack(text, pin, kind, slack):
+    """The report with the check of one kind ending at pin given a new slack."""
+    return with_row(text, f"pin {pin}", kind, pin, slack)
 
 
 def test_timing_of_the_routed_block():
-    found = measure.parse_timing(sta_text())
-    assert found.instances() == ["u_merge0", "u_merge1", "u_merge2", "u_merge3"]
-    assert found.low("pchb") == pytest.approx(1.5)
-    assert found.open_pins() == []
-    assert found.misses() == []
-    assert command.timing_failures(found, 4) == []
-    assert found.tied() == sorted(f"u_merge{bit}/{pin}" for bit in range(4)
-                                  for pin in ("W", "S", "M"))
-    assert all(pin.endswith("/D") and pin.startswith("u_bit") for pin in found.unconstrained)
-    assert len(found.checks("setup")) == len(found.checks("hold")) == 8
-    merges = [pulse for pulse in found.pulses if pulse.pin.startswith("u_merge")]
-    width = liberty_cell("ss_n40C_1v60", "rf_rmerge4_1").get_group("pin", "PCHB")["min_pulse_width_low"]
+    found = reports()
+    for corner, timed in found.items():
+        assert timed.instances() == ["u_merge0", "u_merge1", "u_merge2", "u_merge3"], corner
+        assert timed.bits == [f"u_bit{word}_{bit}" for word in range(8) for bit in range(4)]
+        assert timed.low("pchb") == pytest.approx(1.5)
+        assert timed.high("we") == pytest.approx(5.0)
+        assert timed.unconstrained == []
+        assert timed.open_pins() == [] and timed.open_data() == []
+        assert timed.misses() == []
+        assert len(timed.checks("setup")) == len(timed.checks("hold")) == 8
+        assert len(timed.data_checks("setup")) == len(timed.data_checks("hold")) == 32
+        assert timed.gating_checks("setup") and timed.gating_checks("hold")
+        assert timed.tied() == sorted(f"u_merge{bit}/{pin}" for bit in range(4)
+                                      for pin in ("W", "S", "M"))
+    assert failures(found) == []
+    slow = found[SETUP]
+    merges = [pulse for pulse in slow.pulses if pulse.pin.startswith("u_merge")]
+    width = liberty_cell(SETUP, "rf_rmerge4_1").get_group("pin", "PCHB")["min_pulse_width_low"]
     assert len(merges) == 4 and all(pulse.required == pytest.approx(float(width), abs=0.005)
                                     for pulse in merges)
-    assert found.arc.keeper.startswith("u_pchg_")
-    assert found.arc.endpoint.rsplit("/", 1)[1] in ("N", "E")
+    assert slow.arc.keeper.startswith("u_pchg_")
+    assert slow.arc.endpoint.rsplit("/", 1)[1] in ("N", "E")
 
 
 UNCONSTRAINED_E = """\
@@ -520,14 +545,40 @@ u_merge2/E (rf_rmerge4_1)                INF    0.000      INF (MET)
 
 """
 
+# D of a bit that no clock reaches, as OpenSTA reports it
+UNCONSTRAINED_D = """\
+min_delay/hold group unconstrained
+
+                                     Required   Actual
+Endpoint                                Delay    Delay    Slack
+---------------------------------------------------------------
+{pin} (rf_bit_wl_1)                 -INF    2.000      INF (MET)
+
+max_delay/setup group unconstrained
+
+                                     Required   Actual
+Endpoint                                Delay    Delay    Slack
+---------------------------------------------------------------
+{pin} (rf_bit_wl_1)                  INF    2.000      INF (MET)
+
+"""
+
+
+def listed_unconstrained(text, pin):
+    """The report with one more endpoint in check_setup's list."""
+    body, _, _ = section(text, "unconstrained")
+    match = re.search(r"There (?:is|are) (\d+)", body)
+    count = int(match.group(1)) if match else 0
+    body = f"Warning: There {'is' if count == 0 else 'are'} {count + 1} unconstrained " \
+        f"endpoint{'' if count == 0 else 's'}.\n" + "".join(
+            line + "\n" for line in body.splitlines()[1:] if line.strip()) + f"  {pin}\n"
+    return with_section(text, "unconstrained", body)
+
 
 def unconstrained_e(text):
     """u_merge2/E left floating: no check at it and listed by check_setup."""
     text = with_section(text, "pin u_merge2/E", UNCONSTRAINED_E)
-    body, _, _ = section(text, "unconstrained")
-    count = int(re.search(r"There are (\d+)", body).group(1))
-    body = body.replace(f"There are {count} ", f"There are {count + 1} ") + "  u_merge2/E\n"
-    return with_section(text, "unconstrained", body)
+    return listed_unconstrained(text, "u_merge2/E")
 
 
 def unclocked_pchb(text):
@@ -545,83 +596,205 @@ def no_path_through_u(text):
     (no_path_through_u, "u_merge3/U"),
 ], ids=["floating E", "unclocked PCHB", "no path through U"])
 def test_an_unconstrained_merge_pin_fails(change, pin):
-    found = measure.parse_timing(change(sta_text()))
-    assert found.open_pins() == [pin]
-    assert command.timing_failures(found, 4) == \
-        [f"rf8x4 at ss_n40C_1v60: {pin} of rf_rmerge4_1 is unconstrained"]
+    found = reports(setup=change)
+    assert found[SETUP].open_pins() == [pin]
+    assert failures(found) == [f"rf8x4 at {SETUP}: {pin} of rf_rmerge4_1 is unconstrained"]
 
 
-def test_a_merge_cell_missing_from_the_report_fails():
-    found = measure.parse_timing(sta_text())
-    assert command.timing_failures(found, 5) == \
-        ["rf8x4 at ss_n40C_1v60: the timing report covers 4 of 5 rf_rmerge4_1"]
+def unconstrained_d(text, pin="u_bit2_1/D"):
+    """D of a bit that no clock reaches, listed by check_setup."""
+    text = with_section(text, f"pin {pin}", UNCONSTRAINED_D.format(pin=pin))
+    return listed_unconstrained(text, pin)
+
+
+def d_without_hold(text, pin="u_bit5_3/D"):
+    """D with its setup check and no hold check."""
+    body, _, _ = section(text, f"pin {pin}")
+    kept = body[body.index("max_delay/setup group "):]
+    return with_section(text, f"pin {pin}", kept)
+
+
+@pytest.mark.parametrize("change, pin", [
+    (unconstrained_d, "u_bit2_1/D"),
+    (d_without_hold, "u_bit5_3/D"),
+], ids=["no clock at WL", "no hold check"])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_an_unconstrained_d_pin_fails(change, pin, kind):
+    found = reports(**{kind: change})
+    corner = SETUP if kind == "setup" else HOLD
+    assert found[corner].open_data() == [pin]
+    assert failures(found) == [f"rf8x4 at {corner}: {pin} of rf_bit_wl_1 is unconstrained"]
+
+
+def test_every_d_pin_unconstrained_fails_with_no_gating_check():
+    def dropped(text):
+        for word in range(8):
+            for bit in range(4):
+                text = unconstrained_d(text, f"u_bit{word}_{bit}/D")
+        return with_section(text, "gating", "No paths found.\n\n")
+
+    found = reports(setup=dropped, hold=dropped)
+    said = failures(found)
+    for corner, kind in ((SETUP, "setup"), (HOLD, "hold")):
+        assert len(found[corner].unconstrained) == 32
+        assert f"rf8x4 at {corner}: no clock gating {kind} check of waddr by we" in said
+        assert f"rf8x4 at {corner}: u_bit7_3/D of rf_bit_wl_1 is unconstrained" in said
+    assert len(said) == 2 * 33
+
+
+def test_a_cell_missing_from_the_report_fails():
+    found = reports()
+    assert failures(found, merges=5) == \
+        [f"rf8x4 at {corner}: the timing report covers 4 of 5 rf_rmerge4_1"
+         for corner in (SETUP, HOLD)]
+    assert failures(found, bits=33) == \
+        [f"rf8x4 at {corner}: the timing report covers 32 of 33 rf_bit_wl_1"
+         for corner in (SETUP, HOLD)]
 
 
 @pytest.mark.parametrize("first, second", [(-0.1, -0.3), (-0.3, -0.1)],
                          ids=["worse second", "worse first"])
 def test_the_worst_negative_setup_slack_is_named(first, second):
-    text = with_slack(sta_text(), "u_merge0/N", "setup", first)
-    text = with_slack(text, "u_merge3/E", "setup", second)
-    found = measure.parse_timing(text)
-    worst = measure.worst(found.checks("setup"))
+    def change(text):
+        text = with_slack(text, "u_merge0/N", "setup", first)
+        return with_slack(text, "u_merge3/E", "setup", second)
+
+    found = reports(setup=change)
+    worst = measure.worst(found[SETUP].checks("setup"))
     assert worst.endpoint == ("u_merge0/N" if first < second else "u_merge3/E")
     assert worst.slack == pytest.approx(min(first, second))
     misses = [f"setup at u_merge0/N misses by {-first:.3f} ns",
               f"setup at u_merge3/E misses by {-second:.3f} ns"]
     if second < first:
         misses.reverse()
-    assert command.timing_failures(found, 4) == \
-        [f"rf8x4 at ss_n40C_1v60: {line}" for line in misses]
+    assert failures(found) == [f"rf8x4 at {SETUP}: {line}" for line in misses]
 
 
 @pytest.mark.parametrize("first, second", [(-0.05, -0.2), (-0.2, -0.05)],
                          ids=["worse second", "worse first"])
 def test_the_worst_negative_hold_slack_is_named(first, second):
-    text = with_slack(sta_text(), "u_merge1/E", "hold", first)
-    text = with_slack(text, "u_merge2/N", "hold", second)
-    found = measure.parse_timing(text)
-    worst = measure.worst(found.checks("hold"))
+    def change(text):
+        text = with_slack(text, "u_merge1/E", "hold", first)
+        return with_slack(text, "u_merge2/N", "hold", second)
+
+    found = reports(hold=change)
+    worst = measure.worst(found[HOLD].checks("hold"))
     assert worst.endpoint == ("u_merge1/E" if first < second else "u_merge2/N")
-    assert found.misses()[0] == f"hold at {worst.endpoint} misses by {-worst.slack:.3f} ns"
-    assert len(found.misses()) == 2
+    assert found[HOLD].misses()[0] == f"hold at {worst.endpoint} misses by {-worst.slack:.3f} ns"
+    assert len(failures(found)) == 2
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.2), (0.2, 0.4)],
+                         ids=["less second", "less first"])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_the_least_d_slack_is_picked(first, second, kind):
+    def change(text):
+        text = with_slack(text, "u_bit1_2/D", kind, first)
+        return with_slack(text, "u_bit6_0/D", kind, second)
+
+    corner = SETUP if kind == "setup" else HOLD
+    found = reports(**{kind: change})
+    worst = measure.worst(found[corner].data_checks(kind))
+    assert worst.endpoint == ("u_bit1_2/D" if first < second else "u_bit6_0/D")
+    assert worst.slack == pytest.approx(min(first, second))
+    assert failures(found) == []
+
+
+@pytest.mark.parametrize("slack", [-0.001, -0.25])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_a_negative_d_slack_fails(slack, kind):
+    corner = SETUP if kind == "setup" else HOLD
+    found = reports(**{kind: lambda text: with_slack(text, "u_bit4_2/D", kind, slack)})
+    assert found[corner].open_data() == []
+    assert failures(found) == \
+        [f"rf8x4 at {corner}: {kind} at u_bit4_2/D misses by {-slack:.3f} ns"]
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_a_zero_d_slack_passes(kind):
+    found = reports(**{kind: lambda text: with_slack(text, "u_bit4_2/D", kind, 0.0)})
+    assert failures(found) == []
+
+
+def gating_rows(text, kind):
+    body, _, _ = section(text, "gating")
+    group = "max_delay/setup" if kind == "setup" else "min_delay/hold"
+    part = body[body.index(f"{group} group gated clock"):]
+    return re.findall(r"^(\S+) \(sky130_fd_sc_hd__\w+\)", part, re.M)
+
+
+@pytest.mark.parametrize("order", ["less second", "less first"])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_the_least_gating_slack_is_picked_and_a_negative_one_fails(order, kind):
+    corner = SETUP if kind == "setup" else HOLD
+    first, second = gating_rows(sta_text(corner), kind)[-2:]
+    values = (-0.1, -0.3) if order == "less second" else (-0.3, -0.1)
+
+    def change(text):
+        text = with_row(text, "gating", kind, first, values[0])
+        return with_row(text, "gating", kind, second, values[1])
+
+    found = reports(**{kind: change})
+    worst = measure.worst(found[corner].gating_checks(kind))
+    assert worst.endpoint == (first if values[0] < values[1] else second)
+    assert worst.slack == pytest.approx(-0.3)
+    assert failures(found)[0] == \
+        f"rf8x4 at {corner}: clock gating {kind} at {worst.endpoint} misses by 0.300 ns"
+    assert len(failures(found)) == 2
 
 
 def test_a_short_pchb_pulse_fails():
-    text = re.sub(r"^(u_merge2/PCHB \(low\)\s+)(\S+)(\s+)\S+(\s+)\S+ \(MET\)$",
-                  r"\g<1>\g<2>\g<3>0.500\g<4>-0.141 (VIOLATED)", sta_text(), flags=re.M)
-    found = measure.parse_timing(text)
-    assert command.timing_failures(found, 4) == \
-        ["rf8x4 at ss_n40C_1v60: PCHB low pulse width at u_merge2/PCHB misses by 0.141 ns"]
+    def change(text):
+        return re.sub(r"^(u_merge2/PCHB \(low\)\s+)(\S+)(\s+)\S+(\s+)\S+ \(MET\)$",
+                      r"\g<1>\g<2>\g<3>0.500\g<4>-0.141 (VIOLATED)", text, flags=re.M)
+
+    assert failures(reports(setup=change)) == \
+        [f"rf8x4 at {SETUP}: PCHB low pulse width at u_merge2/PCHB misses by 0.141 ns"]
 
 
+@pytest.mark.parametrize("corner", [SETUP, HOLD])
 @pytest.mark.parametrize("change", [
     lambda text: text.replace("\nend\n", "\n"),
+    lambda text: text[:text.index("section pin u_bit3_1/D")],
     lambda text: with_section(text, "pulse", "").replace("section pulse\n", ""),
+    lambda text: with_section(text, "bits", "").replace("section bits\n", ""),
+    lambda text: with_section(text, "gating", "").replace("section gating\n", ""),
     lambda text: text.replace("section pin u_merge2/U\n", ""),
+    lambda text: with_section(text, "pin u_bit6_2/D", "").replace("section pin u_bit6_2/D\n", ""),
+    lambda text: text.replace("section bits\n", "section bits\nu_bit9_9\n"),
+    lambda text: text.replace("section bits\n", "section bits\nu_bit0_0\n"),
+    lambda text: text.replace("section bits\n", "section bits\nbits of word 0\n"),
+    lambda text: with_section(text, "bits", ""),
+    lambda text: text.replace("section pin u_bit0_0/D\n", "section pin u_bit0_0/D\nmystery\n"),
+    lambda text: text.replace("section gating\n", "section gating\nmystery\n"),
+    lambda text: text.replace("group gated clock", "group we", 1),
     lambda text: text.replace("section instance u_merge1\n", "section instance u_merge1\nN 2\n"),
     lambda text: with_section(text, "arc", "No paths found.\n\n"),
     lambda text: text.replace("section clocks\n", "section clocks\npchb 10.00 zero\n"),
-    lambda text: re.sub(r"There are (\d+) unconstrained", "There are 99 unconstrained", text),
-    lambda text: re.sub(r"(u_merge0/N \(rf_rmerge4_1\)\s+\S+\s+\S+\s+)(\S+) \(MET\)",
+    lambda text: re.sub(r"(section unconstrained\n)", r"\1Warning: There are 99 "
+                        r"unconstrained endpoints.\n", text),
+    lambda text: re.sub(r"(u_bit2_2/D \(rf_bit_wl_1\)\s+\S+\s+\S+\s+)(\S+) \(MET\)",
                         r"\g<1>\g<2> (VIOLATED)", text, count=1),
     lambda text: re.sub(r"^pchb .*\n", "", text, flags=re.M),
     lambda text: text.replace("library setup time", "library hold time"),
     lambda text: text + "Error: late line\n",
     lambda text: "Error: cannot read file 6_final.v.\n",
     lambda text: "",
-], ids=["no end", "no pulse section", "no pin section", "garbled constant", "no arc path",
-        "garbled clock", "endpoint count", "verdict against slack", "no pchb clock",
-        "no setup in the arc", "after end", "crash", "empty"])
-def test_a_garbled_or_missing_timing_report_fails(change):
+], ids=["no end", "cut in the bits", "no pulse section", "no bits section",
+        "no gating section", "no merge pin section", "no D section", "D of no bit",
+        "bit twice", "garbled bit", "no bit", "garbled D line", "garbled gating line",
+        "gating in another group", "garbled constant", "no arc path", "garbled clock",
+        "endpoint count", "verdict against slack", "no pchb clock", "no setup in the arc",
+        "after end", "crash", "empty"])
+def test_a_garbled_or_missing_timing_report_fails(change, corner):
     with pytest.raises(measure.MeasureError):
-        measure.parse_timing(change(sta_text()))
+        measure.parse_timing(change(sta_text(corner)))
 
 
 def test_sta_on_a_garbled_netlist_fails(tmp_path):
     netlist = tmp_path / "6_final.v"
     netlist.write_text("module rf8x4 (\n")
-    liberties = [flow.kit_liberty(flow.CHECK_CORNER),
-                 flow.furrow_liberty(ROOT / "views", flow.CHECK_CORNER)]
+    liberties = command.check_liberties(ROOT / "views")[SETUP]
     with pytest.raises(measure.MeasureError, match="sta exited"):
         measure.sta(netlist, None, liberties, ROOT / "block" / "rf8x4.sdc",
                     tmp_path / "sta.txt")
@@ -696,3 +869,39 @@ def test_pchb_low_time_covers_the_precharge_by_hand():
     assert table_point(setup, "fall_constraint", arc.clock_transition,
                        arc.output_transition, above=True) <= arc.setup <= release
     assert measure.parse_timing(sta_text()).low("pchb") == pytest.approx(low)
+
+
+# ----------------------------------------------------------------------------
+# the block report's timing section
+# ----------------------------------------------------------------------------
+
+def report_row(text, figure, corner):
+    row = re.search(rf"^\| {re.escape(figure)} +\| {corner} +\| (\S+) +\| (\S+) +\|$", text,
+                    re.M)
+    assert row, (figure, corner)
+    return float(row.group(1)), row.group(2)
+
+
+@pytest.mark.parametrize("first, second", [(0.11, 0.07), (0.07, 0.11)],
+                         ids=["less at ff", "less at ss"])
+def test_the_report_takes_setup_from_ss_and_hold_from_ff(first, second):
+    def change(value):
+        return lambda text: with_slack(text, "u_bit6_1/D", "hold", value)
+
+    found = reports(setup=change(first), hold=change(second))
+    block = report.Built("rf8x4", 70, None, None, {}, [], [], {}, None, [], timing=found,
+                         timing_seconds={SETUP: 0.7, HOLD: 0.8}, parasitics=True)
+    text = "\n".join(report.timing(block, "OpenSTA 3.1.0"))
+    assert report_row(text, "worst hold slack at D of rf_bit_wl_1", HOLD) == \
+        (second, "u_bit6_1/D")
+    assert report_row(text, "worst hold slack at D of rf_bit_wl_1", SETUP) == \
+        (first, "u_bit6_1/D")
+    for figure, corner, checks in (
+            ("worst setup slack at D of rf_bit_wl_1", SETUP, found[SETUP].data_checks("setup")),
+            ("worst setup slack at rf_rmerge4_1", SETUP, found[SETUP].checks("setup")),
+            ("worst hold slack at rf_rmerge4_1", HOLD, found[HOLD].checks("hold")),
+            ("worst clock gating setup slack", SETUP, found[SETUP].gating_checks("setup")),
+            ("worst clock gating hold slack", HOLD, found[HOLD].gating_checks("hold"))):
+        least = measure.worst(checks)
+        assert report_row(text, figure, corner) == (round(least.slack, 3), least.endpoint)
+    assert "No D pin of rf_bit_wl_1 is unconstrained." in " ".join(text.split())

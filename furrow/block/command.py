@@ -96,29 +96,51 @@ def finish(design, times, views_folder, say):
                         notes, times, verdict, ARRAY[design.name])
 
 
-def timing(built, design, liberties, say):
-    """rf8x4 at the check corner from its routed netlist, with its parasitics
-    when the flow wrote them."""
+def check_liberties(views_folder):
+    """The kit's and the furrow Liberty of each check corner."""
+    return {corner: [flow.kit_liberty(corner), flow.furrow_liberty(views_folder, corner)]
+            for corner in flow.CHECK_CORNERS}
+
+
+def timing(design, liberties, say):
+    """rf8x4 at each check corner from its routed netlist, with its
+    parasitics when the flow wrote them. Gives the reports and the seconds
+    of each corner, and whether the parasitics were read."""
     spef = design.results / "6_final.spef"
-    built.parasitics = spef.is_file()
-    started = time.monotonic()
-    built.timing = measure.sta(design.results / "6_final.v", spef if built.parasitics else None,
-                               liberties, flow.BLOCK / "rf8x4.sdc",
-                               design.folder / f"sta_{flow.CHECK_CORNER}.txt")
-    built.timing_seconds = time.monotonic() - started
-    say(f"furrow block: rf8x4 timing at {flow.CHECK_CORNER} {built.timing_seconds:.1f} s")
+    parasitics = spef.is_file()
+    reports, seconds = {}, {}
+    for corner, files in liberties.items():
+        started = time.monotonic()
+        reports[corner] = measure.sta(design.results / "6_final.v",
+                                      spef if parasitics else None, files,
+                                      flow.BLOCK / "rf8x4.sdc",
+                                      design.folder / f"sta_{corner}.txt")
+        seconds[corner] = time.monotonic() - started
+        say(f"furrow block: rf8x4 timing at {corner} {seconds[corner]:.1f} s")
+    return reports, seconds, parasitics
 
 
-def timing_failures(found, merges):
-    """Why the timing fails the block: a merge cell left out of the report,
-    a merge pin that nothing constrains, or a check with negative slack."""
+def timing_failures(reports, merges, bits):
+    """Why the timing fails the block, corner by corner: a merge cell or a
+    bit left out of the report, a merge pin or D pin that nothing constrains,
+    no clock gating check of waddr, or a check of the corner's kind with
+    negative slack."""
     said = []
-    if len(found.instances()) != merges:
-        said.append(f"the timing report covers {len(found.instances())} of {merges} "
-                    f"{measure.MERGE}")
-    said += [f"{pin} of {measure.MERGE} is unconstrained" for pin in found.open_pins()]
-    said += found.misses()
-    return [f"rf8x4 at {flow.CHECK_CORNER}: {line}" for line in said]
+    for corner, found in reports.items():
+        kind = flow.CHECK_CORNERS[corner]
+        lines = []
+        if len(found.instances()) != merges:
+            lines.append(f"the timing report covers {len(found.instances())} of {merges} "
+                         f"{measure.MERGE}")
+        if len(found.bits) != bits:
+            lines.append(f"the timing report covers {len(found.bits)} of {bits} {measure.BIT}")
+        lines += [f"{pin} of {measure.MERGE} is unconstrained" for pin in found.open_pins()]
+        lines += [f"{pin} of {measure.BIT} is unconstrained" for pin in found.open_data()]
+        if not found.gating_checks(kind):
+            lines.append(f"no clock gating {kind} check of waddr by we")
+        lines += found.misses((kind,))
+        said += [f"rf8x4 at {corner}: {line}" for line in lines]
+    return said
 
 
 def run(arguments, say):
@@ -133,8 +155,7 @@ def run(arguments, say):
         views_folder = Path(arguments.views).resolve()
         sim.furrow_models(views_folder)
         liberty = flow.furrow_liberty(views_folder, flow.FLOW_CORNER)
-        check_liberties = [flow.kit_liberty(flow.CHECK_CORNER),
-                           flow.furrow_liberty(views_folder, flow.CHECK_CORNER)]
+        liberties = check_liberties(views_folder)
         out = Path(arguments.out).resolve()
         out.mkdir(parents=True, exist_ok=True)
     except (flow.BadInput, magic.MagicError, OSError) as error:
@@ -155,8 +176,9 @@ def run(arguments, say):
         for suffix in ("odb", "gds"):
             shutil.copyfile(design.results / f"6_final.{suffix}", out / f"6_final.{suffix}")
         built = finish(design, times, views_folder, say)
-        timing(built, design, check_liberties, say)
-        for line in timing_failures(built.timing, built.counts.count(measure.MERGE)):
+        built.timing, built.timing_seconds, built.parasitics = timing(design, liberties, say)
+        for line in timing_failures(built.timing, built.counts.count(measure.MERGE),
+                                    built.counts.count(measure.BIT)):
             say(f"furrow block: {line}")
             status = FAILED
         absent = measure.missing(built.counts, flow.library_cells())

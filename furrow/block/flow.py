@@ -21,9 +21,12 @@ LIBERTY = "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 TOOLS = ["make", "yosys", "openroad", "sta", "iverilog", "vvp"]
 
-# corners of the flow and of the timing check
+# corners of the flow and of the timing checks, setup at the slow corner and
+# hold at the kit's fastest Liberty, since it has no ff_125C_1v95
 FLOW_CORNER = "tt_025C_1v80"
-CHECK_CORNER = "ss_n40C_1v60"
+SETUP_CORNER = "ss_n40C_1v60"
+HOLD_CORNER = "ff_n40C_1v95"
+CHECK_CORNERS = {SETUP_CORNER: "setup", HOLD_CORNER: "hold"}
 
 # a step's log or its announcement in the flow's output, 2_1_floorplan
 STEP = re.compile(r"(?:Running \S+\.tcl, stage ((\d)_\w+)|/logs/\S+/((\d)_\w+)\.log\b)")

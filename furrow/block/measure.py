@@ -175,18 +175,23 @@ def areas(counts, array_masters, bits=BITS):
 
 MERGE = "rf_rmerge4_1"
 KEEPER = "rf_pchg_keep_2"
+BIT = "rf_bit_wl_1"
+KINDS = ("setup", "hold")
 MERGE_PINS = ("N", "E", "W", "S", "M", "U", "PCHB", "EVALB")
 # pins with a setup and hold check to PCHB, pins timed by paths through them
 ENDPOINTS = ("N", "E", "W", "S", "M")
 THROUGH = ("N", "E", "W", "S", "M", "U", "EVALB")
 
 NUMBER = r"-?INF|-?\d+\.\d+"
-SECTION = re.compile(r"section (clocks|unconstrained|pulse|arc|instance \S+|pin \S+)")
+SECTION = re.compile(r"section (clocks|unconstrained|bits|gating|pulse|arc|instance \S+|"
+                     r"pin \S+)")
 CLOCK = re.compile(r"(\S+)\s+(\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)")
 CLOCK_HEAD = re.compile(r"Clock\s+Period\s+Waveform")
 UNCONSTRAINED = re.compile(r"Warning: There (?:is|are) (\d+) unconstrained endpoints?\.")
 CONSTANT = re.compile(r"(\w+) ([01X])")
-GROUP = re.compile(r"(min_delay/hold|max_delay/setup) group (\S+)")
+GROUP = re.compile(r"(min_delay/hold|max_delay/setup) group (\S+|gated clock)")
+GATED = "gated clock"
+INSTANCE = re.compile(r"[^\s/]+")
 ENDPOINT_ROW = re.compile(rf"(\S+) \((\S+)\)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) "
                           r"\((MET|VIOLATED)\)")
 PULSE_ROW = re.compile(rf"(\S+) \((low|high)\)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) "
@@ -250,6 +255,9 @@ class Timing:
     paths: dict
     pulses: list
     arc: Arc
+    bits: list = field(default_factory=list)
+    data: dict = field(default_factory=dict)
+    gating: list = field(default_factory=list)
 
     def instances(self):
         return sorted({pin.rsplit("/", 1)[0] for pin in self.constants})
@@ -259,10 +267,21 @@ class Timing:
         period, rise, fall = self.clocks[clock]
         return period - (fall - rise)
 
+    def high(self, clock):
+        """High time of a clock from its waveform."""
+        period, rise, fall = self.clocks[clock]
+        return fall - rise
+
     def checks(self, kind):
         """The checks of one kind that end at a merge input."""
-        return [check for pin, checks in self.paths.items() for check in checks
-                if check.kind == kind and check.endpoint == pin]
+        return ends(self.paths, kind)
+
+    def data_checks(self, kind):
+        """The checks of one kind that end at a D pin of a bit."""
+        return ends(self.data, kind)
+
+    def gating_checks(self, kind):
+        return [check for check in self.gating if check.kind == kind]
 
     def tied(self):
         return sorted(pin for pin, value in self.constants.items() if value != "X")
@@ -289,15 +308,36 @@ class Timing:
                 found.append(pin)
         return found
 
-    def misses(self):
-        """Checks at the merge inputs and PCHB pulse widths with negative
-        slack, worst first."""
+    def open_data(self):
+        """D pins of the bits without both a setup and a hold check."""
+        found = []
+        for pin, checks in sorted(self.data.items()):
+            kinds = {check.kind for check in checks
+                     if check.endpoint == pin and math.isfinite(check.slack)}
+            if pin in self.unconstrained or kinds != set(KINDS):
+                found.append(pin)
+        return found
+
+    def misses(self, kinds=KINDS):
+        """Checks of the kinds at the merge inputs, the D pins and the
+        decoder's gating, and PCHB pulse widths, with negative slack, worst
+        first."""
         late = [(check.slack, f"{check.kind} at {check.endpoint}")
-                for kind in ("setup", "hold") for check in self.checks(kind)
+                for kind in kinds
+                for check in self.checks(kind) + self.data_checks(kind)
                 if check.violated]
+        late += [(check.slack, f"clock gating {check.kind} at {check.endpoint}")
+                 for kind in kinds for check in self.gating_checks(kind) if check.violated]
         late += [(pulse.slack, f"PCHB {pulse.sense} pulse width at {pulse.pin}")
                  for pulse in self.pulses if pulse.violated]
         return [f"{what} misses by {-slack:.3f} ns" for slack, what in sorted(late)]
+
+
+def ends(paths, kind):
+    """The clocked checks of one kind that end at the pin they were reported
+    through."""
+    return [check for pin, checks in paths.items() for check in checks
+            if check.kind == kind and check.endpoint == pin and check.group != "unconstrained"]
 
 
 def verdict(slack, said, line):
@@ -335,7 +375,7 @@ def sections(text):
             raise MeasureError(f"line before the first section: {line}")
     if not ended:
         raise MeasureError("the timing report ended early: no end line")
-    for name in ("clocks", "unconstrained", "pulse", "arc"):
+    for name in ("clocks", "unconstrained", "bits", "gating", "pulse", "arc"):
         if name not in found:
             raise MeasureError(f"the timing report has no {name} section")
     return found
@@ -409,6 +449,41 @@ def parse_ends(pin, lines):
     return checks
 
 
+def parse_bits(lines):
+    for line in lines:
+        if not INSTANCE.fullmatch(line):
+            raise MeasureError(f"unparsed {BIT} line: {line}")
+    if len(set(lines)) != len(lines):
+        raise MeasureError(f"a {BIT} listed twice")
+    if not lines:
+        raise MeasureError(f"the timing report has no {BIT}")
+    return list(lines)
+
+
+def parse_gating(lines):
+    """Rows of the clock gating checks, setup and hold."""
+    if lines == ["No paths found."]:
+        return []
+    checks, kind = [], None
+    for line in lines:
+        match = GROUP.fullmatch(line)
+        if match:
+            if match.group(2) != GATED:
+                raise MeasureError(f"a path from waddr in group {match.group(2)}")
+            kind = "hold" if match.group(1).startswith("min") else "setup"
+            continue
+        if TABLE_HEAD.fullmatch(line):
+            continue
+        match = ENDPOINT_ROW.fullmatch(line)
+        if match and kind is not None:
+            required, actual, slack = (number(value) for value in match.group(3, 4, 5))
+            violated = verdict(match.group(5), match.group(6), line)
+            checks.append(Check(kind, GATED, match.group(1), required, actual, slack, violated))
+            continue
+        raise MeasureError(f"unparsed clock gating line: {line}")
+    return checks
+
+
 def parse_pulses(lines):
     pulses = []
     for line in lines:
@@ -474,13 +549,22 @@ def parse_timing(text):
             if f"pin {pin}" not in found:
                 raise MeasureError(f"the timing report has no section for {pin}")
             paths[pin] = parse_ends(pin, found[f"pin {pin}"])
-    extra = [name for name in found if name.startswith("pin ") and name[4:] not in paths]
+    bits = parse_bits(found["bits"])
+    data = {}
+    for bit in bits:
+        pin = f"{bit}/D"
+        if f"pin {pin}" not in found:
+            raise MeasureError(f"the timing report has no section for {pin}")
+        data[pin] = parse_ends(pin, found[f"pin {pin}"])
+    extra = [name for name in found
+             if name.startswith("pin ") and name[4:] not in paths and name[4:] not in data]
     if extra:
-        raise MeasureError(f"a section for a pin of no {MERGE}: {extra[0]}")
+        raise MeasureError(f"a section for a pin of no {MERGE} or {BIT}: {extra[0]}")
     return Timing(clocks=parse_clocks(found["clocks"]),
                   unconstrained=parse_unconstrained(found["unconstrained"]),
                   constants=constants, paths=paths, pulses=parse_pulses(found["pulse"]),
-                  arc=parse_arc(found["arc"]))
+                  arc=parse_arc(found["arc"]), bits=bits, data=data,
+                  gating=parse_gating(found["gating"]))
 
 
 def sta(netlist, spef, liberties, sdc, out):

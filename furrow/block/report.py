@@ -5,8 +5,8 @@
 import textwrap
 from dataclasses import dataclass, field
 
-from .flow import CHECK_CORNER, SEED, STAGES
-from .measure import KEEPER, MERGE, MERGE_PINS, worst
+from .flow import HOLD_CORNER, SEED, SETUP_CORNER, STAGES
+from .measure import BIT, KEEPER, MERGE, MERGE_PINS, worst
 
 ABOUT = {
     "rf8x4": "furrow cells",
@@ -27,8 +27,8 @@ class Built:
     verdict: object
     array: list
     tried: list = field(default_factory=list)
-    timing: object = None
-    timing_seconds: float = 0.0
+    timing: dict = None
+    timing_seconds: dict = None
     parasitics: bool = False
 
 
@@ -74,48 +74,85 @@ def tied(found):
             for (where, value), names in sorted(groups.items())]
 
 
+def cornered(what, corner, row, attribute="slack"):
+    return [what, corner] + figure(row, attribute)
+
+
 def timing(block, version):
-    """The section of one block's timing check."""
-    found = block.timing
-    arc = found.arc
-    pulse = worst([pulse for pulse in found.pulses if pulse.required > 0 and
-                   pulse.pin.rsplit("/", 1)[0] in found.instances()])
-    period, _, _ = found.clocks["pchb"]
-    text = ["", f"## 6. Timing of {block.name} at {CHECK_CORNER}", ""]
+    """The section of one block's timing check, setup at one corner and hold
+    at the other."""
+    setup, hold = SETUP_CORNER, HOLD_CORNER
+    slow, fast = block.timing[setup], block.timing[hold]
+    arc = slow.arc
+    pulse = worst([pulse for pulse in slow.pulses if pulse.required > 0 and
+                   pulse.pin.rsplit("/", 1)[0] in slow.instances()])
+    period, _, _ = slow.clocks["pchb"]
+    text = ["", f"## 6. Timing of {block.name}", ""]
+    writing = (f"we is high for {slow.high('we'):.3f} ns of its {slow.clocks['we'][0]:.1f} ns "
+               "period, and each WL is we through the decoder and its rf_wlbuf_4, so OpenSTA "
+               f"checks D of every {BIT} against the fall of its WL. " if "we" in slow.clocks
+               else f"The SDC makes no clock of we, so no clock reaches WL of {BIT}. ")
     text += paragraph(
         f"{version} timed the routed netlist of this run "
-        f"{'with its parasitics' if block.parasitics else 'without parasitics'} at "
-        f"{CHECK_CORNER}, with the Liberty of the sky130_fd_sc_hd cells and of the furrow "
-        f"cells and with block/{block.name}.sdc, in {block.timing_seconds:.1f} s. pchb is "
-        f"low for {found.low('pchb'):.3f} ns of its {period:.1f} ns period. The table gives "
-        f"the worst checks at the pins of {MERGE} and the precharge path from {KEEPER} "
-        "that sets the low time of pchb, in ns and pF.")
+        f"{'with its parasitics' if block.parasitics else 'without parasitics'} for setup "
+        f"at {setup} and for hold at {hold}, each time with the Liberty of the "
+        f"sky130_fd_sc_hd cells and of the furrow cells at that corner and with "
+        f"block/{block.name}.sdc, in {block.timing_seconds[setup]:.1f} s and "
+        f"{block.timing_seconds[hold]:.1f} s. {writing}pchb is low for "
+        f"{slow.low('pchb'):.3f} ns of its {period:.1f} ns period. The table gives the worst "
+        f"checks at D of {BIT}, at the pins of {MERGE} and at the decoder's clock gating of "
+        f"waddr by we, and the precharge path from {KEEPER} that sets the low time of pchb, "
+        "in ns and pF.")
     text.append("")
     rows = [
-        ["pchb low time in the SDC", f"{found.low('pchb'):.3f}", "pchb"],
-        [f"worst setup slack at {MERGE}"] + figure(worst(found.checks("setup")), "slack"),
-        [f"worst hold slack at {MERGE}"] + figure(worst(found.checks("hold")), "slack"),
-        ["PCHB min_pulse_width_low"] + figure(pulse, "required"),
-        ["PCHB low pulse width"] + figure(pulse, "actual"),
-        ["PCHB low pulse width slack"] + figure(pulse, "slack"),
-        [f"{KEEPER} PCHB transition", f"{arc.clock_transition:.3f}", f"{arc.keeper}/PCHB"],
-        [f"{KEEPER} Y load", f"{arc.load:.3f}", f"{arc.keeper}/Y"],
-        [f"{KEEPER} PCHB to Y fall", f"{arc.delay:.3f}", f"{arc.keeper}/Y"],
-        [f"{MERGE} setup to PCHB rising", f"{arc.setup:.3f}", arc.endpoint],
-        ["slack of the precharge path", f"{arc.slack:.3f}", arc.endpoint],
+        cornered(f"worst setup slack at D of {BIT}", setup, worst(slow.data_checks("setup"))),
+        cornered(f"worst hold slack at D of {BIT}", hold, worst(fast.data_checks("hold"))),
+        cornered(f"worst hold slack at D of {BIT}", setup, worst(slow.data_checks("hold"))),
+        cornered(f"worst setup slack at {MERGE}", setup, worst(slow.checks("setup"))),
+        cornered(f"worst hold slack at {MERGE}", hold, worst(fast.checks("hold"))),
+        cornered("worst clock gating setup slack", setup, worst(slow.gating_checks("setup"))),
+        cornered("worst clock gating hold slack", hold, worst(fast.gating_checks("hold"))),
+        ["pchb low time in the SDC", "", f"{slow.low('pchb'):.3f}", "pchb"],
+        cornered("PCHB min_pulse_width_low", setup, pulse, "required"),
+        cornered("PCHB low pulse width", setup, pulse, "actual"),
+        cornered("PCHB low pulse width slack", setup, pulse),
+        [f"{KEEPER} PCHB transition", setup, f"{arc.clock_transition:.3f}",
+         f"{arc.keeper}/PCHB"],
+        [f"{KEEPER} Y load", setup, f"{arc.load:.3f}", f"{arc.keeper}/Y"],
+        [f"{KEEPER} PCHB to Y fall", setup, f"{arc.delay:.3f}", f"{arc.keeper}/Y"],
+        [f"{MERGE} setup to PCHB rising", setup, f"{arc.setup:.3f}", arc.endpoint],
+        ["slack of the precharge path", setup, f"{arc.slack:.3f}", arc.endpoint],
     ]
-    text += table(["figure", "value", "pin"], rows)
+    text += table(["figure", "corner", "value", "pin"], rows)
     text.append("")
-    held = tied(found)
-    keepers = [pulse for pulse in found.pulses if pulse.required <= 0]
-    open_pins = found.open_pins()
-    said = f"OpenSTA finds {len(found.unconstrained)} unconstrained endpoints in the block."
+    text += paragraph(
+        f"Setup fails the block only at {setup} and hold only at {hold}. The table also "
+        f"gives the hold at D at {setup}, where WL reaches the bits later through the "
+        "decoder and rf_wlbuf_4 while D comes straight from its port.")
+    text.append("")
+    counts = {corner: len(found.unconstrained) for corner, found in block.timing.items()}
+    if not any(counts.values()):
+        said = "OpenSTA finds no unconstrained endpoint in the block at either corner."
+    elif len(set(counts.values())) == 1:
+        said = (f"OpenSTA finds {counts[setup]} unconstrained endpoints in the block at both "
+                "corners.")
+    else:
+        said = ("OpenSTA finds " + " and ".join(f"{count} unconstrained endpoints at {corner}"
+                                               for corner, count in counts.items()) + ".")
+    open_pins = sorted(set(slow.open_pins()) | set(fast.open_pins()))
     if open_pins:
         said += f" {listed(open_pins)} of {MERGE} are unconstrained."
     else:
         said += f" No pin of {MERGE} is unconstrained."
+    open_data = sorted(set(slow.open_data()) | set(fast.open_data()))
+    if open_data:
+        said += f" {len(open_data)} D pins of {BIT} are unconstrained."
+    else:
+        said += f" No D pin of {BIT} is unconstrained."
+    held = tied(slow)
     if held:
         said += f" Tie cells hold {listed(held)}, so no check applies there."
+    keepers = [pulse for pulse in slow.pulses if pulse.required <= 0]
     if keepers:
         said += (f" OpenSTA checks PCHB of the {len(keepers)} {KEEPER} against a low "
                  "pulse width of 0.")
