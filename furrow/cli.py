@@ -129,6 +129,8 @@ def parser():
                         help="seconds after which a stuck flow run fails")
     routed.add_argument("--count", metavar="ODB",
                         help="only count the masters of a routed database")
+    routed.add_argument("--timing-only", action="store_true",
+                        help="only time the rf8x4 routed in --out at the check corners")
     routed.set_defaults(run=block)
 
     timing = commands.add_parser("lib", help="characterise every library cell into Liberty")

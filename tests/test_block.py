@@ -444,6 +444,7 @@ def test_a_missing_liberty_exits_2_on_one_line(furrow, tmp_path):
 
 SETUP = flow.SETUP_CORNER
 HOLD = flow.HOLD_CORNER
+FINAL_NETLIST = FIXTURES / "rf8x4_6_final.v"
 
 
 def sta_text(corner=SETUP):
@@ -457,6 +458,10 @@ def reports(**changes):
         change = changes.get(name, lambda text: text)
         found[corner] = measure.parse_timing(change(sta_text(corner)))
     return found
+
+
+def setup_liberties():
+    return [flow.kit_liberty(SETUP), flow.furrow_liberty(ROOT / "views", SETUP)]
 
 
 def failures(found, merges=4, bits=32):
@@ -794,10 +799,68 @@ def test_a_garbled_or_missing_timing_report_fails(change, corner):
 def test_sta_on_a_garbled_netlist_fails(tmp_path):
     netlist = tmp_path / "6_final.v"
     netlist.write_text("module rf8x4 (\n")
-    liberties = command.check_liberties(ROOT / "views")[SETUP]
+    liberties = setup_liberties()
     with pytest.raises(measure.MeasureError, match="sta exited"):
         measure.sta(netlist, None, liberties, ROOT / "block" / "rf8x4.sdc",
                     tmp_path / "sta.txt")
+
+
+# ----------------------------------------------------------------------------
+# the timing step alone
+# ----------------------------------------------------------------------------
+
+def test_netlist_counts(tmp_path):
+    counts = measure.netlist_counts(FINAL_NETLIST, ["rf_rmerge4_1", "rf_bit_wl_1", "rf_none"])
+    assert counts == {"rf_rmerge4_1": 4, "rf_bit_wl_1": 32, "rf_none": 0}
+    cut = tmp_path / "6_final.v"
+    cut.write_text(FINAL_NETLIST.read_text().replace("endmodule", ""))
+    with pytest.raises(measure.MeasureError, match="endmodule"):
+        measure.netlist_counts(cut, ["rf_bit_wl_1"])
+    with pytest.raises(measure.MeasureError):
+        measure.netlist_counts(tmp_path / "none.v", ["rf_bit_wl_1"])
+
+
+def routed_copy(folder):
+    results = folder / "rf8x4" / "results" / flow.PLATFORM / "rf8x4" / "base"
+    results.mkdir(parents=True)
+    shutil.copy(FINAL_NETLIST, results / "6_final.v")
+    return results
+
+
+def test_timing_only_of_a_routed_block(furrow, tmp_path):
+    routed_copy(tmp_path)
+    done = furrow("block", "--timing-only", "--out", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert re.search(rf"^rf8x4 at {HOLD}: worst hold slack of rf_bit_wl_1 \d+\.\d+ ns at "
+                     r"u_bit\d_\d/D$", done.stdout, re.M)
+    for corner in (SETUP, HOLD):
+        assert (tmp_path / "rf8x4" / f"sta_{corner}.txt").is_file()
+
+
+def test_timing_only_of_a_short_netlist_fails(furrow, tmp_path):
+    results = routed_copy(tmp_path)
+    netlist = results / "6_final.v"
+    netlist.write_text(netlist.read_text().replace("endmodule", ""))
+    done = furrow("block", "--timing-only", "--out", tmp_path)
+    assert done.returncode == 1
+    assert "endmodule" in done.stderr
+
+
+def test_timing_only_without_a_routed_block_exits_2(furrow, tmp_path):
+    done = furrow("block", "--timing-only", "--out", tmp_path)
+    assert done.returncode == 2
+    assert done.stderr.strip().endswith("6_final.v")
+
+
+def test_timing_only_without_the_hold_liberty_exits_2(furrow, tmp_path):
+    routed_copy(tmp_path)
+    views = tmp_path / "views"
+    for corner in (SETUP,):
+        (tmp_path / "lib" / corner).mkdir(parents=True)
+        shutil.copy(ROOT / "lib" / corner / f"furrow_{corner}.lib", tmp_path / "lib" / corner)
+    done = furrow("block", "--timing-only", "--out", tmp_path, "--views", views)
+    assert done.returncode == 2
+    assert done.stderr.strip().endswith(f"lib/{HOLD}/furrow_{HOLD}.lib")
 
 
 # ----------------------------------------------------------------------------

@@ -143,9 +143,54 @@ def timing_failures(reports, merges, bits):
     return said
 
 
+def timing_summary(reports):
+    """The worst slack of each corner's kind at the merge inputs, the D pins
+    and the decoder's gating."""
+    lines = []
+    for corner, found in reports.items():
+        kind = flow.CHECK_CORNERS[corner]
+        for what, checks in ((measure.MERGE, found.checks(kind)),
+                             (measure.BIT, found.data_checks(kind)),
+                             ("clock gating", found.gating_checks(kind))):
+            row = measure.worst(checks)
+            figure = f"{row.slack:.3f} ns at {row.endpoint}" if row else "none"
+            lines.append(f"rf8x4 at {corner}: worst {kind} slack of {what} {figure}")
+    return lines
+
+
+def timing_only(out, views_folder, say):
+    """The timing step alone on the rf8x4 that furrow block routed in out."""
+    design = flow.Design("rf8x4", 0, out / "rf8x4")
+    netlist = design.results / "6_final.v"
+    try:
+        if shutil.which("sta") is None:
+            raise flow.BadInput("not on PATH: sta")
+        liberties = check_liberties(views_folder)
+        if not netlist.is_file():
+            raise flow.BadInput(f"no {netlist}")
+    except flow.BadInput as error:
+        say(f"furrow block: {error}")
+        return BAD_INPUT
+
+    try:
+        cells = measure.netlist_counts(netlist, [measure.MERGE, measure.BIT])
+        reports, _, _ = timing(design, liberties, say)
+    except measure.MeasureError as error:
+        say(f"furrow block: {error}")
+        return FAILED
+    for line in timing_summary(reports):
+        print(line)
+    failures = timing_failures(reports, cells[measure.MERGE], cells[measure.BIT])
+    for line in failures:
+        say(f"furrow block: {line}")
+    return FAILED if failures else BUILT
+
+
 def run(arguments, say):
     if arguments.count:
         return count_only(arguments.count, say)
+    if arguments.timing_only:
+        return timing_only(Path(arguments.out).resolve(), Path(arguments.views).resolve(), say)
 
     try:
         home = flow.flow_home()

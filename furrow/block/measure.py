@@ -100,6 +100,18 @@ def count(odb):
     return parse_counts(run.stdout)
 
 
+def netlist_counts(path, cells):
+    """Instances of each cell in a Verilog netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no {path}")
+    text = path.read_text()
+    if not re.search(r"^\s*endmodule\b", text, re.M):
+        raise MeasureError(f"{path.name} ends before endmodule")
+    return {cell: len(re.findall(rf"^\s*{re.escape(cell)}\s+\S+\s*\(", text, re.M))
+            for cell in cells}
+
+
 def missing(counts, cells):
     return [cell for cell in cells if counts.count(cell) == 0]
 
