@@ -445,6 +445,7 @@ def test_a_missing_liberty_exits_2_on_one_line(furrow, tmp_path):
 SETUP = flow.SETUP_CORNER
 HOLD = flow.HOLD_CORNER
 FINAL_NETLIST = FIXTURES / "rf8x4_6_final.v"
+WRITE_CLOCK_DROPPED = ROOT / "tests" / "faults" / "write_clock_dropped.patch"
 
 
 def sta_text(corner=SETUP):
@@ -803,6 +804,24 @@ def test_sta_on_a_garbled_netlist_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="sta exited"):
         measure.sta(netlist, None, liberties, ROOT / "block" / "rf8x4.sdc",
                     tmp_path / "sta.txt")
+
+
+def test_a_dropped_write_clock_leaves_every_d_pin_unconstrained(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "block").mkdir(parents=True)
+    shutil.copy(ROOT / "block" / "rf8x4.sdc", copy / "block")
+    patched = subprocess.run(["patch", "-p1", "-i", str(WRITE_CLOCK_DROPPED)], cwd=copy,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    liberties = setup_liberties()
+    found = measure.sta(FINAL_NETLIST, None, liberties, copy / "block" / "rf8x4.sdc",
+                        tmp_path / "sta.txt")
+    assert "we" not in found.clocks
+    assert found.open_data() == [f"u_bit{word}_{bit}/D" for word in range(8) for bit in range(4)]
+    assert found.gating == []
+    clean = measure.sta(FINAL_NETLIST, None, liberties, ROOT / "block" / "rf8x4.sdc",
+                        tmp_path / "clean.txt")
+    assert clean.open_data() == [] and clean.gating_checks("setup")
 
 
 # ----------------------------------------------------------------------------
