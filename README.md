@@ -273,7 +273,8 @@ from sky130_fd_sc_hd__dlxtp_1 and sky130_fd_sc_hd__ebufn_2 alone.
 platform at 70% core utilisation, with OR_SEED 1, and simulates each routed
 netlist with tests/cases/rf8x4_tb.v in Icarus Verilog. The testbench writes
 every word with its own pattern, reads each back, and does the same with all
-zeros, all ones and a checkerboard. In the run that wrote the committed block
+zeros, all ones and a checkerboard. Its write cycles follow the block SDC, with
+waddr and wdata unknown through the window of their input delays. In the run that wrote the committed block
 report (`furrow block --jobs 4`), rf8x4 and hd8x4 both routed with no
 violation, and the table below is taken from it.
 
@@ -288,7 +289,7 @@ The storage and read cells include the word drivers. The furrow bit with its
 read port takes 13.76 um2 against 26.27 um2, but the bitline keepers, the
 merge cells and sixteen rf_wlbuf_4 add 10.33 um2 a bit, so the file as a whole
 saves 20% of that area and 13% of its core. The detailed router of that run
-ended with no violation after four iterations, with 17, 27 and 33 violations
+ended with no violation after four iterations, with 35, 27 and 28 violations
 after the first three, where the block of the 19-site rf_rmerge4_1 had 21, 3
 and 1. The denser cell leaves the router less room round its pins.
 
@@ -296,33 +297,60 @@ The flow skips repair after global routing (SKIP_INCREMENTAL_REPAIR), because
 OpenROAD's repair_design stops with RSZ-0074 on a net whose pins are all
 inouts, as each local bitline is. The flow reads the furrow Liberty of
 tt_025C_1v80 from lib/, beside the views folder, as ADDITIONAL_LIBS.
-block/pre_cts.tcl keeps the clock tree off pchb and evalb, because their loads
-are dont_touch furrow cells whose pins CTS may not disconnect.
+block/pre_cts.tcl keeps the clock tree off pchb, evalb and we, because their
+loads are dont_touch furrow cells whose pins CTS may not disconnect. In the
+run of the committed report the CTS log names all three nets in CTS-0042 and
+finds no clock net to buffer, so rf_wlbuf_4 drives the bits of its word with no
+buffer between. The script also marks dont_touch each inverter that drives a
+furrow cell, the WLB inverters today, since repair_clock_inverters would clone
+them for each bit and stop on ODB-0370.
 
-block/rf8x4.sdc makes pchb and evalb clocks of 10 ns, each driven by a
+block/rf8x4.sdc makes pchb, evalb and we clocks of 10 ns, each driven by a
 sky130_fd_sc_hd__clkbuf_8. pchb is low for 1.5 ns of precharge, and evalb is
 low from 1 ns to 7 ns, inside the high phase of pchb. At ss_n40C_1v60 the low
 time of pchb covers the min_pulse_width_low of rf_rmerge4_1's PCHB, 0.590 ns.
-It also covers the PCHB to Y fall of rf_pchg_keep_2 plus the setup of E to
-PCHB on rf_rmerge4_1, 0.632 and 0.473 ns at the tables' points nearest the
+It also covers the PCHB to Y fall of rf_pchg_keep_2 plus the setup of N to
+PCHB on rf_rmerge4_1, 0.632 and 0.474 ns at the tables' points nearest the
 block, which is the time a merge input needs to fall and x to restore.
 
-After routing, `furrow block` times rf8x4 in OpenSTA at ss_n40C_1v60 through
-block/sta.tcl, on the routed netlist with its SPEF, the sky130_fd_sc_hd and
-furrow Liberty of that corner, and the block SDC. It fails when a pin of an
-rf_rmerge4_1 is unconstrained or a check at one has negative slack. In the run
-of the committed report the figures are as below.
+we is high from 0 ns to 5 ns, and the decoder gates it with waddr into each
+word's WL through its rf_wlbuf_4, so each bit's latch closes on the fall of
+its WL. waddr and wdata change from 1 ns to 3 ns after we falls, their minimum
+and maximum input delays to the falling edge of we. OpenSTA then checks D of
+each rf_bit_wl_1 against its WL, and waddr against we at each gate of the
+decoder where they meet. The paths from we through a bit's Q and its read port
+to rf_rmerge4_1 and rdata stay timed. They are real only when a word is read
+in the cycle that writes it, which the block never does, but a cut would also
+take them out of the checks at N and E.
 
-| figure                                      | value    | pin           |
-|---------------------------------------------|----------|---------------|
-| worst setup slack at rf_rmerge4_1, ns       | 0.527    | u_merge0/E    |
-| worst hold slack at rf_rmerge4_1, ns        | 0.539    | u_merge1/N    |
-| PCHB low width required and slack, ns       | 0.590, 0.950 | u_merge0/PCHB |
-| PCHB to Y fall that STA used, ns            | 0.568    | u_pchg_hi0/Y  |
+After routing, `furrow block` times rf8x4 in OpenSTA through block/sta.tcl
+twice, on the routed netlist with its SPEF and the block SDC. Setup is checked
+at ss_n40C_1v60 and hold at ff_n40C_1v95, the kit's fastest Liberty, each with
+the sky130_fd_sc_hd and furrow Liberty of that corner. The kit has no
+ff_125C_1v95 Liberty. The command fails when a pin of an rf_rmerge4_1 or D of
+an rf_bit_wl_1 is unconstrained, when the decoder has no clock gating check,
+or when a check has negative slack at its corner. `furrow block --timing-only`
+runs this step alone on the rf8x4 already routed in build/block. In the run of
+the committed report the figures are as below.
 
-Tie cells hold W, S and M of each rf_rmerge4_1 at 0, and OpenSTA counts them
-as constant rather than unconstrained. The 32 unconstrained endpoints are the
-D pins of rf_bit_wl_1, whose WL is a decoded signal and not a clock.
+| figure                                    | corner       | value        | pin           |
+|-------------------------------------------|--------------|--------------|---------------|
+| worst setup slack at D of rf_bit_wl_1, ns | ss_n40C_1v60 | 2.571        | u_bit3_0/D    |
+| worst hold slack at D of rf_bit_wl_1, ns  | ff_n40C_1v95 | 0.752        | u_bit4_1/D    |
+| worst hold slack at D of rf_bit_wl_1, ns  | ss_n40C_1v60 | 0.305        | u_bit4_3/D    |
+| worst setup slack at rf_rmerge4_1, ns     | ss_n40C_1v60 | 0.513        | u_merge0/N    |
+| worst hold slack at rf_rmerge4_1, ns      | ff_n40C_1v95 | 0.195        | u_merge1/N    |
+| worst clock gating setup slack, ns        | ss_n40C_1v60 | 0.829        | _39_/A        |
+| worst clock gating hold slack, ns         | ff_n40C_1v95 | 1.236        | _35_/A        |
+| PCHB low width required and slack, ns     | ss_n40C_1v60 | 0.590, 0.950 | u_merge2/PCHB |
+| PCHB to Y fall that STA used, ns          | ss_n40C_1v60 | 0.584        | u_pchg_lo0/Y  |
+
+Hold at D is tighter at ss_n40C_1v60 than at ff_n40C_1v95, because WL reaches
+the bits through the decoder and rf_wlbuf_4 while D comes straight from its
+port, so the report gives it too. OpenSTA checks D against WL only. WLB comes
+from an hd inverter and no Liberty arc covers it. Tie cells hold W, S and M of
+each rf_rmerge4_1 at 0, and OpenSTA counts them as constant rather than
+unconstrained. No endpoint of the block is unconstrained at either corner.
 OpenSTA 3.1.0 checks PCHB of rf_pchg_keep_2 against a low width of 0, though
 its Liberty gives 0.640 ns, so only rf_rmerge4_1's width is checked there; the
 block's 1.5 ns covers both.
@@ -349,7 +377,7 @@ The project uses the tools below from the machine and installs none of them.
 | $FLOW_HOME      | OpenROAD-flow-scripts, for `furrow block`   |
 | Yosys, OpenROAD | synthesis, place and route of the block     |
 | Icarus Verilog  | the block's testbench                       |
-| OpenSTA (`sta`) | timing of the block at ss_n40C_1v60         |
+| OpenSTA (`sta`) | timing of the block at two corners         |
 
 Magic runs in batch with the kit's start-up file
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc.

@@ -52,7 +52,7 @@ The detailed router's violation count after each iteration is given below.
 
 | block | iterations | violations after each |
 |-------|------------|-----------------------|
-| rf8x4 | 4          | 17, 27, 33, 0         |
+| rf8x4 | 4          | 35, 27, 28, 0         |
 | hd8x4 | 2          | 1, 0                  |
 
 The router gave no warning on a named instance of rf8x4, pin access included.
@@ -65,36 +65,49 @@ Each ORFS stage took the wall time below, in seconds.
 
 | stage     | rf8x4 | hd8x4 |
 |-----------|-------|-------|
-| synth     | 7.0   | 4.8   |
-| floorplan | 9.4   | 8.4   |
-| place     | 11.4  | 10.8  |
-| cts       | 6.6   | 6.8   |
-| route     | 26.0  | 17.8  |
-| finish    | 11.2  | 11.0  |
+| synth     | 6.4   | 4.8   |
+| floorplan | 8.9   | 8.9   |
+| place     | 11.7  | 12.4  |
+| cts       | 6.7   | 7.4   |
+| route     | 32.8  | 21.2  |
+| finish    | 12.5  | 13.6  |
 
-## 6. Timing of rf8x4 at ss_n40C_1v60
+## 6. Timing of rf8x4
 
-OpenSTA 3.1.0 timed the routed netlist of this run with its parasitics at
-ss_n40C_1v60, with the Liberty of the sky130_fd_sc_hd cells and of the furrow cells
-and with block/rf8x4.sdc, in 0.7 s. pchb is low for 1.500 ns of its 10.0 ns period.
-The table gives the worst checks at the pins of rf_rmerge4_1 and the precharge path
-from rf_pchg_keep_2 that sets the low time of pchb, in ns and pF.
+OpenSTA 3.1.0 timed the routed netlist of this run with its parasitics for setup at
+ss_n40C_1v60 and for hold at ff_n40C_1v95, each time with the Liberty of the
+sky130_fd_sc_hd cells and of the furrow cells at that corner and with
+block/rf8x4.sdc, in 0.9 s and 0.8 s. we is high for 5.000 ns of its 10.0 ns period,
+and each WL is we through the decoder and its rf_wlbuf_4, so OpenSTA checks D of
+every rf_bit_wl_1 against the fall of its WL. pchb is low for 1.500 ns of its 10.0
+ns period. The table gives the worst checks at D of rf_bit_wl_1, at the pins of
+rf_rmerge4_1 and at the decoder's clock gating of waddr by we, and the precharge
+path from rf_pchg_keep_2 that sets the low time of pchb, in ns and pF.
 
-| figure                            | value | pin             |
-|-----------------------------------|-------|-----------------|
-| pchb low time in the SDC          | 1.500 | pchb            |
-| worst setup slack at rf_rmerge4_1 | 0.527 | u_merge0/E      |
-| worst hold slack at rf_rmerge4_1  | 0.539 | u_merge1/N      |
-| PCHB min_pulse_width_low          | 0.590 | u_merge0/PCHB   |
-| PCHB low pulse width              | 1.540 | u_merge0/PCHB   |
-| PCHB low pulse width slack        | 0.950 | u_merge0/PCHB   |
-| rf_pchg_keep_2 PCHB transition    | 0.081 | u_pchg_hi0/PCHB |
-| rf_pchg_keep_2 Y load             | 0.004 | u_pchg_hi0/Y    |
-| rf_pchg_keep_2 PCHB to Y fall     | 0.568 | u_pchg_hi0/Y    |
-| rf_rmerge4_1 setup to PCHB rising | 0.445 | u_merge0/E      |
-| slack of the precharge path       | 0.527 | u_merge0/E      |
+| figure                                | corner       | value | pin             |
+|---------------------------------------|--------------|-------|-----------------|
+| worst setup slack at D of rf_bit_wl_1 | ss_n40C_1v60 | 2.571 | u_bit3_0/D      |
+| worst hold slack at D of rf_bit_wl_1  | ff_n40C_1v95 | 0.752 | u_bit4_1/D      |
+| worst hold slack at D of rf_bit_wl_1  | ss_n40C_1v60 | 0.305 | u_bit4_3/D      |
+| worst setup slack at rf_rmerge4_1     | ss_n40C_1v60 | 0.513 | u_merge0/N      |
+| worst hold slack at rf_rmerge4_1      | ff_n40C_1v95 | 0.195 | u_merge1/N      |
+| worst clock gating setup slack        | ss_n40C_1v60 | 0.829 | _39_/A          |
+| worst clock gating hold slack         | ff_n40C_1v95 | 1.236 | _35_/A          |
+| pchb low time in the SDC              |              | 1.500 | pchb            |
+| PCHB min_pulse_width_low              | ss_n40C_1v60 | 0.590 | u_merge2/PCHB   |
+| PCHB low pulse width                  | ss_n40C_1v60 | 1.540 | u_merge2/PCHB   |
+| PCHB low pulse width slack            | ss_n40C_1v60 | 0.950 | u_merge2/PCHB   |
+| rf_pchg_keep_2 PCHB transition        | ss_n40C_1v60 | 0.082 | u_pchg_lo0/PCHB |
+| rf_pchg_keep_2 Y load                 | ss_n40C_1v60 | 0.005 | u_pchg_lo0/Y    |
+| rf_pchg_keep_2 PCHB to Y fall         | ss_n40C_1v60 | 0.584 | u_pchg_lo0/Y    |
+| rf_rmerge4_1 setup to PCHB rising     | ss_n40C_1v60 | 0.442 | u_merge0/N      |
+| slack of the precharge path           | ss_n40C_1v60 | 0.513 | u_merge0/N      |
 
-OpenSTA finds 32 unconstrained endpoints in the block. No pin of rf_rmerge4_1 is
-unconstrained. Tie cells hold W, S and M of every rf_rmerge4_1 at 0, so no check
-applies there. OpenSTA checks PCHB of the 8 rf_pchg_keep_2 against a low pulse width
-of 0.
+Setup fails the block only at ss_n40C_1v60 and hold only at ff_n40C_1v95. The table
+also gives the hold at D at ss_n40C_1v60, where WL reaches the bits later through
+the decoder and rf_wlbuf_4 while D comes straight from its port.
+
+OpenSTA finds no unconstrained endpoint in the block at either corner. No pin of
+rf_rmerge4_1 is unconstrained. No D pin of rf_bit_wl_1 is unconstrained. Tie cells
+hold W, S and M of every rf_rmerge4_1 at 0, so no check applies there. OpenSTA
+checks PCHB of the 8 rf_pchg_keep_2 against a low pulse width of 0.
