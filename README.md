@@ -298,24 +298,27 @@ platform at 70% core utilisation, with OR_SEED 1, and simulates each routed
 netlist with tests/cases/rf8x4_tb.v in Icarus Verilog. The testbench writes
 every word with its own pattern, reads each back, and does the same with all
 zeros, all ones and a checkerboard. Its write cycles follow the block SDC, with
-waddr and wdata unknown through the window of their input delays. In the run that wrote the committed block
-report (`furrow block --jobs 4`), rf8x4 and hd8x4 both routed with no
-violation, and the table below is taken from it.
+waddr and wdata unknown through the window of their input delays. In the run
+that wrote the committed block report (`furrow block --jobs 8`, in the landing
+of the timed write port), rf8x4 and hd8x4 both routed with no violation, and
+the table below is taken from it.
 
 | figure                      | rf8x4  | hd8x4  |
 |-----------------------------|--------|--------|
-| core area, um2              | 1186.1 | 1366.3 |
-| storage and read cells, um2 | 770.74 | 960.92 |
-| area per bit, um2           | 24.09  | 30.03  |
-| routed wire length, um      | 1928   | 1764   |
+| core area, um2              | 1317.5 | 1366.3 |
+| storage and read cells, um2 | 850.82 | 960.92 |
+| area per bit, um2           | 26.59  | 30.03  |
+| routed wire length, um      | 1752   | 1764   |
 
 The storage and read cells include the word drivers. The furrow bit with its
-read port takes 13.76 um2 against 26.27 um2, but the bitline keepers, the
+read port takes 16.26 um2 against 26.27 um2, but the bitline keepers, the
 merge cells and sixteen rf_wlbuf_4 add 10.33 um2 a bit, so the file as a whole
-saves 20% of that area and 13% of its core. The detailed router of that run
-ended with no violation after four iterations, with 35, 27 and 28 violations
-after the first three, where the block of the 19-site rf_rmerge4_1 had 21, 3
-and 1. The denser cell leaves the router less room round its pins.
+saves 11% of that area and 4% of its core. The block of the 8-site
+rf_bit_wl_1, which took WLB as a pin from eight hd inverters, saved 20% and
+13%. The detailed router of the committed run ended with no violation after
+five iterations, with 28, 21, 23 and 6 violations after the first four, where
+the block of the 19-site rf_rmerge4_1 had 21, 3 and 1. The denser cells leave
+the router less room round their pins.
 
 The flow skips repair after global routing (SKIP_INCREMENTAL_REPAIR), because
 OpenROAD's repair_design stops with RSZ-0074 on a net whose pins are all
@@ -326,8 +329,9 @@ loads are dont_touch furrow cells whose pins CTS may not disconnect. In the
 run of the committed report the CTS log names all three nets in CTS-0042 and
 finds no clock net to buffer, so rf_wlbuf_4 drives the bits of its word with no
 buffer between. The script also marks dont_touch each inverter that drives a
-furrow cell, the WLB inverters today, since repair_clock_inverters would clone
-them for each bit and stop on ODB-0370.
+furrow cell, since repair_clock_inverters would clone such an inverter of a
+gated clock for each load and stop on ODB-0370. The block of the 8-site
+rf_bit_wl_1 had one for each WLB. This block has none.
 
 block/rf8x4.sdc makes pchb, evalb and we clocks of 10 ns, each driven by a
 sky130_fd_sc_hd__clkbuf_8. pchb is low for 1.5 ns of precharge, and evalb is
@@ -359,20 +363,21 @@ the committed report the figures are as below.
 
 | figure                                    | corner       | value        | pin           |
 |-------------------------------------------|--------------|--------------|---------------|
-| worst setup slack at D of rf_bit_wl_1, ns | ss_n40C_1v60 | 2.571        | u_bit3_0/D    |
-| worst hold slack at D of rf_bit_wl_1, ns  | ff_n40C_1v95 | 0.752        | u_bit4_1/D    |
-| worst hold slack at D of rf_bit_wl_1, ns  | ss_n40C_1v60 | 0.305        | u_bit4_3/D    |
-| worst setup slack at rf_rmerge4_1, ns     | ss_n40C_1v60 | 0.513        | u_merge0/N    |
-| worst hold slack at rf_rmerge4_1, ns      | ff_n40C_1v95 | 0.195        | u_merge1/N    |
-| worst clock gating setup slack, ns        | ss_n40C_1v60 | 0.829        | _39_/A        |
-| worst clock gating hold slack, ns         | ff_n40C_1v95 | 1.236        | _35_/A        |
-| PCHB low width required and slack, ns     | ss_n40C_1v60 | 0.590, 0.950 | u_merge2/PCHB |
-| PCHB to Y fall that STA used, ns          | ss_n40C_1v60 | 0.584        | u_pchg_lo0/Y  |
+| worst setup slack at D of rf_bit_wl_1, ns | ss_n40C_1v60 | 2.559        | u_bit1_0/D    |
+| worst hold slack at D of rf_bit_wl_1, ns  | ff_n40C_1v95 | 0.702        | u_bit5_0/D    |
+| worst hold slack at D of rf_bit_wl_1, ns  | ss_n40C_1v60 | 0.158        | u_bit5_0/D    |
+| worst setup slack at rf_rmerge4_1, ns     | ss_n40C_1v60 | 0.541        | u_merge2/E    |
+| worst hold slack at rf_rmerge4_1, ns      | ff_n40C_1v95 | 0.193        | u_merge1/E    |
+| worst clock gating setup slack, ns        | ss_n40C_1v60 | 0.797        | _33_/A        |
+| worst clock gating hold slack, ns         | ff_n40C_1v95 | 1.219        | _28_/B        |
+| PCHB low width required and slack, ns     | ss_n40C_1v60 | 0.590, 0.952 | u_merge0/PCHB |
+| PCHB to Y fall that STA used, ns          | ss_n40C_1v60 | 0.553        | u_pchg_hi2/Y  |
 
 Hold at D is tighter at ss_n40C_1v60 than at ff_n40C_1v95, because WL reaches
 the bits through the decoder and rf_wlbuf_4 while D comes straight from its
-port, so the report gives it too. OpenSTA checks D against WL only. WLB comes
-from an hd inverter and no Liberty arc covers it. Tie cells hold W, S and M of
+port, so the report gives it too. OpenSTA checks D against WL only, which is
+the whole check, since rf_bit_wl_1 makes its own WLB and its Liberty hold
+includes that inverter's lag. Tie cells hold W, S and M of
 each rf_rmerge4_1 at 0, and OpenSTA counts them as constant rather than
 unconstrained. No endpoint of the block is unconstrained at either corner.
 OpenSTA 3.1.0 checks PCHB of rf_pchg_keep_2 against a low width of 0, though
