@@ -190,8 +190,11 @@ def lines(results, own):
 def kit_header(corner):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
     from furrow.lib import spice
-    found = spice.corner(corner)
-    return (f"{spice.models(found.process)}\n.temp {found.temp:g}", found.vdd)
+    try:
+        found = spice.corner(corner)
+        return (f"{spice.models(found.process)}\n.temp {found.temp:g}", found.vdd)
+    except (spice.BadCorner, spice.SpiceError) as error:
+        raise BenchError(str(error))
 
 
 def main(argv=None):
@@ -211,7 +214,7 @@ def main(argv=None):
     except KeyError as error:
         print(f"skew_bit: {error.args[0]} is not set and no option gives it", file=sys.stderr)
         return 2
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, BenchError) as error:
         print(f"skew_bit: {error}", file=sys.stderr)
         return 2
     try:

@@ -987,3 +987,17 @@ def test_the_report_takes_setup_from_ss_and_hold_from_ff(first, second):
         least = measure.worst(checks)
         assert report_row(text, figure, corner) == (round(least.slack, 3), least.endpoint)
     assert "No D pin of rf_bit_wl_1 is unconstrained." in " ".join(text.split())
+
+
+def test_kit_has_no_liberty_at_ff_125C_1v95():
+    """The kit's hd cells have no Liberty at the hot fast corner, which is
+    why hold is checked at ff_n40C_1v95."""
+    with pytest.raises(flow.BadInput, match="sky130_fd_sc_hd__ff_125C_1v95.lib"):
+        flow.kit_liberty("ff_125C_1v95")
+    assert flow.kit_liberty("ff_n40C_1v95").is_file()
+
+
+def test_kit_liberty_under_nokit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(flow.BadInput, match="nokit"):
+        flow.kit_liberty("ff_n40C_1v95")

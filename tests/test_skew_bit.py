@@ -150,3 +150,23 @@ def test_zero_skew_matches_liberty(tmp_path):
     holds = {case.level: hold for case, hold in found.items()}
     assert holds[1] == pytest.approx(liberty_hold("tt_025C_1v80", "rise"), abs=0.03)
     assert holds[0] == pytest.approx(liberty_hold("tt_025C_1v80", "fall"), abs=0.03)
+
+
+# ----------------------------------------------------------------------------
+# bad input
+# ----------------------------------------------------------------------------
+
+def test_wrong_corner_exits_2(tmp_path, capsys):
+    netlist = tmp_path / "bit.spice"
+    netlist.write_text(stand_in("late_rise"))
+    code = skew_bit.main(["--netlist", str(netlist), "--corner", "xx_025C_1v80",
+                          "--work", str(tmp_path / "run")])
+    said = capsys.readouterr().err.strip().splitlines()
+    assert code == 2 and len(said) == 1 and "xx_025C_1v80" in said[0]
+    assert not (tmp_path / "run").exists()
+
+
+def test_missing_netlist_exits_2(tmp_path, capsys):
+    code = skew_bit.main(["--netlist", str(tmp_path / "none.spice"), "--corner", "tt_025C_1v80",
+                          "--work", str(tmp_path / "run")])
+    assert code == 2 and "none.spice" in capsys.readouterr().err
