@@ -15,7 +15,8 @@ holds the cases of the second review, found by reading the plan and not simulate
 author. Section 4 holds the review of the plan as changed in the first landing. A step is a step
 of the order of work in the architecture, section 12. Section 5 holds the review of the plan's
 changed sections, numbered as in that review. Section 6 holds the review of the changes that the
-characteriser made to the plan. A figure names the run that made it.
+characteriser made to the plan, and section 7 the review of the plan's third changes. A figure
+names the run that made it.
 
 2. First review of the plan
 ===========================
@@ -398,3 +399,70 @@ part, and one was not, as the table gives.
      - ``signoff run``, arcs: every energy item passes within its bound at the three corners.
        test_lib.py, ``test_rmerge4_cycle_energy``: one cycle by the Liberty's entries,
        115 fJ at 6 fF, against a plain transient, 118.6 fJ.
+
+7. Review of the plan's third changes
+=====================================
+
+After the third landing the plan changed in its template, cells, block, budgets and order of work:
+the WL to WLB skew of rf_bit_wl_1, rf_wlbuf_N against buf_N, the release sense of RBL, and the
+write port timed with hold at ff_n40C_1v95. One reviewer with no part in them read the
+requirements and the plan and worked cases from the tools' source and from ngspice and Magic runs
+of its own. It reported five faults, each accepted, and the table gives their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - With we a clock of the block's SDC, CTS treats each wordline net, with its dont_touch WL
+       pins, as a gated clock and must disconnect those pins to build a tree, which stops the
+       cts stage as it would for pchb. A clock buffer between rf_wlbuf_4 and the bits would also
+       add skew on WL.
+     - high
+     - block/pre_cts.tcl keeps the clock tree off we, beside pchb and evalb.
+     - ``furrow block`` with we as the write clock: in the run of the committed block report
+       the CTS log skips we, pchb and evalb (CTS-0042) and finds no clock net to buffer.
+   * - 24
+     - A hold of D measured with WLB 0.2 ns late fails sign-off's arcs check, which measures with
+       WL and WLB in step, where the cell is undisturbed down to -0.082 ns. The only way round is
+       the library-wide differs key, which would stop every hold check.
+     - medium
+     - rf_bit_wl_1 makes its own WLB from WL, so its pins are D, WL and Q, and the lag of WLB
+       lies inside the extracted netlist that the Liberty and sign-off simulate. The topology
+       table records the three designs run on the schematic.
+     - ``signoff run``, arcs: the setup and hold items of rf_bit_wl_1 pass at four corners.
+       The rows skew_bit_rise and skew_bit_fall record the bench's hold at every corner, and
+       test_skew_bit.py, ``test_zero_skew_matches_liberty``, holds the bench within 0.03 ns of
+       the Liberty's hold at tt_025C_1v80 for both data edges, which stand 0.17 ns apart.
+   * - 25
+     - A fourth Liberty corner at the plan's old rate puts .ci/run at about 78 minutes on 2 cores.
+       Sign-off's extra runs are in no budget line, and a sweep file that includes the library's
+       configuration would define ff_n40C_1v95 twice.
+     - medium
+     - The budgets were rebuilt from measured times, with 35 minutes for thirteen cells at four
+       corners, and ff_n40C_1v95 leaves the sweep's added corners.
+     - .ci/run under ``taskset -c 0,1`` in every closing note. In the landing of the timed write
+       port, ``furrow lib`` took 8.1 core-minutes for twenty jobs in .ci/run on 8 cores, and
+       .ci/run took 10 min 11 s under ``taskset -c 0,1``, with ``furrow lib`` at 217 s and
+       sign-off at 143 s, against 35, 12 and 12 minutes in the budget for thirteen cells.
+   * - 26
+     - rf_pchg_keep_4, drawn early for evaluate_bitline, either fails sign-off's routed check
+       until the block uses it, or enters the block as a second drive before the sequential
+       cells.
+     - medium
+     - rf_pchg_keep_4 and evaluate_bitline move to step 9 with the other drives.
+     - signoff/pending keeps evaluate_bitline and brief:cell:rf_pchg_keep_4 until step 9.
+   * - 27
+     - "rf_wlbuf_N no slower than buf_N" read against the kit's Liberty lets a cell 12 to 20%
+       slower pass, since the kit's extracted buf_4 runs at 0.83 to 0.89 of its own Liberty at
+       ss_n40C_1v60, and the kit has no buf_4 table at ff_125C_1v95.
+     - medium
+     - Both cells are extracted by ``signoff extract`` and run in one ngspice deck per corner,
+       with the same ramp and loads.
+     - Not built yet. The comparison bench is part of the next repair of step 5, and
+       brief:compare:buf_4 stays in signoff/pending until it runs.
