@@ -146,12 +146,14 @@ its method.
 `furrow block` routes the register file of section 7 and its comparison file,
 runs the testbench on each routed netlist and writes the report. It exits 1
 when a stage fails, when rf8x4 lacks a library cell or leaves a routing
-violation, when a read returns a wrong bit, when a pin of rf_rmerge4_1 is unconstrained
-or a check at it has negative slack at ss_n40C_1v60, or when a report cannot
-be read, and 2 on a bad option or a missing tool, file, Liberty or $FLOW_HOME. Each flow stage
-prints a line when it starts and its wall time when it ends, and a failed stage
-names its log. `furrow block --count ODB` only counts the masters of a routed
-database and exits 1 when a library cell is missing from it.
+violation, when a read returns a wrong bit, when a pin of rf_rmerge4_1 or D of
+rf_bit_wl_1 is unconstrained, when a setup check at one has negative slack at
+ss_n40C_1v60 or a hold check at ff_n40C_1v95, or when a report cannot be read,
+and 2 on a bad option or a missing tool, file, Liberty or $FLOW_HOME. Each
+flow stage prints a line when it starts and its wall time when it ends, and a
+failed stage names its log. `furrow block --count ODB` only counts the masters
+of a routed database and exits 1 when a library cell is missing from it, and
+`furrow block --timing-only` times the rf8x4 already routed in build/block.
 
 ## 5. Views
 
