@@ -5,11 +5,13 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from furrow.lib import spice  # noqa: E402
 
 NS = 1e-9
 CELL = "rf_bit_wl_1"
@@ -27,8 +29,6 @@ FINE_STEP_NS = 0.0025
 WRITE_NS = 2.0
 SETTLE_NS = 3.0
 TIMEOUT = 600
-STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
-OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 VALUE = re.compile(r"^\s*(end_\d+)\s*=\s*(\S+)\s*$")
 
 
@@ -78,7 +78,7 @@ def deck(header, netlist, vdd, cases, gaps):
     edge = WRITE_NS * NS
     ramp = RAMP_NS * NS
     stop = edge + max(gaps[-1] for gaps in gaps.values()) * NS + ramp + SETTLE_NS * NS
-    lines = ["* skew_bit: copies of rf_bit_wl_1, D moving after WL falls", header, OPTIONS,
+    lines = ["* skew_bit: copies of rf_bit_wl_1, D moving after WL falls", header, spice.OPTIONS,
              netlist, "Vpwr vpwr 0 {:.4g}".format(vdd), "Vgnd vgnd 0 0",
              f"Vwl wl 0 pwl(0 {vdd} {edge - ramp / 2:.6e} {vdd} {edge + ramp / 2:.6e} 0)"]
     index = {}
@@ -111,21 +111,10 @@ def deck(header, netlist, vdd, cases, gaps):
 def run(text, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "skew_bit.sp").write_text(text)
-    (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     try:
-        done = subprocess.run(["ngspice", "-b", "skew_bit.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL, env=environment)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {TIMEOUT} s")
-    said = done.stdout + done.stderr
-    (folder / "skew_bit.log").write_text(said)
-    error = re.search(r"^\s*Error.*(?:\n.*)?", said, re.M)
-    if done.returncode != 0 or error:
-        raise BenchError(f"ngspice failed: {' '.join(error.group(0).split()) if error else 'no output'}")
-    return said
+        return spice.run_batch(folder, "skew_bit.sp", TIMEOUT)
+    except spice.SpiceError as error:
+        raise BenchError(str(error))
 
 
 def values(said, count):
@@ -188,8 +177,6 @@ def lines(results, own):
 
 
 def kit_header(corner):
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-    from furrow.lib import spice
     try:
         found = spice.corner(corner)
         return (f"{spice.models(found.process)}\n.temp {found.temp:g}", found.vdd)

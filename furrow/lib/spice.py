@@ -4,6 +4,7 @@
 
 import os
 import re
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -94,3 +95,25 @@ def figures(text, wanted=()):
         raise SpiceError(f"ngspice gave no value for {', '.join(missing[:3])}"
                          f"{' and more' if len(missing) > 3 else ''}{hint}")
     return found
+
+
+def run_batch(folder, deck, timeout):
+    """ngspice's output of one batch run of a deck in folder, with sign-off's
+    start-up lines and one thread; SpiceError when it fails."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, stdin=subprocess.DEVNULL, env=environment)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran past {timeout} s on {deck}")
+    said = done.stdout + done.stderr
+    (folder / f"{Path(deck).stem}.log").write_text(said)
+    error = re.search(r"^\s*Error.*(?:\n.*)?", said, re.M)
+    if done.returncode != 0 or error:
+        raise SpiceError(f"ngspice failed on {deck}: "
+                         f"{' '.join(error.group(0).split()) if error else 'no output'}")
+    return said

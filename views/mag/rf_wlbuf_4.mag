@@ -17,7 +17,7 @@ rect 102 297 132 497
 rect 186 297 216 497
 rect 306 297 336 497
 rect 390 297 420 497
-rect 500 369 530 497
+rect 500 297 530 497
 << ndiff >>
 rect 46 47 102 64
 rect 132 47 186 85
@@ -48,15 +48,17 @@ rect 46 297 102 446
 rect 132 297 186 357
 rect 216 297 306 446
 rect 336 297 390 357
-rect 420 297 485 369
+rect 420 297 500 446
+rect 530 297 632 357
 rect 132 357 142 391
 rect 176 357 186 391
 rect 336 357 346 391
 rect 380 357 390 391
-rect 420 369 500 446
-rect 530 369 632 425
+rect 530 357 586 391
+rect 620 357 632 391
 rect 132 391 186 425
 rect 336 391 390 425
+rect 530 391 632 425
 rect 132 425 142 459
 rect 176 425 186 459
 rect 336 425 346 459
@@ -85,6 +87,7 @@ rect 586 85 620 119
 << pdiffc >>
 rect 142 357 176 391
 rect 346 357 380 391
+rect 586 357 620 391
 rect 142 425 176 459
 rect 346 425 380 459
 rect 586 425 620 459
@@ -117,7 +120,7 @@ rect 102 265 132 297
 rect 186 265 216 297
 rect 306 265 336 297
 rect 390 265 420 297
-rect 500 265 530 369
+rect 500 265 530 297
 rect 102 497 132 523
 rect 186 497 216 523
 rect 306 497 336 523
@@ -172,10 +175,10 @@ rect 312 323 380 357
 rect 552 323 620 357
 rect 121 357 142 391
 rect 176 357 346 391
-rect 414 357 620 391
+rect 414 357 586 391
 rect 142 391 176 425
 rect 346 391 380 425
-rect 552 391 620 425
+rect 586 391 620 425
 rect 58 430 92 446
 rect 244 430 278 446
 rect 443 430 477 446

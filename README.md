@@ -51,6 +51,25 @@ rows skew_bit_rise and skew_bit_fall record them at every corner.
 | rising D  | -0.118       | -0.083       | -0.048       | -0.065       |
 | falling D | -0.340       | -0.260       | -0.208       | -0.230       |
 
+rf_wlbuf_4 has the devices of sky130_fd_sc_hd__buf_4, with a 1.0 um input
+pfet where the earlier drawing had 0.64 um, but its column layout takes 8
+sites against the kit cell's 6. benches/compare_wlbuf.py extracts both cells
+with `signoff extract` and runs them in one ngspice deck per corner, on the
+same 0.1 ns ramp into 10, 30 and 60 fF. The table below gives the ratio of
+rf_wlbuf_4's delay to buf_4's at 30 fF in the landing of the RBL release
+repair, beside the earlier drawing's. The rise stays within 1.052 at every
+load, and the fall is the worse arc at every corner.
+
+| arc, 30 fF                  | ss_n40C_1v60 | tt_025C_1v80 | ff_125C_1v95 |
+|-----------------------------|--------------|--------------|--------------|
+| A falling to X falling      | 1.071        | 1.056        | 1.051        |
+| the same, 0.64 um input pfet | 1.554       | 1.390        | 1.225        |
+| A rising to X rising        | 1.037        | 1.038        | 1.033        |
+
+The worst ratio, 1.074 at 10 fF and ss_n40C_1v60, is a listed miss: the cell
+is still larger and slightly slower than buf_4, so a block would place the
+kit's buffer.
+
 rf_rmerge4_1 is drawn at fixed places in its recipe. Its nineteen devices
 stand in thirteen gate columns, the pull-downs share diffusion with each other
 and with the keeper's inverter, and the precharge and keeper pfets stand over
