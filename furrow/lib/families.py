@@ -324,7 +324,7 @@ class ReadPulldown(Family):
             arcs.append(Arc("RBL", pin.upper(), "three_state_enable", "positive_unate", tables))
         for pin, other in (("a", "rwl"), ("rwl", "a")):
             tables = yield from self.release(f"d{pin}", pin, other)
-            arcs.append(Arc("RBL", pin.upper(), "three_state_disable", "positive_unate", tables,
+            arcs.append(Arc("RBL", pin.upper(), "three_state_disable", "negative_unate", tables,
                             note=f"RBL rising through rf_pchg_keep_2 with {self.words} rf_rdpd_1 and "
                                  f"{self.wiring * 1e15:g} fF"))
         pins = []
