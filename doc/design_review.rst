@@ -384,8 +384,8 @@ part, and one was not, as the table gives.
      - The release is now RBL's rise through rf_pchg_keep_2 already precharging a bitline of
        sixteen rf_rdpd_1 and 4 fF: the input at 50% falling to RBL at 50% rising, and its slew.
        STA takes that slew into the BL to Y arc.
-     - test_lib.py, ``test_release_plain``: the RWL entry at 0.15 ns against a plain transient
-       of the extracted cells within 5%, at tt_025C_1v80.
+     - test_rbl_release.py, ``test_release_against_plain``: the A and RWL entries at 0.15 ns
+       against a plain transient of the extracted cells within 5%, at tt_025C_1v80.
    * - 22
      - The Liberty had no internal power, so a power report would miss most of a read: the
        reviewer measured 120 fJ from VPWR in one cycle of rf_rmerge4_1 at tt_025C_1v80, of which

@@ -353,20 +353,6 @@ def test_precharge_and_release_against_bench(extracted, tmp_path):
     assert 0.9 * low < found["release_ns"] < 1.1 * high
 
 
-def test_release_plain(extracted, tmp_path):
-    """The RWL release of rf_rdpd_1 at 0.15 ns, RBL rising through
-    rf_pchg_keep_2 with sixteen rf_rdpd_1 and 4 fF, against a plain
-    transient of the extracted cells, at tt_025C_1v80."""
-    typical = decks.corner("tt_025C_1v80")
-    cells = extracted["rf_rdpd_1"] + extracted["rf_pchg_keep_2"]
-    found = decks.run(CASES / "lib_release_plain.sp", cells, typical["vdd"], typical["temp"], tmp_path,
-                      process=typical["process"])
-    table = timing(cell_of("tt_025C_1v80", "rf_rdpd_1"), "RBL", "RWL", "three_state_disable").get_group("cell_rise")
-    slews, values = table.get_array("index_1")[0], table.get_array("values")[0]
-    assert slews[2] == pytest.approx(0.15)
-    assert values[2] * NS == pytest.approx(found["delay"], rel=0.05)
-
-
 def test_bitline_bound():
     """BL's max_capacitance is the bitline its PCHB entries were measured on:
     sixteen RBL pins of rf_rdpd_1 and 4 fF, by hand from the same corner's
