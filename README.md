@@ -221,6 +221,9 @@ lists.
 | rf_rdpd_1      | RBL inout, function "0", three_state "!(A & RWL)"; enable and release arcs from A and RWL |
 | rf_pchg_keep_2 | BL inout with no function and a max_capacitance; Y = !BL; a falling arc from PCHB to Y; min_pulse_width_low on PCHB |
 
+rf_rdpd_1 releases RBL when A or RWL falls, so its release arcs from A and
+RWL are negative_unate with cell_rise, as in sky130_fd_sc_hd__einvp_1.
+
 Some entries are measured in a way of their own, as below.
 
 | entry                                   | measured as                                                        |
