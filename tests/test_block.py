@@ -124,6 +124,14 @@ def test_router_log():
     assert notes == []
 
 
+# Cut from the log of a 32x32 run, whose router went on past its
+# optimization iterations to guides tiles and a last stubborn tiles one.
+def test_router_log_with_a_stubborn_tiles_iteration():
+    iterations, _ = measure.router_log(CASES / "route_stubborn.txt", ["u_rd"])
+    assert iterations == [("0th", 212), ("1st", 188), ("2nd", 131), ("3rd", 97), ("4th", 64),
+                          ("5th", 22), ("6th", 5), ("7th", 0)]
+
+
 def test_router_log_keeps_warnings_on_named_instances(tmp_path):
     text = (FIXTURES / "route_rf8x4.txt").read_text()
     text += "[WARNING DRT-0073] No access point for u_rd2_1/A.\n"

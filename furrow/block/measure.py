@@ -17,7 +17,7 @@ TIMEOUT = 300
 
 MASTER = re.compile(r"master (\S+) (\d+) (\d+\.\d+) (\d+\.\d+)")
 BOX = re.compile(r"(core|die) (-?\d+\.\d+) (-?\d+\.\d+) (-?\d+\.\d+) (-?\d+\.\d+)")
-ITERATION = re.compile(r"\[INFO DRT-0195\] Start (\S+) (?:optimization|guides tiles) iteration\.")
+ITERATION = re.compile(r"\[INFO DRT-0195\] Start (\S+) (?:optimization|guides tiles|stubborn tiles) iteration\.")
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 DRT_WARNING = re.compile(r"\[(?:WARNING|ERROR) DRT-\d+\]")
 
