@@ -52,7 +52,7 @@ def library(arguments):
     try:
         magic.find()
         out = views.writable(arguments.out)
-        gds = views.writable(arguments.gds)
+        gds = views.writable(arguments.gds, "--gds")
     except (views.BadInput, magic.MagicError) as error:
         say(f"furrow views: {error}")
         return BAD_INPUT

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -25,6 +26,17 @@ COLUMNS = ["name", "model", "d", "g", "s", "b", "w", "l", "nf", "role"]
 # widest finger that the row template fits, um
 FINGER_MAX = {"n": 0.65, "p": 1.0}
 GRID = 0.005
+
+# Widest cell that a drive may make, um: three times sky130_fd_sc_hd's widest
+# (sdfbbn_2, 16.56 um). A wider drive is refused before it is drawn, since
+# drawing costs time and memory with the fingers, and a huge drive would
+# exhaust memory.
+WIDTH_MAX = 50.0
+
+# Least pitch of one finger along the row, um: a 0.15 um gate and the 0.27 um
+# of a contact shared with the next gate. Fingers times this is a lower bound
+# of a row's width.
+FINGER_PITCH = 0.42
 
 
 class TableError(Exception):
@@ -224,10 +236,36 @@ def parse_drive(text):
     return drive
 
 
+def fingers_at(device, how, drive):
+    """Fingers of one device at a drive, without drawing or copying it."""
+    if how in ("fingers", "copies"):
+        return device.nf * drive
+    if how == "width":
+        return device.nf * max(1, math.ceil(device.w * drive / FINGER_MAX[device.polarity] - 1e-9))
+    return device.nf
+
+
+def least_width(table, drive):
+    """A lower bound of the cell's width at a drive, um: its fuller row's
+    fingers at the least finger pitch."""
+    rows = {"n": 0, "p": 0}
+    for device in table.devices:
+        rows[device.polarity] += fingers_at(device, table.scale[device.role], drive)
+    return max(rows.values()) * FINGER_PITCH
+
+
 def at_drive(table, drive):
-    """The table for one drive: each role scaled as its [scale] entry says."""
+    """The table for one drive: each role scaled as its [scale] entry says.
+
+    A drive whose cell would be wider than WIDTH_MAX is refused before any
+    device is scaled."""
     if drive < 1:
         raise TableError(f"drive {drive} is not 1 or more")
+    width = least_width(table, drive)
+    if width > WIDTH_MAX:
+        shown = f"{width:.1f}" if width < 1e6 else f"{width:.1e}"
+        raise TableError(f"drive {drive} of {table.family} would be at least {shown} um wide, "
+                         f"over the {WIDTH_MAX:.0f} um that furrow draws")
     scaled = []
     copied = {}
     for device in table.devices:
@@ -271,8 +309,14 @@ def tables_folder():
     return Path(os.environ.get("FURROW_CELLS", Path(__file__).resolve().parent.parent / "cells"))
 
 
+# a family or cell name: a bare name, never a path
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
 def family_of(name):
     """The table behind a family or a cell name: rf_rmerge4 or rf_rmerge4_2."""
+    if not NAME.fullmatch(name):
+        raise TableError(f"family {name!r} is not a bare name of a table in cells/, such as rf_rdpd")
     folder = tables_folder()
     candidate = folder / f"{name}.toml"
     if candidate.exists():

@@ -73,16 +73,18 @@ def make(sized):
     return Views(sized.cell, texts, gds)
 
 
-def writable(folder):
-    """Create folder if needed, or BadInput naming it."""
+def writable(folder, option="--out"):
+    """Create folder if needed, or BadInput naming the option and the folder."""
     folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise BadInput(f"{option} {folder} is a file, not a folder")
     try:
         folder.mkdir(parents=True, exist_ok=True)
         probe = folder / f".furrow-probe-{os.getpid()}"
         probe.write_bytes(b"")
         probe.unlink()
     except OSError as error:
-        raise BadInput(f"--out {folder} cannot be written ({error.strerror or error})")
+        raise BadInput(f"{option} {folder} cannot be written ({error.strerror or error})")
     return folder
 
 

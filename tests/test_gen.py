@@ -9,9 +9,10 @@ import shutil
 import pytest
 
 from furrow import table
+from furrow.views import CELLS
 from furrow.recipes import layout
 
-from conftest import CASES
+from conftest import CASES, ROOT
 
 VIEWS = ("mag", "cdl", "v", "lef")
 
@@ -85,6 +86,45 @@ def test_bad_request(furrow, tmp_path, family, drive, named):
     assert not out.exists() or not any(out.iterdir())
 
 
+@pytest.mark.parametrize("family", ["../cells/rf_rdpd", "cells/rf_rdpd", "rf_rdpd.toml",
+                                    str(ROOT / "cells" / "rf_rdpd"), "~/rf_rdpd", "."])
+def test_family_given_as_a_path(furrow, tmp_path, family):
+    out = tmp_path / "out"
+    done = furrow("gen", family, "--drive", "1", "--out", out)
+    assert done.returncode == 2
+    assert done.stderr.strip() == f"furrow gen: family {family!r} is not a bare name of a table in cells/, such as rf_rdpd"
+    assert not out.exists() or not any(out.iterdir())
+
+
+# A drive too wide to draw is refused at once, before the table is scaled:
+# 10**20 once took 23.5 GB before it was killed.
+@pytest.mark.parametrize("family, drive", [
+    ("rf_wlbuf", "100000000000000000000"),
+    ("rf_rdpd", "100000000000000000000"),
+    ("rf_wlbuf", "119"),
+    ("rf_rmerge4", "16"),
+])
+def test_drive_wider_than_the_largest_cell(furrow, tmp_path, family, drive):
+    out = tmp_path / "out"
+    done = furrow("gen", family, "--drive", drive, "--out", out)
+    assert done.returncode == 2
+    assert len(done.stderr.splitlines()) == 1
+    assert f"drive {drive} of {family}" in done.stderr and "50 um" in done.stderr
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_least_width_bounds_the_drawn_cells():
+    """The estimate stays under every library cell's width, so it refuses no
+    cell that fits, and reaches WIDTH_MAX just past rf_wlbuf's drive 118."""
+    for family, drive in CELLS:
+        found, _ = table.family_of(family)
+        lef = (ROOT / "views" / "lef" / f"{family}_{drive}.lef").read_text()
+        width = float(re.search(r"SIZE (\S+) BY", lef).group(1))
+        assert table.least_width(found, drive) <= width
+    wlbuf, _ = table.family_of("rf_wlbuf")
+    assert table.least_width(wlbuf, 118) <= table.WIDTH_MAX < table.least_width(wlbuf, 119)
+
+
 def test_out_under_a_file(furrow, tmp_path):
     blocker = tmp_path / "blocker"
     blocker.write_text("")
@@ -125,3 +165,13 @@ def test_case_tables_leave_nothing(furrow, tmp_path, family, code, words):
 def test_rmerge4_in_sixteen_sites():
     found, _ = table.family_of("rf_rmerge4")
     assert layout(table.at_drive(found, 1)).width <= 16 * SITE
+
+
+def test_views_gds_a_file(furrow, tmp_path):
+    blocker = tmp_path / "gds"
+    blocker.write_text("kept")
+    done = furrow("views", "--out", tmp_path / "views", "--gds", blocker)
+    assert done.returncode == 2
+    assert done.stderr.strip() == f"furrow views: --gds {blocker} is a file, not a folder"
+    assert blocker.read_text() == "kept"
+    assert not any((tmp_path / "views").iterdir())
