@@ -256,6 +256,18 @@ def test_bad_options_exit_2_on_one_line(furrow, arguments):
     assert len(done.stderr.strip().splitlines()) == 1
 
 
+@pytest.mark.parametrize("under", [False, True], ids=["file", "under a file"])
+def test_out_a_file_exits_2_on_one_line(furrow, tmp_path, under):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("kept")
+    out = blocker / "out" if under else blocker
+    done = furrow("block", "--out", out)
+    assert done.returncode == 2
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert done.stderr.startswith(f"furrow block: --out {out} ")
+    assert blocker.read_text() == "kept"
+
+
 def test_no_flow_home_exits_2(furrow):
     environment = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
     done = furrow("block", env=environment)

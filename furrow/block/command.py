@@ -7,7 +7,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from .. import magic
+from .. import magic, views
 from . import flow, measure, report, sim
 
 BUILT = 0
@@ -193,6 +193,7 @@ def run(arguments, say):
         return timing_only(Path(arguments.out).resolve(), Path(arguments.views).resolve(), say)
 
     try:
+        out = views.writable(Path(arguments.out).resolve())
         home = flow.flow_home()
         flow.tools()
         magic.find()
@@ -201,9 +202,7 @@ def run(arguments, say):
         sim.furrow_models(views_folder)
         liberty = flow.furrow_liberty(views_folder, flow.FLOW_CORNER)
         liberties = check_liberties(views_folder)
-        out = Path(arguments.out).resolve()
-        out.mkdir(parents=True, exist_ok=True)
-    except (flow.BadInput, magic.MagicError, OSError) as error:
+    except (flow.BadInput, views.BadInput, magic.MagicError, OSError) as error:
         say(f"furrow block: {error}")
         return BAD_INPUT
 
