@@ -140,7 +140,8 @@ def parser():
     timing.add_argument("-j", "--jobs", type=whole, default=len(os.sched_getaffinity(0)),
                         help="(cell, corner) jobs at once, one ngspice process each; "
                              "the cores this process may run on unless given")
-    timing.add_argument("--out", default="lib", help="folder for CORNER/furrow_CORNER.lib")
+    timing.add_argument("--out", help="folder for CORNER/furrow_CORNER.lib; lib unless given, "
+                                      "and needed with --cell")
     timing.add_argument("--work", default="build/lib", help="run folders and extracted netlists")
     timing.add_argument("--views", default="views", help="folder of the library's views")
     timing.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")

@@ -2,6 +2,8 @@
 # test_lib.py: the characteriser and its Liberty
 # ----------------------------------------------------------------------------
 
+import os
+import shutil
 import subprocess
 import sys
 
@@ -11,6 +13,7 @@ from liberty.parser import parse_liberty
 import decks
 from conftest import CASES, ROOT
 from furrow.lib import bench, families, liberty, spice
+from furrow.lib import command
 from furrow.lib.command import cpu_seconds
 from furrow.lib.model import Arc, Cell, Pin, Table
 
@@ -105,6 +108,134 @@ def test_command_nokit(furrow):
 def test_command_unknown_cell(furrow):
     done = furrow("lib", "--corners", "tt_025C_1v80", "--cell", "rf_rmerge4_9", "--out", "build/lib_cell")
     assert done.returncode == 2 and "rf_rmerge4_9" in done.stderr
+
+
+def digest(folder):
+    """Each file under folder with its bytes, to show a run changed none."""
+    return {path: path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def one_line(done, *words):
+    lines = done.stderr.strip().splitlines()
+    assert done.returncode == 2, done.stderr
+    assert len(lines) == 1, done.stderr
+    assert lines[0].startswith("furrow lib: ")
+    for word in words:
+        assert str(word) in lines[0]
+
+
+@pytest.mark.parametrize("out", [[], ["--out", "lib"], ["--out", LIB]], ids=["default", "lib", "whole lib"])
+def test_command_cell_needs_its_own_out(furrow, out):
+    """A run of one cell never replaces the committed library of its corner."""
+    before = digest(LIB)
+    done = furrow("lib", "--cell", "rf_wlbuf_4", "--corners", "tt_025C_1v80", *out)
+    one_line(done, "--cell", "--out")
+    assert digest(LIB) == before
+
+
+def test_command_out_a_file(furrow, tmp_path):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("kept")
+    done = furrow("lib", "--corners", "tt_025C_1v80", "--out", blocker, "--work", tmp_path / "work")
+    one_line(done, f"--out {blocker} is a file")
+    assert blocker.read_text() == "kept"
+    assert not (tmp_path / "work").exists()
+
+
+def test_command_out_not_creatable(furrow, tmp_path):
+    done = furrow("lib", "--corners", "tt_025C_1v80", "--out", "/proc/x", "--work", tmp_path / "work")
+    one_line(done, "--out /proc/x cannot be written")
+
+
+def test_command_work_a_file(furrow, tmp_path):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("kept")
+    done = furrow("lib", "--corners", "tt_025C_1v80", "--out", tmp_path / "out", "--work", blocker)
+    one_line(done, f"--work {blocker} is a file")
+    assert blocker.read_text() == "kept"
+
+
+def test_command_corner_twice(furrow, tmp_path):
+    done = furrow("lib", "--corners", "tt_025C_1v80,ss_n40C_1v60,tt_025C_1v80", "--out", tmp_path)
+    one_line(done, "tt_025C_1v80 is given twice")
+
+
+def test_command_corner_out_of_range(furrow, tmp_path):
+    done = furrow("lib", "--corners", "tt_999C_9v99", "--out", tmp_path)
+    one_line(done, "tt_999C_9v99", "999 C")
+
+
+@pytest.mark.parametrize("name", ["tt_n56C_1v80", "tt_151C_1v80", "tt_025C_1v19", "tt_025C_2v01"])
+def test_corner_just_outside_the_range(name):
+    with pytest.raises(spice.BadCorner, match=name):
+        spice.corner(name)
+
+
+@pytest.mark.parametrize("name", ["tt_n55C_1v80", "tt_150C_1v80", "ss_025C_1v20", "ff_025C_2v00"])
+def test_corner_just_inside_the_range(name):
+    assert [corner.name for corner in command.corners(name, "sky130A")] == [name]
+
+
+def test_corner_of_a_process_the_kit_lacks(tmp_path, monkeypatch):
+    combined = tmp_path / "kit" / "libs.tech" / "combined" / "sky130.lib.spice"
+    combined.parent.mkdir(parents=True)
+    combined.write_text(".lib tt\n.endl tt\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert command.corners("tt_025C_1v80", "kit")[0].process == "tt"
+    with pytest.raises(command.BadInput, match="no model section sf"):
+        command.corners("tt_025C_1v80,sf_025C_1v80", "kit")
+
+
+def copy_views(folder, cells=("rf_wlbuf_4",)):
+    for cell in cells:
+        for kind in ("mag", "cdl", "lef", "verilog"):
+            ext = "v" if kind == "verilog" else kind
+            (folder / kind).mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(ROOT / "views" / kind / f"{cell}.{ext}", folder / kind / f"{cell}.{ext}")
+    return folder
+
+
+@pytest.mark.parametrize("size", ["3.68x BY 2.720", "3.680 BY nan", "-3.680 BY 2.720"])
+def test_command_lef_size_not_a_number(furrow, tmp_path, size):
+    views = copy_views(tmp_path / "views")
+    lef = views / "lef" / "rf_wlbuf_4.lef"
+    lef.write_text(lef.read_text().replace("SIZE 3.680 BY 2.720", f"SIZE {size}"))
+    done = furrow("lib", "--cell", "rf_wlbuf_4", "--corners", "tt_025C_1v80", "--views", views,
+                  "--out", tmp_path / "out", "--work", tmp_path / "work")
+    one_line(done, lef, f"SIZE {size}")
+
+
+def test_command_views_missing(furrow, tmp_path):
+    views = copy_views(tmp_path / "views")
+    (views / "cdl" / "rf_wlbuf_4.cdl").unlink()
+    done = furrow("lib", "--cell", "rf_wlbuf_4", "--corners", "tt_025C_1v80", "--views", views,
+                  "--out", tmp_path / "out", "--work", tmp_path / "work")
+    one_line(done, views / "cdl" / "rf_wlbuf_4.cdl")
+    assert not (tmp_path / "work" / "extracted").exists()
+
+
+def test_command_from_another_folder(furrow, tmp_path):
+    """Run from outside the project, the views of --views reach the
+    extraction, and the run folders go under --work alone."""
+    built = ROOT / "build" / "lib"
+    before = sorted(built.rglob("*")) if built.exists() else None
+    views = copy_views(tmp_path / "views")
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    done = furrow("lib", "--cell", "rf_wlbuf_4", "--corners", "tt_025C_1v80", "--views", "views",
+                  "--out", "out", "--work", "work", "--jobs", "1", env=env, cwd=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "out" / "tt_025C_1v80" / "furrow_tt_025C_1v80.lib").is_file()
+    assert (tmp_path / "work" / "extracted" / "rf_wlbuf_4.spice").is_file()
+    script = (tmp_path / "work" / "extract" / "cells" / "rf_wlbuf_4" / "gds.tcl").read_text()
+    assert str(views / "mag") in script
+    assert (sorted(built.rglob("*")) if built.exists() else None) == before
+
+
+def test_command_from_another_folder_without_views(furrow, tmp_path):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    done = furrow("lib", "--cell", "rf_wlbuf_4", "--corners", "tt_025C_1v80", "--out", "out",
+                  env=env, cwd=tmp_path)
+    one_line(done, f"--views {tmp_path / 'views'} is no folder")
 
 
 # ----------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # command.py: furrow lib, every cell at every corner
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import resource
@@ -19,6 +20,7 @@ from .families import FAMILIES, CharacterisationError
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/furrow.toml"
+OUT = "lib"
 
 DONE, MISSED, BAD_INPUT = 0, 1, 2
 
@@ -28,19 +30,28 @@ class BadInput(Exception):
 
 
 def corners(text, kit):
+    """The corners of --corners, each once and each of the kit's models."""
     found = []
     for name in [name.strip() for name in text.split(",") if name.strip()]:
         try:
-            found.append(spice.corner(name))
+            corner = spice.corner(name)
         except spice.BadCorner as error:
             raise BadInput(str(error))
+        if corner in found:
+            raise BadInput(f"corner {name} is given twice in --corners")
+        found.append(corner)
     if not found:
         raise BadInput("--corners names no corner")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise BadInput("PDK_ROOT is not set")
-    if not (Path(root) / kit / "libs.tech/combined/sky130.lib.spice").exists():
+    library = Path(root) / kit / "libs.tech/combined/sky130.lib.spice"
+    if not library.exists():
         raise BadInput(f"kit {kit} has no combined models under PDK_ROOT {root}")
+    text = library.read_text()
+    for corner in found:
+        if not re.search(rf"^\.lib {corner.process}[ \t]*$", text, re.M):
+            raise BadInput(f"kit {kit} has no model section {corner.process} for corner {corner.name}")
     return found
 
 
@@ -48,16 +59,22 @@ def area(lef):
     found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", Path(lef).read_text(), re.M)
     if found is None:
         raise BadInput(f"{lef} gives no SIZE")
-    return round(float(found.group(1)) * float(found.group(2)), 4)
+    try:
+        width, height = float(found.group(1)), float(found.group(2))
+    except ValueError:
+        width = height = math.nan
+    if not (width > 0 and height > 0 and math.isfinite(width * height)):
+        raise BadInput(f"{lef}: SIZE {found.group(1)} BY {found.group(2)} is not two positive numbers")
+    return round(width * height, 4)
 
 
-def extract(cells, folder, jobs):
-    """The netlists that sign-off simulates, from signoff extract."""
-    if shutil.which("signoff") is None:
-        raise BadInput("signoff is not on PATH")
-    folder = Path(folder)
-    done = subprocess.run(["signoff", "extract", CONFIG, *cells, "-j", str(jobs),
-                           "--out", str(folder / "extract"), "--to", str(folder / "extracted")],
+def extract(cells, views_folder, folder, jobs):
+    """The netlists that sign-off simulates, from signoff extract of the
+    views in views_folder. Both folders are whole paths, since the
+    extraction runs in the project's root."""
+    done = subprocess.run(["signoff", "extract", CONFIG, *cells, "-D", f"views={views_folder}",
+                           "-j", str(jobs), "--out", str(folder / "extract"),
+                           "--to", str(folder / "extracted")],
                           cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise BadInput(f"signoff extract failed: {(done.stdout + done.stderr).strip()[-300:]}")
@@ -114,25 +131,63 @@ def write(path, text):
     partial.replace(path)
 
 
+def chosen_cells(names):
+    """The library cells of --cell, or all of them."""
+    cells = [f"{family}_{drive}" for family, drive in views.CELLS]
+    if not names:
+        return cells
+    unknown = [cell for cell in names if cell not in cells]
+    if unknown:
+        raise BadInput(f"{' '.join(unknown)} is no library cell")
+    return [cell for cell in cells if cell in names]
+
+
+def out_folder(out, cells):
+    """The folder of the libraries. A run of some cells writes libraries of
+    those cells alone, so it may not replace the project's own."""
+    if cells and (out is None or Path(out).resolve() == ROOT / OUT):
+        raise BadInput(f"--cell writes a library of part of the cells, so it needs an --out "
+                       f"other than the project's {OUT}")
+    try:
+        return views.writable(Path(OUT if out is None else out).resolve(), "--out")
+    except views.BadInput as error:
+        raise BadInput(str(error))
+
+
+def work_folder(work):
+    try:
+        return views.writable(Path(work).resolve(), "--work")
+    except views.BadInput as error:
+        raise BadInput(str(error))
+
+
+def view_files(folder, cells, needed):
+    """The LEF of each cell, after checking that the extraction finds the
+    layout and schematic of each cell it extracts."""
+    if not folder.is_dir():
+        raise BadInput(f"--views {folder} is no folder")
+    wanted = [folder / "lef" / f"{cell}.lef" for cell in cells]
+    wanted += [folder / kind / f"{cell}.{kind}" for cell in needed for kind in ("mag", "cdl")]
+    missing = [str(path) for path in wanted if not path.is_file()]
+    if missing:
+        raise BadInput(f"no view {' '.join(missing)}")
+    return {cell: folder / "lef" / f"{cell}.lef" for cell in cells}
+
+
 def run(arguments, say):
+    """Every input is checked before the extraction and the jobs start."""
     try:
         chosen = corners(arguments.corners, arguments.kit)
-        cells = [f"{family}_{drive}" for family, drive in views.CELLS]
-        if arguments.cell:
-            unknown = [cell for cell in arguments.cell if cell not in cells]
-            if unknown:
-                raise BadInput(f"{' '.join(unknown)} is no library cell")
-            cells = [cell for cell in cells if cell in arguments.cell]
-        lefs = {cell: Path(arguments.views) / "lef" / f"{cell}.lef" for cell in cells}
-        missing = [str(path) for path in lefs.values() if not path.exists()]
-        if missing:
-            raise BadInput(f"no LEF {' '.join(missing)}")
-        sizes = {cell: area(path) for cell, path in lefs.items()}
-        if shutil.which("ngspice") is None:
-            raise BadInput("ngspice is not on PATH")
-        work = Path(arguments.work)
+        cells = chosen_cells(arguments.cell)
+        out = out_folder(arguments.out, arguments.cell)
+        work = work_folder(arguments.work)
         needed = sorted({name for cell in cells for name in [cell, *BESIDE.get(family_of(cell), [])]})
-        extracted = extract(needed, work, arguments.jobs)
+        lefs = view_files(Path(arguments.views).resolve(), cells, needed)
+        sizes = {cell: area(path) for cell, path in lefs.items()}
+        for tool in ("ngspice", "signoff"):
+            if shutil.which(tool) is None:
+                raise BadInput(f"{tool} is not on PATH")
+        extracted = extract(needed, Path(arguments.views).resolve(), work, arguments.jobs)
     except BadInput as error:
         say(f"furrow lib: {error}")
         return BAD_INPUT
@@ -162,7 +217,7 @@ def run(arguments, say):
     for corner in chosen:
         measured = [results[cell, corner.name] for cell in cells]
         text = liberty.library(f"furrow_{corner.name}", corner, measured, f"furrow lib --corners {names}")
-        path = Path(arguments.out) / corner.name / f"furrow_{corner.name}.lib"
+        path = out / corner.name / f"furrow_{corner.name}.lib"
         write(path, text)
         print(f"furrow lib: {path} written")
     return DONE

@@ -16,6 +16,14 @@ STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbe
 # the arcs' accuracy, as sign-off simulates them
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
+# The temperatures and supplies a corner may name. They take in every
+# sky130_fd_sc_hd Liberty corner of the kit (-40 to 100 C, 1.28 to 1.95 V) and
+# the specification's 125 C, and stop at the -55 to 150 C of the widest
+# temperature grades and at 2.00 V, just over the 1.95 V that the 1.8 V
+# devices are rated for; outside them the models are not meant to be used.
+TEMP_MIN, TEMP_MAX = -55.0, 150.0
+VDD_MIN, VDD_MAX = 1.20, 2.00
+
 CORNER = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d{2,3})C_(\d)v(\d{2})$")
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 
@@ -43,8 +51,15 @@ def corner(name):
         raise BadCorner(f"corner {name!r} is not PROCESS_TEMPC_VOLTS with a process of "
                         f"{' '.join(PROCESSES)}, as in tt_025C_1v80")
     process, minus, degrees, volts, hundredths = found.groups()
-    temp = -int(degrees) if minus else int(degrees)
-    return Corner(name, process, float(temp), int(volts) + int(hundredths) / 100)
+    temp = float(-int(degrees) if minus else int(degrees))
+    vdd = int(volts) + int(hundredths) / 100
+    if not TEMP_MIN <= temp <= TEMP_MAX:
+        raise BadCorner(f"corner {name}: {temp:g} C is outside the models' "
+                        f"{TEMP_MIN:g} to {TEMP_MAX:g} C")
+    if not VDD_MIN <= round(vdd, 2) <= VDD_MAX:
+        raise BadCorner(f"corner {name}: {vdd:.2f} V is outside the 1.8 V devices' "
+                        f"{VDD_MIN:.2f} to {VDD_MAX:.2f} V")
+    return Corner(name, process, temp, vdd)
 
 
 def models(process, kit=KIT):

@@ -134,7 +134,10 @@ The exit codes are the same for both commands.
 
 A bad input is an unknown family, a drive that is not a whole number from 1,
 a drive that the table cannot scale to, an --out folder that cannot be written,
-or Magic missing from PATH.
+or Magic missing from PATH. A family is the bare name of a table in cells/, so
+a path such as ../cells/rf_rdpd is a bad input. A drive whose cell would be
+wider than 50 um is refused before it is drawn. `furrow views` also refuses a
+--gds folder that cannot be written.
 
 `furrow lib` characterises every library cell at the corners of --corners
 (unless given, the specification's three and ff_n40C_1v95, the kit's fastest
@@ -143,13 +146,24 @@ corner. It exits 1 when a cell cannot be measured, and then writes no library,
 and 2 on an unknown corner, cell or kit, or a missing tool. Section 6 gives
 its method.
 
+`furrow lib` checks all its inputs before it extracts or simulates anything.
+A corner is PROCESS_TEMPC_VOLTS with a process of tt ss ff sf fs that the
+kit's models hold. Its temperature must lie from -55 to 150 C and its supply
+from 1.20 to 2.00 V. A corner given twice is a bad input. --cell needs an
+--out other than lib, so that a run of some cells never replaces a whole
+library. --out and --work must be folders that can be written or made. Each
+cell needs its LEF, layout and schematic under --views, and each LEF a SIZE
+of two positive numbers. The extraction reads the views of --views, so the
+command also runs from another folder.
+
 `furrow block` routes the register file of section 7 and its comparison file,
 runs the testbench on each routed netlist and writes the report. It exits 1
 when a stage fails, when rf8x4 lacks a library cell or leaves a routing
 violation, when a read returns a wrong bit, when a pin of rf_rmerge4_1 or D of
 rf_bit_wl_1 is unconstrained, when a setup check at one has negative slack at
 ss_n40C_1v60 or a hold check at ff_n40C_1v95, or when a report cannot be read,
-and 2 on a bad option or a missing tool, file, Liberty or $FLOW_HOME. Each
+and 2 on a bad option, an --out that cannot be written or a missing tool,
+file, Liberty or $FLOW_HOME. Each
 flow stage prints a line when it starts and its wall time when it ends, and a
 failed stage names its log. `furrow block --count ODB` only counts the masters
 of a routed database and exits 1 when a library cell is missing from it, and
