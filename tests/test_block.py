@@ -124,6 +124,14 @@ def test_router_log():
     assert notes == []
 
 
+# Cut from the log of a 32x32 run, whose router went on past its
+# optimization iterations to guides tiles and a last stubborn tiles one.
+def test_router_log_with_a_stubborn_tiles_iteration():
+    iterations, _ = measure.router_log(CASES / "route_stubborn.txt", ["u_rd"])
+    assert iterations == [("0th", 212), ("1st", 188), ("2nd", 131), ("3rd", 97), ("4th", 64),
+                          ("5th", 22), ("6th", 5), ("7th", 0)]
+
+
 def test_router_log_keeps_warnings_on_named_instances(tmp_path):
     text = (FIXTURES / "route_rf8x4.txt").read_text()
     text += "[WARNING DRT-0073] No access point for u_rd2_1/A.\n"
@@ -246,6 +254,18 @@ def test_bad_options_exit_2_on_one_line(furrow, arguments):
     done = furrow("block", *arguments)
     assert done.returncode == 2
     assert len(done.stderr.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("under", [False, True], ids=["file", "under a file"])
+def test_out_a_file_exits_2_on_one_line(furrow, tmp_path, under):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("kept")
+    out = blocker / "out" if under else blocker
+    done = furrow("block", "--out", out)
+    assert done.returncode == 2
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert done.stderr.startswith(f"furrow block: --out {out} ")
+    assert blocker.read_text() == "kept"
 
 
 def test_no_flow_home_exits_2(furrow):
