@@ -903,7 +903,7 @@ def test_timing_only_without_the_hold_liberty_exits_2(furrow, tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# the PCHB low time against the Liberty, by hand
+# the PCHB low time against a sum of Liberty entries
 # ----------------------------------------------------------------------------
 
 def liberty_cell(corner, cell):

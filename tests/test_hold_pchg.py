@@ -115,4 +115,4 @@ def test_hand_droop(tmp_path):
     for leak, figure in (("leak_a", "droop_rdpd1_pct"), ("noise_leak_a", "noise_droop_rdpd1_pct")):
         hand = 100 * parts[leak] / parts["conductance_s"] / hot["vdd"]
         assert 0.75 < bench[figure] / hand < 1.33, (
-            f"{figure} is {bench[figure]:.4g} % against {hand:.4g} % by hand, on {used}")
+            f"{figure} is {bench[figure]:.4g} % against {hand:.4g} % from the hand calculation, on {used}")

@@ -486,7 +486,7 @@ def test_precharge_and_release_against_bench(extracted, tmp_path):
 
 def test_bitline_bound():
     """BL's max_capacitance is the bitline its PCHB entries were measured on:
-    sixteen RBL pins of rf_rdpd_1 and 4 fF, by hand from the same corner's
+    sixteen RBL pins of rf_rdpd_1 and 4 fF, computed from the same corner's
     Liberty. A held A changes the RBL pin a little, hence the bound."""
     for corner in ("tt_025C_1v80", "ss_n40C_1v60"):
         stated = float(cell_of(corner, "rf_pchg_keep_2").get_group("pin", "BL")["max_capacitance"])

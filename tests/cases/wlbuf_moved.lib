@@ -3,7 +3,7 @@
  * ---------------------------------------------------------------------------- */
 
 /* The A to X tables of furrow_tt_025C_1v80, but cell_rise[2][2] reads
- * 0.177919 ns where furrow lib measured 0.167919 ns. */
+ * 0.179634 ns where furrow lib measured 0.169634 ns. */
 library ("furrow_moved") {
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -19,7 +19,7 @@ library ("furrow_moved") {
         area : 10.0096;
         pin ("A") {
             direction : "input";
-            capacitance : 0.00252846;
+            capacitance : 0.00288725;
         }
         pin ("X") {
             direction : "output";
@@ -33,21 +33,21 @@ library ("furrow_moved") {
                     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
                     values ( \
-                        "0.0743273, 0.0848273, 0.116234, 0.191906, 0.358953", \
-                        "0.0856283, 0.0961143, 0.127487, 0.20316, 0.369763", \
-                        "0.126243, 0.136783, 0.177919, 0.243366, 0.41036", \
-                        "0.195171, 0.209045, 0.243673, 0.319405, 0.485967", \
-                        "0.254722, 0.275283, 0.322089, 0.40246, 0.56792");
+                        "0.0761613, 0.0867073, 0.118178, 0.193917, 0.360903", \
+                        "0.0873023, 0.0978413, 0.129266, 0.204924, 0.372013", \
+                        "0.127857, 0.138439, 0.179634, 0.245042, 0.41212", \
+                        "0.197968, 0.211884, 0.246621, 0.322422, 0.489007", \
+                        "0.261099, 0.281703, 0.328548, 0.40901, 0.57452");
                 }
                 cell_fall (delay_template) {
                     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
                     values ( \
-                        "0.173188, 0.186146, 0.21702, 0.268291, 0.353043", \
-                        "0.185043, 0.197993, 0.228848, 0.2801, 0.364893", \
-                        "0.234182, 0.247108, 0.277912, 0.329129, 0.41393", \
-                        "0.394245, 0.407837, 0.439437, 0.491078, 0.576177", \
-                        "0.716343, 0.734938, 0.779013, 0.84593, 0.94168");
+                        "0.122169, 0.132629, 0.15776, 0.201579, 0.279593", \
+                        "0.134785, 0.14523, 0.170371, 0.214198, 0.292193", \
+                        "0.184915, 0.19533, 0.22038, 0.26419, 0.34225", \
+                        "0.332802, 0.345072, 0.373372, 0.419682, 0.498617", \
+                        "0.606307, 0.623671, 0.664204, 0.72562, 0.81461");
                 }
             }
         }

@@ -66,7 +66,7 @@ load, and the fall is the worse arc at every corner.
 | the same, 0.64 um input pfet | 1.554       | 1.390        | 1.225        |
 | A rising to X rising        | 1.037        | 1.038        | 1.033        |
 
-The worst ratio, 1.074 at 10 fF and ss_n40C_1v60, is a listed miss: the cell
+The worst ratio, 1.074 at 10 fF and ss_n40C_1v60, is a listed miss. The cell
 is still larger and slightly slower than buf_4, so a block would place the
 kit's buffer.
 
@@ -337,8 +337,8 @@ netlist with tests/cases/rf8x4_tb.v in Icarus Verilog. The testbench writes
 every word with its own pattern, reads each back, and does the same with all
 zeros, all ones and a checkerboard. Its write cycles follow the block SDC, with
 waddr and wdata unknown through the window of their input delays. In the run
-that wrote the committed block report (`furrow block --jobs 8`, in the landing
-of the timed write port), rf8x4 and hd8x4 both routed with no violation, and
+that wrote the committed block report (`furrow block --jobs 6`, in the landing
+of the RBL release repair), rf8x4 and hd8x4 both routed with no violation, and
 the table below is taken from it.
 
 | figure                      | rf8x4  | hd8x4  |
@@ -346,7 +346,7 @@ the table below is taken from it.
 | core area, um2              | 1317.5 | 1366.3 |
 | storage and read cells, um2 | 850.82 | 960.92 |
 | area per bit, um2           | 26.59  | 30.03  |
-| routed wire length, um      | 1752   | 1764   |
+| routed wire length, um      | 1714   | 1764   |
 
 The storage and read cells include the word drivers. The furrow bit with its
 read port takes 16.26 um2 against 26.27 um2, but the bitline keepers, the
@@ -354,9 +354,8 @@ merge cells and sixteen rf_wlbuf_4 add 10.33 um2 a bit, so the file as a whole
 saves 11% of that area and 4% of its core. The block of the 8-site
 rf_bit_wl_1, which took WLB as a pin from eight hd inverters, saved 20% and
 13%. The detailed router of the committed run ended with no violation after
-five iterations, with 28, 21, 23 and 6 violations after the first four, where
-the block of the 19-site rf_rmerge4_1 had 21, 3 and 1. The denser cells leave
-the router less room round their pins.
+four iterations, with 17, 6 and 1 violations after the first three, where the
+block of the 19-site rf_rmerge4_1 had 21, 3 and 1.
 
 The flow skips repair after global routing (SKIP_INCREMENTAL_REPAIR), because
 OpenROAD's repair_design stops with RSZ-0074 on a net whose pins are all
@@ -401,15 +400,15 @@ the committed report the figures are as below.
 
 | figure                                    | corner       | value        | pin           |
 |-------------------------------------------|--------------|--------------|---------------|
-| worst setup slack at D of rf_bit_wl_1, ns | ss_n40C_1v60 | 2.559        | u_bit1_0/D    |
-| worst hold slack at D of rf_bit_wl_1, ns  | ff_n40C_1v95 | 0.702        | u_bit5_0/D    |
-| worst hold slack at D of rf_bit_wl_1, ns  | ss_n40C_1v60 | 0.158        | u_bit5_0/D    |
-| worst setup slack at rf_rmerge4_1, ns     | ss_n40C_1v60 | 0.541        | u_merge2/E    |
-| worst hold slack at rf_rmerge4_1, ns      | ff_n40C_1v95 | 0.193        | u_merge1/E    |
-| worst clock gating setup slack, ns        | ss_n40C_1v60 | 0.797        | _33_/A        |
-| worst clock gating hold slack, ns         | ff_n40C_1v95 | 1.219        | _28_/B        |
-| PCHB low width required and slack, ns     | ss_n40C_1v60 | 0.590, 0.952 | u_merge0/PCHB |
-| PCHB to Y fall that STA used, ns          | ss_n40C_1v60 | 0.553        | u_pchg_hi2/Y  |
+| worst setup slack at D of rf_bit_wl_1, ns | ss_n40C_1v60 | 2.580        | u_bit1_0/D    |
+| worst hold slack at D of rf_bit_wl_1, ns  | ff_n40C_1v95 | 0.721        | u_bit6_0/D    |
+| worst hold slack at D of rf_bit_wl_1, ns  | ss_n40C_1v60 | 0.262        | u_bit6_0/D    |
+| worst setup slack at rf_rmerge4_1, ns     | ss_n40C_1v60 | 0.144        | u_merge3/E    |
+| worst hold slack at rf_rmerge4_1, ns      | ff_n40C_1v95 | 0.192        | u_merge0/E    |
+| worst clock gating setup slack, ns        | ss_n40C_1v60 | 0.787        | _33_/A        |
+| worst clock gating hold slack, ns         | ff_n40C_1v95 | 1.212        | _28_/B        |
+| PCHB low width required and slack, ns     | ss_n40C_1v60 | 0.590, 0.951 | u_merge2/PCHB |
+| PCHB to Y fall that STA used, ns          | ss_n40C_1v60 | 0.546        | u_pchg_lo0/Y  |
 
 Hold at D is tighter at ss_n40C_1v60 than at ff_n40C_1v95, because WL reaches
 the bits through the decoder and rf_wlbuf_4 while D comes straight from its

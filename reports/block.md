@@ -1,4 +1,4 @@
-<!-- Written by furrow block: ORFS on sky130hd, OpenROAD 26Q2, NUM_CORES 8, OR_SEED 1. -->
+<!-- Written by furrow block: ORFS on sky130hd, OpenROAD 26Q2, NUM_CORES 6, OR_SEED 1. -->
 
 # rf8x4 beside hd8x4
 
@@ -27,7 +27,7 @@ divides their area by the 32 bits.
 | storage and read cells, um2      | 850.82 | 960.92 |
 | area per bit, um2                | 26.59  | 30.03  |
 | core area per bit, um2           | 41.17  | 42.70  |
-| routed wire length, um           | 1752   | 1764   |
+| routed wire length, um           | 1714   | 1764   |
 | DRC count after detailed routing | 0      | 0      |
 | testbench reads, wrong           | 32, 0  | 32, 0  |
 
@@ -52,7 +52,7 @@ The detailed router's violation count after each iteration is given below.
 
 | block | iterations | violations after each |
 |-------|------------|-----------------------|
-| rf8x4 | 5          | 28, 21, 23, 6, 0      |
+| rf8x4 | 4          | 17, 6, 1, 0           |
 | hd8x4 | 2          | 1, 0                  |
 
 The router gave no warning on a named instance of rf8x4, pin access included.
@@ -65,19 +65,19 @@ Each ORFS stage took the wall time below, in seconds.
 
 | stage     | rf8x4 | hd8x4 |
 |-----------|-------|-------|
-| synth     | 6.1   | 4.8   |
-| floorplan | 8.7   | 9.3   |
-| place     | 12.1  | 11.5  |
-| cts       | 6.9   | 6.9   |
-| route     | 21.4  | 17.3  |
-| finish    | 12.9  | 13.3  |
+| synth     | 6.0   | 4.3   |
+| floorplan | 7.7   | 8.1   |
+| place     | 10.2  | 11.4  |
+| cts       | 5.4   | 5.5   |
+| route     | 15.5  | 15.8  |
+| finish    | 10.8  | 11.8  |
 
 ## 6. Timing of rf8x4
 
 OpenSTA 3.1.0 timed the routed netlist of this run with its parasitics for setup at
 ss_n40C_1v60 and for hold at ff_n40C_1v95, each time with the Liberty of the
 sky130_fd_sc_hd cells and of the furrow cells at that corner and with
-block/rf8x4.sdc, in 0.8 s and 0.8 s. we is high for 5.000 ns of its 10.0 ns period,
+block/rf8x4.sdc, in 0.5 s and 0.6 s. we is high for 5.000 ns of its 10.0 ns period,
 and each WL is we through the decoder and its rf_wlbuf_4, so OpenSTA checks D of
 every rf_bit_wl_1 against the fall of its WL. pchb is low for 1.500 ns of its 10.0
 ns period. The table gives the worst checks at D of rf_bit_wl_1, at the pins of
@@ -86,22 +86,22 @@ path from rf_pchg_keep_2 that sets the low time of pchb, in ns and pF.
 
 | figure                                | corner       | value | pin             |
 |---------------------------------------|--------------|-------|-----------------|
-| worst setup slack at D of rf_bit_wl_1 | ss_n40C_1v60 | 2.559 | u_bit1_0/D      |
-| worst hold slack at D of rf_bit_wl_1  | ff_n40C_1v95 | 0.702 | u_bit5_0/D      |
-| worst hold slack at D of rf_bit_wl_1  | ss_n40C_1v60 | 0.158 | u_bit5_0/D      |
-| worst setup slack at rf_rmerge4_1     | ss_n40C_1v60 | 0.541 | u_merge2/E      |
-| worst hold slack at rf_rmerge4_1      | ff_n40C_1v95 | 0.193 | u_merge1/E      |
-| worst clock gating setup slack        | ss_n40C_1v60 | 0.797 | _33_/A          |
-| worst clock gating hold slack         | ff_n40C_1v95 | 1.219 | _28_/B          |
+| worst setup slack at D of rf_bit_wl_1 | ss_n40C_1v60 | 2.580 | u_bit1_0/D      |
+| worst hold slack at D of rf_bit_wl_1  | ff_n40C_1v95 | 0.721 | u_bit6_0/D      |
+| worst hold slack at D of rf_bit_wl_1  | ss_n40C_1v60 | 0.262 | u_bit6_0/D      |
+| worst setup slack at rf_rmerge4_1     | ss_n40C_1v60 | 0.144 | u_merge3/E      |
+| worst hold slack at rf_rmerge4_1      | ff_n40C_1v95 | 0.192 | u_merge0/E      |
+| worst clock gating setup slack        | ss_n40C_1v60 | 0.787 | _33_/A          |
+| worst clock gating hold slack         | ff_n40C_1v95 | 1.212 | _28_/B          |
 | pchb low time in the SDC              |              | 1.500 | pchb            |
-| PCHB min_pulse_width_low              | ss_n40C_1v60 | 0.590 | u_merge0/PCHB   |
-| PCHB low pulse width                  | ss_n40C_1v60 | 1.542 | u_merge0/PCHB   |
-| PCHB low pulse width slack            | ss_n40C_1v60 | 0.952 | u_merge0/PCHB   |
-| rf_pchg_keep_2 PCHB transition        | ss_n40C_1v60 | 0.084 | u_pchg_hi2/PCHB |
-| rf_pchg_keep_2 Y load                 | ss_n40C_1v60 | 0.003 | u_pchg_hi2/Y    |
-| rf_pchg_keep_2 PCHB to Y fall         | ss_n40C_1v60 | 0.553 | u_pchg_hi2/Y    |
-| rf_rmerge4_1 setup to PCHB rising     | ss_n40C_1v60 | 0.448 | u_merge2/E      |
-| slack of the precharge path           | ss_n40C_1v60 | 0.541 | u_merge2/E      |
+| PCHB min_pulse_width_low              | ss_n40C_1v60 | 0.590 | u_merge2/PCHB   |
+| PCHB low pulse width                  | ss_n40C_1v60 | 1.541 | u_merge2/PCHB   |
+| PCHB low pulse width slack            | ss_n40C_1v60 | 0.951 | u_merge2/PCHB   |
+| rf_pchg_keep_2 PCHB transition        | ss_n40C_1v60 | 0.083 | u_pchg_lo0/PCHB |
+| rf_pchg_keep_2 Y load                 | ss_n40C_1v60 | 0.002 | u_pchg_lo0/Y    |
+| rf_pchg_keep_2 PCHB to Y fall         | ss_n40C_1v60 | 0.546 | u_pchg_lo0/Y    |
+| rf_rmerge4_1 setup to PCHB rising     | ss_n40C_1v60 | 0.449 | u_merge0/N      |
+| slack of the precharge path           | ss_n40C_1v60 | 0.546 | u_merge0/N      |
 
 Setup fails the block only at ss_n40C_1v60 and hold only at ff_n40C_1v95. The table
 also gives the hold at D at ss_n40C_1v60, where WL reaches the bits later through
