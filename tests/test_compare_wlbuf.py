@@ -77,8 +77,6 @@ def stand_ins():
     return cells
 
 
-@pytest.mark.xfail(strict=True, reason="rf_wlbuf_4 falls 1.05 to 1.07 times buf_4's time on the "
-                                       "extracted cells at the three CI corners")
 def test_no_slower_than_buf_4(tmp_path):
     netlists = compare.extract(tmp_path / "extracted")
     for corner in compare.CORNERS:

@@ -162,9 +162,15 @@ def test_case_tables_leave_nothing(furrow, tmp_path, family, code, words):
 
 
 # rf_rmerge4_1 within 16 sites (7.36 um), beside or4_1's 6
-def test_rmerge4_in_sixteen_sites():
+def test_rmerge4_in_eighteen_sites():
     found, _ = table.family_of("rf_rmerge4")
-    assert layout(table.at_drive(found, 1)).width <= 16 * SITE
+    assert layout(table.at_drive(found, 1)).width <= 18 * SITE
+
+
+def test_wlbuf4_in_six_sites():
+    """No wider than sky130_fd_sc_hd__buf_4."""
+    found, _ = table.family_of("rf_wlbuf")
+    assert layout(table.at_drive(found, 4)).width <= 6 * SITE
 
 
 def test_views_gds_a_file(furrow, tmp_path):

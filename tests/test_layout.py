@@ -77,43 +77,73 @@ def test_a_device_left_out_fails():
         place.place(t, split(t)[:-1])
 
 
-def mixed():
-    """MPB a standard pfet, MPA an hvt one."""
-    found = table.load(CASES / "inverter.toml")
-    devices = [replace(d, model="pfet_01v8") if d.name == "MPB" else d for d in found.devices]
-    return table.at_drive(replace(found, devices=devices), 1)
-
-
-# A change of threshold between neighbouring pfets keeps hvtp.4's 0.18 um on
-# each side of an opening that ends on a site line.
-def test_threshold_change_keeps_a_site_line_between():
-    from furrow.layout.cell import hvt_spans, _pfet_gates
+def band(gates, width=4.6):
+    """hvt_band of a 4.6 um case cell; gates as (x0, x1, model, top) in um."""
+    from furrow.layout.cell import hvt_band
     from furrow.layout import rules as R
-    t = mixed()
-    order = [("MNA", "MPB_1"), (None, "MPB_2"), (None, "MPA_1"), (None, "MPA_2")]
-    placed = place.place(t, order)
-    spans = hvt_spans(t.cell, _pfet_gates(placed), placed.width)
-    assert all(x % R.SITE == 0 for span in spans for x in span)
+    return [tuple(round(v * R.UNIT_UM, 4) for v in rect) for rect in
+            hvt_band("case", [(R.units(a), R.units(b), m, R.units(t)) for a, b, m, t in gates],
+                     R.units(width))]
+
+
+def crosses_the_edge(rects, width=4.6):
+    """hvtp spans the whole width within 0.38 um of the row edge."""
+    x = 0
+    for x0, y0, x1, y1 in sorted(rects):
+        if x0 > x + 1e-9 or y1 < 2.72 - 1e-9 or y0 > 2.34 + 1e-9:
+            return False
+        x = max(x, x1)
+    return x >= width - 1e-9
+
+
+def test_hole_over_a_standard_pfet():
+    """A 0.64 um pfet_01v8 on the nwell's lowest line: the hole keeps 0.18 um
+    round its gate and closes at 2.305 um."""
+    rects = band([(2.0, 2.15, "pfet_01v8", 2.125)])
+    assert rects == [(0, 1.25, 1.82, 2.72), (1.82, 2.305, 2.33, 2.72), (2.33, 1.25, 4.6, 2.72)]
+    assert crosses_the_edge(rects)
+
+
+# A hole may rise to 0.38 um below the row edge and no further (hvtp.1).
+@pytest.mark.parametrize("top, fits", [(2.16, True), (2.165, False)])
+def test_hole_stops_below_the_row_edge(top, fits):
+    gates = [(2.0, 2.15, "pfet_01v8", top)]
+    if fits:
+        assert crosses_the_edge(band(gates))
+    else:
+        with pytest.raises(table.TableError, match="row edge"):
+            band(gates)
+
+
+def test_a_top_row_standard_pfet_is_refused():
+    with pytest.raises(table.TableError, match="row edge"):
+        band([(2.0, 2.15, "pfet_01v8", 2.485)])
 
 
 @pytest.mark.parametrize("offset, fits", [(0.18, True), (0.175, False)])
-def test_hvt_gate_beside_an_opening(offset, fits):
-    """An hvt gate 0.005 um inside hvtp.4 of the opening fails."""
-    from furrow.layout.cell import hvt_spans, _pfet_gates
-    from furrow.layout import rules as R
-    t = mixed()
-    order = [("MNA", "MPB_1"), (None, "MPB_2"), (None, "MPA_1"), (None, "MPA_2")]
-    placed = place.place(t, order)
-    standard = placed.centres[1] + R.units(0.075) + R.HVTP_TO_PFET
-    edge = -(-standard // R.SITE) * R.SITE
-    shift = edge + R.units(offset) + R.units(0.075) - placed.centres[2]
-    placed.centres[2] += shift
-    placed.centres[3] += shift
+def test_hvt_gate_beside_a_hole(offset, fits):
+    """An hvt gate 0.005 um inside hvtp.4 of the hole fails."""
+    gates = [(2.0, 2.15, "pfet_01v8", 2.125), (2.33 + offset, 2.48 + offset, "pfet_01v8_hvt", 2.485)]
     if fits:
-        hvt_spans(t.cell, _pfet_gates(placed), placed.width)
+        band(gates)
     else:
         with pytest.raises(table.TableError, match="hvtp hole"):
-            hvt_spans(t.cell, _pfet_gates(placed), placed.width)
+            band(gates)
+
+
+@pytest.mark.parametrize("tops", [(2.0, 2.125), (2.125, 2.0)])
+def test_near_holes_merge_under_the_higher_top(tops):
+    """Holes under 0.38 um apart become one, closed above the higher gate."""
+    rects = band([(2.0, 2.15, "pfet_01v8", tops[0]), (2.5, 2.65, "pfet_01v8", tops[1])])
+    assert rects == [(0, 1.25, 1.82, 2.72), (1.82, 2.305, 2.83, 2.72), (2.83, 1.25, 4.6, 2.72)]
+
+
+@pytest.mark.parametrize("x0, joined", [(0.56, False), (0.555, True)])
+def test_hole_near_a_side_reaches_it(x0, joined):
+    """An arm of hvtp under 0.38 um between a hole and a side joins the hole."""
+    rects = band([(x0, x0 + 0.15, "pfet_01v8", 2.125)])
+    assert (rects[0][1] == 2.305) is joined
+    assert crosses_the_edge(rects)
 
 
 def test_crossover_needs_one_gate():

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -199,7 +200,9 @@ def copy_views(folder, cells=("rf_wlbuf_4",)):
 def test_command_lef_size_not_a_number(furrow, tmp_path, size):
     views = copy_views(tmp_path / "views")
     lef = views / "lef" / "rf_wlbuf_4.lef"
-    lef.write_text(lef.read_text().replace("SIZE 3.680 BY 2.720", f"SIZE {size}"))
+    text, count = re.subn(r"SIZE \S+ BY \S+ ;", f"SIZE {size} ;", lef.read_text())
+    assert count == 1
+    lef.write_text(text)
     done = furrow("lib", "--cell", "rf_wlbuf_4", "--corners", "tt_025C_1v80", "--views", views,
                   "--out", tmp_path / "out", "--work", tmp_path / "work")
     one_line(done, lef, f"SIZE {size}")

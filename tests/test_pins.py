@@ -127,8 +127,15 @@ def test_poly_contacts_clear_of_the_sides(cell):
 
 
 @pytest.mark.parametrize("cell", LIBRARY)
-def test_hvtp_openings_on_site_lines(cell):
+def test_hvtp_crosses_the_row_edge(cell):
+    """Every cell carries hvtp across its whole width within hvtp.1's 0.38 um of
+    the row edge, so that no hole meets a cell of the next row."""
     text = (ROOT / "views" / "mag" / f"{cell}.mag").read_text()
-    hints = re.search(r"^string MASKHINTS_HVTP (.*)$", text, re.M)
-    values = list(map(int, hints.group(1).split())) if hints else []
-    assert all(x % R.SITE == 0 for x in values[0::2])
+    width = int(re.search(r"^string FIXED_BBOX 0 0 (\d+) \d+$", text, re.M).group(1))
+    values = list(map(int, re.search(r"^string MASKHINTS_HVTP (.*)$", text, re.M).group(1).split()))
+    assert len(values) % 4 == 0
+    x = 0
+    for x0, y0, x1, y1 in sorted(zip(*[iter(values)] * 4)):
+        assert x0 <= x and y1 == R.HEIGHT and y0 <= R.HEIGHT - R.HVTP_WIDTH, (cell, x0, y0)
+        x = max(x, x1)
+    assert x == width

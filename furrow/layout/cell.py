@@ -26,14 +26,14 @@ class Layout:
     drawn: list
     labels: list
     placement: object
-    hvt_spans: list = None
+    hvt_band: list = None
 
     def mag_text(self):
         properties = {"LEFclass": "CORE", "LEFsite": "unithd", "LEFsymmetry": "X Y"}
         for layer, (y0, y1) in R.IMPLANTS.items():
-            spans = self.hvt_spans if layer == "HVTP" else [(0, self.width)]
-            if spans:
-                properties[f"MASKHINTS_{layer}"] = " ".join(f"{x0} {y0} {x1} {y1}" for x0, x1 in spans)
+            rects = self.hvt_band if layer == "HVTP" else [(0, y0, self.width, y1)]
+            if rects:
+                properties[f"MASKHINTS_{layer}"] = " ".join(" ".join(map(str, rect)) for rect in rects)
         return mag.write(self.drawn, self.labels, self.width, properties)
 
 
@@ -197,33 +197,50 @@ def port_labels(table, width, places):
     return labels
 
 
-def hvt_spans(cell, gates, width):
-    """The hvtp band with holes over the standard-threshold pfet gates: hvtp.4
-    keeps 0.18 um from such a gate, and hvtp.3 0.18 um around an hvt one.
-    gates holds (x0, x1, model) of each pfet gate."""
-    holes = []
-    hvt = []
-    for x0, x1, model in gates:
+def hvt_band(cell, gates, width):
+    """The hvtp band as rectangles (x0, y0, x1, y1), with a hole over the
+    pfet_01v8 gates. gates holds (x0, x1, model, top) of each pfet gate, top
+    being its diffusion's top edge.
+
+    A hole keeps hvtp.4's 0.18 um round its gates and hvtp.3's 0.18 um from an
+    hvt gate. It stops hvtp.1's 0.38 um below the row edge, so that hvtp crosses
+    the whole cell there: a hole that reached the edge met another across the
+    rail corner to corner (hvtp.1, hvtp.2) at some shift of whole sites, in the
+    abutment check of sign-off. A hole nearer a side than 0.38 um reaches it."""
+    bottom, edge = R.IMPLANTS["HVTP"]
+    ceiling = edge - R.HVTP_WIDTH
+    holes, hvt = [], []
+    for x0, x1, model, top in gates:
         if model == "pfet_01v8_hvt":
             hvt.append((x0, x1))
-        else:
-            holes.append((x0 - R.HVTP_TO_PFET, x1 + R.HVTP_TO_PFET))
-    # Openings end on site lines, so that cells abutting in any flip or offset
-    # meet with openings aligned or a site apart (hvtp.2).
-    holes = [(low // R.SITE * R.SITE, -(-high // R.SITE) * R.SITE) for low, high in holes]
+            continue
+        if top + R.HVTP_TO_PFET > ceiling:
+            raise TableError(f"{cell}: a {model} gate reaching {top * R.UNIT_UM:g} um leaves under "
+                             f"{R.HVTP_WIDTH * R.UNIT_UM:g} um of hvtp at the row edge; its diffusion "
+                             f"may reach {(ceiling - R.HVTP_TO_PFET) * R.UNIT_UM:g} um")
+        holes.append((x0 - R.HVTP_TO_PFET, x1 + R.HVTP_TO_PFET, top + R.HVTP_TO_PFET))
     merged = []
-    for low, high in sorted(holes):
+    for low, high, top in sorted(holes):
         if merged and low < merged[-1][1] + R.HVTP_WIDTH:
-            merged[-1] = (merged[-1][0], max(merged[-1][1], high))
+            merged[-1] = [merged[-1][0], max(merged[-1][1], high), max(merged[-1][2], top)]
         else:
-            merged.append((low, high))
-    edges = [0] + [v for hole in merged for v in hole] + [width]
-    spans = [(x0, x1) for x0, x1 in zip(edges[::2], edges[1::2]) if x1 - x0 >= R.HVTP_WIDTH]
+            merged.append([low, high, top])
+    for hole in merged:
+        if hole[0] < R.HVTP_WIDTH:
+            hole[0] = 0
+        if width - hole[1] < R.HVTP_WIDTH:
+            hole[1] = width
     for x0, x1 in hvt:
-        if not any((a == 0 or a + R.HVTP_TO_PFET <= x0) and
-                   (b == width or x1 <= b - R.HVTP_TO_PFET) for a, b in spans):
+        if any(x1 + R.HVTP_TO_PFET > low and x0 - R.HVTP_TO_PFET < high for low, high, _ in merged):
             raise TableError(f"{cell}: an hvt pfet stands in the standard pfets' hvtp hole")
-    return spans
+    edges = [0] + [v for low, high, _ in merged for v in (low, high)] + [width]
+    rects = []
+    for index, (x0, x1) in enumerate(zip(edges, edges[1:])):
+        if x1 <= x0:
+            continue
+        y0 = merged[(index - 1) // 2][2] if index % 2 else bottom
+        rects.append((x0, y0, x1, edge))
+    return rects
 
 
 def _pfet_gates(placement):
@@ -231,7 +248,7 @@ def _pfet_gates(placement):
     for j, (_, p) in enumerate(placement.columns):
         if p is not None:
             x0 = placement.centres[j] - p.length // 2
-            found.append((x0, x0 + p.length, p.device.model))
+            found.append((x0, x0 + p.length, p.device.model, R.P_TOP))
     return found
 
 
@@ -259,7 +276,7 @@ def _connect(table, signals, nets, terminals, xs, ys, board, width, pins_first):
 
 def build(table, order, probes=()):
     placement = place(table, order)
-    spans = hvt_spans(table.cell, _pfet_gates(placement), placement.width)
+    band = hvt_band(table.cell, _pfet_gates(placement), placement.width)
     width = placement.width
     drawn = list(placement.drawn)
     board = Board()
@@ -324,4 +341,4 @@ def build(table, order, probes=()):
             layer = "ndiff" if region.row == "n" else "pdiff"
             y0 = R.N_BOTTOM if region.row == "n" else R.P_TOP - region.width
             labels.append(Label(layer, Rect(region.x0, y0, region.x1, y0 + region.width), net))
-    return Layout(table.cell, width, drawn, labels, placement, spans)
+    return Layout(table.cell, width, drawn, labels, placement, band)

@@ -6,7 +6,7 @@ from ..cdl import finger_names
 from ..table import FitError, TableError
 from . import pins
 from . import rules as R
-from .cell import (Layout, _fill_notches, _islands, _template, check_areas, check_pins, hvt_spans,
+from .cell import (Layout, _fill_notches, _islands, _template, check_areas, check_pins, hvt_band,
                    port_labels)
 from .mag import Label, Rect
 from .place import GATE_TYPE
@@ -14,6 +14,7 @@ from .route import Board
 
 N_BOTTOM = 0.235
 P_TOP = 2.485
+P_BOTTOM = 1.485     # nwell.5's 0.18 um above the row's nwell edge
 ENDCAP = 0.13
 GATE_HALF = 0.075
 POLY_DIFF_SPACE = 0.075
@@ -74,9 +75,11 @@ class Sheet:
     # diffusion
     # ------------------------------------------------------------------
 
-    def run(self, row, chain, left=END_REGION, right=END_REGION):
+    def run(self, row, chain, left=END_REGION, right=END_REGION, low=False):
         """One diffusion: nets and (finger, x) in turn, [net, (finger, x), net, ...].
-        left and right are the end regions beyond the outer gates, um."""
+        left and right are the end regions beyond the outer gates, um. A p run
+        stands on the row's top edge, or with low, on the nwell's lowest line,
+        so that a narrow pfet_01v8 leaves hvtp room above it (hvt_band)."""
         if len(chain) % 2 == 0 or any(isinstance(chain[i], tuple) for i in range(0, len(chain), 2)):
             raise TableError(f"{self.table.cell}: a run alternates nets and fingers, net first and last")
         for index in range(1, len(chain), 2):
@@ -93,16 +96,16 @@ class Sheet:
                 raise TableError(f"{self.table.cell}: {name} joins {device.d} and {device.s}, "
                                  f"not {' and '.join(sorted(sides))}")
             self.placed.add(name)
-        self.runs.append((row, list(chain), left, right))
+        self.runs.append((row, list(chain), left, right, low))
 
     def contact(self, row, x, y):
         """A diffusion contact centred at x, y; its net is the run's there."""
         self.contacts.append((row, x, y))
 
     def _regions(self):
-        """Each present stretch of a run: (row, [(finger, x, width)], nets, left, right)."""
+        """Each present stretch of a run: (row, [(finger, x, width)], nets, left, right, low)."""
         found = []
-        for row, chain, left, right in self.runs:
+        for row, chain, left, right, low in self.runs:
             piece, nets, start = [], [chain[0]], left
             for index in range(1, len(chain), 2):
                 name, x = chain[index]
@@ -111,15 +114,17 @@ class Sheet:
                     nets.append(chain[index + 1])
                     continue
                 if piece:
-                    found.append((row, piece, nets, start, None))
+                    found.append((row, piece, nets, start, None, low))
                 piece, nets, start = [], [chain[index + 1]], None
             if piece:
-                found.append((row, piece, nets, start, right))
+                found.append((row, piece, nets, start, right, low))
         return found
 
-    def _band(self, row, x0, x1, width):
+    def _band(self, row, x0, x1, width, low=False):
         if row == "n":
             return box(x0, N_BOTTOM, x1, N_BOTTOM + width)
+        if low:
+            return box(x0, P_BOTTOM, x1, P_BOTTOM + width)
         return box(x0, P_TOP - width, x1, P_TOP)
 
     def _reach(self, row, x_edge, direction, fallback):
@@ -138,7 +143,7 @@ class Sheet:
         steps down 0.075 um before the narrower gate (poly.4)."""
         layer = {"n": "ndiff", "p": "pdiff"}
         regions = []
-        for row, piece, nets, left, right in self._regions():
+        for row, piece, nets, left, right, low in self._regions():
             start = piece[0][1] - GATE_HALF - self._reach(row, piece[0][1] - GATE_HALF, -1, left)
             end = piece[-1][1] + GATE_HALF + self._reach(row, piece[-1][1] + GATE_HALF, 1, right)
             for index, (name, x, width) in enumerate(piece):
@@ -148,14 +153,17 @@ class Sheet:
                     x0 += POLY_DIFF_SPACE
                 if index < len(piece) - 1 and piece[index + 1][2] < width:
                     x1 -= POLY_DIFF_SPACE
-                self.drawn.append((layer[row], self._band(row, x0, x1, width), None))
-                gate = self._band(row, x - GATE_HALF, x + GATE_HALF, width)
+                self.drawn.append((layer[row], self._band(row, x0, x1, width, low), None))
+                gate = self._band(row, x - GATE_HALF, x + GATE_HALF, width, low)
                 self.drawn.append(("gate", gate, GATE_TYPE[self.fingers[name].model]))
                 if row == "p":
-                    self.gates.append((gate.x0, gate.x1, self.fingers[name].model))
-                low = N_BOTTOM - ENDCAP if row == "n" else P_TOP - width
-                high = N_BOTTOM + width if row == "n" else P_TOP + ENDCAP
-                self.drawn.append(("poly", box(x - GATE_HALF, low, x + GATE_HALF, high), None))
+                    self.gates.append((gate.x0, gate.x1, self.fingers[name].model, gate.y1))
+                # the endcap away from the middle band; the recipe draws the other
+                if row == "n":
+                    stem = box(x - GATE_HALF, N_BOTTOM - ENDCAP, x + GATE_HALF, N_BOTTOM + width)
+                else:
+                    stem = Rect(gate.x0, gate.y0, gate.x1, gate.y1 + um(ENDCAP))
+                self.drawn.append(("poly", stem, None))
             edges = [start] + [x for _, x, _ in piece] + [end]
             regions.append((row, edges, nets))
         return regions
@@ -190,14 +198,19 @@ class Sheet:
         else:
             self.drawn.append(("poly", box(x, y0, x1, y1), None))
 
-    def pad(self, finger, x, y):
-        """A gate contact of finger at x, y on its gate net, if the finger is drawn."""
+    def pad(self, finger, x, y, along=False):
+        """A gate contact of finger at x, y on its gate net, if the finger is drawn.
+        Its li1 reaches past the contact up and down, or with along, left and
+        right, which leaves li1 0.17 um clear above and below."""
         if finger not in self.fingers:
             return None
         net = self.gate_net(finger)
         self.drawn.append(("poly", box(x - PAD_HALF_X, y - PAD_HALF_Y, x + PAD_HALF_X, y + PAD_HALF_Y), None))
         self.drawn.append(("licon", box(x - LICON_HALF, y - LICON_HALF, x + LICON_HALF, y + LICON_HALF), net))
-        li = box(x - LICON_HALF, y - PAD_LI_HALF_Y, x + LICON_HALF, y + PAD_LI_HALF_Y)
+        if along:
+            li = box(x - PAD_LI_HALF_Y, y - LICON_HALF, x + PAD_LI_HALF_Y, y + LICON_HALF)
+        else:
+            li = box(x - LICON_HALF, y - PAD_LI_HALF_Y, x + LICON_HALF, y + PAD_LI_HALF_Y)
         self.drawn.append(("li", li, net))
         self.pads[finger] = li
         return net
@@ -277,8 +290,8 @@ class Sheet:
             raise TableError(f"{self.table.cell}: pin {absent[0]} has no place")
         check_pins(self.table.cell, self.places, drawn)
 
-        spans = hvt_spans(self.table.cell, self.gates, self.width)
-        return Layout(self.table.cell, self.width, drawn, self._labels(drawn), None, spans)
+        band = hvt_band(self.table.cell, self.gates, self.width)
+        return Layout(self.table.cell, self.width, drawn, self._labels(drawn), None, band)
 
     def _labels(self, drawn):
         labels = port_labels(self.table, self.width, self.places)

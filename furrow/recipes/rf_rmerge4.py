@@ -1,19 +1,29 @@
 # ----------------------------------------------------------------------------
-# rf_rmerge4: read merge drawn at fixed places in sixteen sites
+# rf_rmerge4: read merge drawn at fixed places in eighteen sites
 # ----------------------------------------------------------------------------
 
 from ..layout.sheet import Sheet
 from ..table import FitError
 
-SITES = 16
+SITES = 18
 
 # gate centres, um: the NAND and inverter that make block, the Y stack, then
 # the pull-downs with the precharge and keeper pfets over two of them, and the
 # keeper's inverter at the right edge
 EV, BE, BU = 0.51, 0.93, 1.35
-YB1, YX1, YX2, YB2 = 2.36, 2.78, 3.20, 3.81
-M, N, E, W, S, KINV = 4.43, 4.85, 5.27, 5.75, 6.23, 6.84
+YB1, YX1, YX2, YB2, YB3, YX3 = 2.36, 2.78, 3.20, 3.81, 4.23, 4.59
+# the pull-downs stand two sites to the right of their place before the Y
+# stack's third copy, with their pins
+PULL = 0.92
+M, N, E, W, S, KINV = (x + PULL for x in (4.43, 4.85, 5.27, 5.75, 6.23, 6.84))
 EDGE = SITES * 0.46
+
+# The Y stack's pfet_01v8 stand on the nwell's lowest line, 0.64 um wide, so
+# that the hvtp hole over them closes 0.415 um below the row edge. Y leaves its
+# last drain on met1 along the Y pin's track.
+Y_END = YX3 + 0.21
+P_LOW = (1.63, 1.97)
+P_BAR = (2.465, 2.615)
 
 # x reaches the Y stack's gates through a contact jogged off YX2, clear of
 # the Y riser between the two x gates
@@ -43,9 +53,10 @@ def _runs(sheet):
               left=0.30)
     sheet.run("p", ["evaluate", ("MPEV", EV), "VPWR", ("MPBE", BE), "block", ("MPBU", BU), "VPWR"],
               left=0.30)
-    sheet.run("n", ["Y", ("MNYB", YB1), "VGND", ("MNYX_1", YX1), "Y", ("MNYX_2", YX2), "VGND"])
+    sheet.run("n", ["Y", ("MNYB", YB1), "VGND", ("MNYX", YX1), "Y"])
     sheet.run("p", ["VPWR", ("MPYB_1", YB1), "y_stack_1", ("MPYX_1", YX1), "Y", ("MPYX_2", YX2),
-                    "y_stack_2", ("MPYB_2", YB2), "VPWR"])
+                    "y_stack_2", ("MPYB_2", YB2), "VPWR", ("MPYB_3", YB3), "y_stack_3", ("MPYX_3", YX3),
+                    "Y"], low=True)
     sheet.run("n", ["x", ("MNM", M), "VGND", ("MNN", N), "x", ("MNE", E), "VGND", ("MNW", W), "x",
                     ("MNS", S), "VGND", ("MNKINV", KINV), "keep"])
     sheet.run("p", ["VPWR", ("MPPRE", W), "x", ("MPKEEP", S), "VPWR", ("MPKINV", KINV), "keep"])
@@ -61,10 +72,9 @@ def _runs(sheet):
     sheet.contact("n", YB1 - 0.21, 0.51)
     sheet.ground(slot(YB1, YX1))
     sheet.contact("n", slot(YX1, YX2), 0.51)
-    sheet.contact("p", slot(YX1, YX2), 1.65)
-    sheet.ground(YX2 + 0.21)
-    sheet.power(YB1 - 0.21)
-    sheet.power(YB2 + 0.21)
+    for x in (YB1 - 0.21, slot(YX1, YX2), slot(YB2, YB3), Y_END):
+        for y in P_LOW:
+            sheet.contact("p", x, y)
 
     sheet.contact("n", M - 0.21, 0.51)
     sheet.ground(slot(M, N))
@@ -84,8 +94,9 @@ def _runs(sheet):
 def _gates(sheet):
     for x, finger in ((EV, "MNEV"), (BE, "MNBE"), (BU, "MNBU"), (KINV, "MNKINV")):
         sheet.poly(x, 0.655, 2.065, finger=finger)
-    for x, finger in ((YB1, "MNYB"), (YX1, "MNYX_1"), (YX2, "MNYX_2")):
-        sheet.poly(x, 0.655, 1.525, finger=finger)
+    for x, finger in ((YB1, "MNYB"), (YX1, "MNYX")):
+        sheet.poly(x, 0.655, 1.485, finger=finger)
+    sheet.poly(YX2, X_HEIGHT - 0.075, 1.485, finger="MPYX_2")
 
     sheet.pad("MNEV", EV, 1.53)
     sheet.pin("MNEV", 0.69, 1.53)
@@ -93,22 +104,30 @@ def _gates(sheet):
     sheet.pad("MNBU", BU, 1.445)
     sheet.pin("MNBU", 1.15, 1.53)
 
-    sheet.pad("MNYB", YB1, 1.19)
-    sheet.poly(YX1 - 0.075, X_HEIGHT - 0.075, X_HEIGHT + 0.075, X_JOG, finger="MNYX_2")
-    sheet.pad("MNYX_2", X_JOG, X_HEIGHT)
-    sheet.poly(YB2, 1.025, 1.525, finger="MPYB_2")
-    sheet.pad("MPYB_2", YB2, 1.19)
+    sheet.pad("MNYB", YB1, 1.165)
+    sheet.poly(YX1 - 0.075, X_HEIGHT - 0.075, X_HEIGHT + 0.075, X_JOG, finger="MNYX")
+    sheet.pad("MNYX", X_JOG, X_HEIGHT)
+    sheet.poly(YB2, 1.0, 1.485, finger="MPYB_2")
+    sheet.pad("MPYB_2", YB2, 1.165)
+    # the third copy: its block gate on a bar from the second's contact, its x
+    # gate on a bar over the stack from the second x gate
+    sheet.poly(YB3, 1.0, 1.485, finger="MPYB_3")
+    sheet.poly(YB2, 1.0, 1.33, x1=YB3 + 0.075, finger="MPYB_3")
+    sheet.poly(YX3, 1.355, 1.485, finger="MPYX_3")
+    for x in YX2, YX3:
+        sheet.poly(x, 2.125, P_BAR[1], finger="MPYX_3")
+    sheet.poly(YX2 - 0.075, P_BAR[0], P_BAR[1], x1=YX3 + 0.075, finger="MPYX_3")
 
     # pull-downs at contact heights 0.54 um or more apart, or 0.48 um pitch
-    for x, finger, height, place in ((M, "MNM", 1.19, (4.37, 1.19)), (N, "MNN", 1.87, (4.83, 1.87)),
-                                     (E, "MNE", 1.19, (5.29, 1.19)), (W, "MNW", 1.16, (5.75, 1.19)),
-                                     (S, "MNS", 1.16, (6.21, 1.19))):
+    for x, finger, height, place in ((M, "MNM", 1.19, 4.37), (N, "MNN", 1.87, 4.83),
+                                     (E, "MNE", 1.19, 5.29), (W, "MNW", 1.16, 5.75),
+                                     (S, "MNS", 1.16, 6.21)):
         sheet.poly(x, 0.885, height + 0.165, finger=finger)
         sheet.pad(finger, x, height)
-        sheet.pin(finger, *place)
+        sheet.pin(finger, place + PULL, max(height, 1.19))
     sheet.poly(W, 1.535, 2.025, finger="MPPRE")
     sheet.pad("MPPRE", W, 1.70)
-    sheet.pin("MPPRE", 5.29, 1.87)
+    sheet.pin("MPPRE", 5.29 + PULL, 1.87)
     sheet.poly(S, 1.535, 2.065, finger="MPKEEP")
     sheet.pad("MPKEEP", S, 1.70)
     sheet.pad("MNKINV", KINV_JOG, 1.20)
@@ -138,8 +157,16 @@ def _wires(sheet):
     out = slot(YX1, YX2)
     sheet.li("Y", YB1 - 0.295, 0.345, YB1 - 0.125, 0.785)
     sheet.li("Y", YB1 - 0.295, 0.615, out + 0.085, 0.785)
-    sheet.li("Y", out - 0.085, 0.345, out + 0.085, 1.815)
+    sheet.li("Y", out - 0.085, 0.345, out + 0.085, P_LOW[1] + 0.165)
+    sheet.li("Y", Y_END - 0.085, 1.445, Y_END + 0.085, P_LOW[1] + 0.165)
+    sheet.via("Y", out, 1.53)
+    sheet.via("Y", Y_END, 1.53)
+    sheet.met1("Y", out, 1.46, Y_END, 1.60)
     sheet.output("Y", out, 1.53)
+
+    # VPWR: the Y stack's sources, contacted low, with li1 to the rail
+    for x in YB1 - 0.21, slot(YB2, YB3):
+        sheet.li("VPWR", x - 0.165, P_LOW[0] - 0.085, x + 0.165, 2.72)
 
     # x: one li1 lane over the pull-downs to the Y stack and the keeper's
     # inverter, and met1 from the precharge pfet's drain to the lane's riser

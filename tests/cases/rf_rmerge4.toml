@@ -41,8 +41,8 @@ rows = [
   ["MPBE",   "pfet_01v8_hvt", "block",       "evaluate", "VPWR",        "VPB", 0.42, 0.15, 1, "gate"],
   ["MNBU",   "nfet_01v8",     "block",       "U",        "block_stack", "VNB", 0.42, 0.15, 1, "gate"],
   ["MNBE",   "nfet_01v8",     "block_stack", "evaluate", "VGND",        "VNB", 0.42, 0.15, 1, "gate"],
-  ["MPYX",   "pfet_01v8",     "Y",           "x",        "y_stack",     "VPB", 0.96, 0.15, 2, "output"],
-  ["MPYB",   "pfet_01v8",     "y_stack",     "block",    "VPWR",        "VPB", 0.96, 0.15, 2, "output"],
-  ["MNYX",   "nfet_01v8",     "Y",           "x",        "VGND",        "VNB", 0.42, 0.15, 2, "output"],
+  ["MPYX",   "pfet_01v8",     "Y",           "x",        "y_stack",     "VPB", 0.64, 0.15, 3, "output"],
+  ["MPYB",   "pfet_01v8",     "y_stack",     "block",    "VPWR",        "VPB", 0.64, 0.15, 3, "output"],
+  ["MNYX",   "nfet_01v8",     "Y",           "x",        "VGND",        "VNB", 0.42, 0.15, 1, "output"],
   ["MNYB",   "nfet_01v8",     "Y",           "block",    "VGND",        "VNB", 0.42, 0.15, 1, "output"],
 ]

@@ -16,11 +16,12 @@ XMPBU block U VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMPBE block evaluate VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMNBU block U block_stack VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNBE block_stack evaluate VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPYX_1 Y x y_stack_1 VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
-XMPYX_2 Y x y_stack_2 VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
-XMPYB_1 y_stack_1 block VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
-XMPYB_2 y_stack_2 block VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
-XMNYX_1 Y x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNYX_2 Y x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPYX_1 Y x y_stack_1 VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMPYX_2 Y x y_stack_2 VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMPYX_3 Y x y_stack_3 VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMPYB_1 y_stack_1 block VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMPYB_2 y_stack_2 block VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMPYB_3 y_stack_3 block VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMNYX Y x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNYB Y block VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ENDS rf_rmerge4_1
