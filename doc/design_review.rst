@@ -15,7 +15,8 @@ holds the cases of the second review, found by reading the plan and not simulate
 author. Section 4 holds the review of the plan as changed in the first landing. A step is a step
 of the order of work in the architecture, section 12. Section 5 holds the review of the plan's
 changed sections, numbered as in that review. Section 6 holds the review of the changes that the
-characteriser made to the plan, and section 7 the review of the plan's third changes. A figure
+characteriser made to the plan, and section 7 the review of the plan's third changes. Section 8
+holds faults that sign-off's own checks found in a landing, with no review behind them. A figure
 names the run that made it.
 
 2. First review of the plan
@@ -237,7 +238,9 @@ gives each finding's failing case, its severity, the fix and what covers it.
        thresholds.
      - The layout tests of an opening's edges and of an hvt gate 0.175 um from one, and the
        abutment check of ``signoff run`` on the five cells, passing in the landing of
-       rf_bit_wl_1, rf_pchg_keep_2 and rf_wlbuf_4.
+       rf_bit_wl_1, rf_pchg_keep_2 and rf_wlbuf_4. Finding 28 shows that openings on site lines
+       can still meet across the rail, and replaces the openings with holes that stop short of
+       the row edge.
 
 5. Review of the plan's changed sections
 ========================================
@@ -464,5 +467,40 @@ of its own. It reported five faults, each accepted, and the table gives their fi
      - medium
      - Both cells are extracted by ``signoff extract`` and run in one ngspice deck per corner,
        with the same ramp and loads.
-     - Not built yet. The comparison bench is part of the next repair of step 5, and
-       brief:compare:buf_4 stays in signoff/pending until it runs.
+     - benches/compare_wlbuf.py and test_compare_wlbuf.py, ``test_no_slower_than_buf_4``, which
+       extracts both cells and fails on any ratio above 1.00 at the three CI corners. In the
+       landing of the six-site rf_wlbuf_4 the worst ratio was 0.9995 (A rising to X rising,
+       60 fF, ss_n40C_1v60). brief:compare:buf_4 keeps only rf_wlbuf_8 beside buf_8.
+
+8. Faults found by sign-off's checks
+====================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The fix of finding 5 let the hvtp hole over rf_rmerge4_1's pfet_01v8 Y stack reach the
+       row edge, on site lines. Two such holes in neighbouring rows can also meet end to start:
+       when rf_wlbuf_4 shrank to six sites, the abutment check of ``signoff run`` placed
+       rf_rmerge4_1 over a mirrored copy of itself two sites along, and KLayout reported hvtp.1
+       and hvtp.2 where the two holes touched corner to corner at the rail. Any two holes that
+       reach the row edge meet so at some shift of whole sites, since 0.46 um is under twice
+       hvtp.1's 0.38 um. The kit's cells carry hvtp across their whole width.
+     - high
+     - A hole stops 0.38 um below the row edge, so every cell carries hvtp across its width
+       there, and the generator refuses a pfet_01v8 whose diffusion reaches above 2.16 um. The
+       Y stack's pfet_01v8 stand on the nwell's lowest line in three copies of 0.64 um in place
+       of two of 0.96 um, and the cell grows from 16 to 18 sites. One x-gated nfet of Y stays
+       in place of two, since Y never falls through it in a legal sequence (PCHB and EVALB are
+       never both low) and the second only fought the pull-up. In sign-off's spec check of
+       this landing evaluate_rmerge4 is 0.192 ns, and 0.200 ns with two x-gated nfets.
+     - test_layout.py, the tests of ``hvt_band`` (a hole 0.005 um too high, an hvt gate 0.005 um
+       inside hvtp.4, holes merged under the higher top in both orders, a hole near a side);
+       test_pins.py, ``test_hvtp_crosses_the_row_edge`` on each committed cell; and the abutment
+       check of ``signoff run`` in .ci/run.

@@ -183,14 +183,14 @@ def test_moved_entry_is_caught():
     moved = parse_liberty((CASES / "wlbuf_moved.lib").read_text())
     text = (MODELS / "rf_wlbuf_4.v").read_text()
     assert misses("rf_wlbuf_4", text, moved) == [
-        "(A => X) value 0 is 0.169634, combinational cell_rise[2][2] is 0.179634"]
+        "(A => X) value 0 is 0.163303, combinational cell_rise[2][2] is 0.173303"]
 
 
 def test_model_follows_the_moved_entry():
     liberty = CASES / "wlbuf_moved.lib"
     text = verilog.write(sized("rf_wlbuf_4"), "furrow gen rf_wlbuf --drive 4", liberty)
     assert misses("rf_wlbuf_4", text, parse_liberty(liberty.read_text())) == []
-    assert statements(text) == {"(A => X)": [0.179634, 0.22038]}
+    assert statements(text) == {"(A => X)": [0.173303, 0.210584]}
 
 
 def test_missing_liberty_fails(tmp_path):

@@ -23,6 +23,10 @@ gate = "none"
 # is !EVALB, and block = !(U & evaluate) holds Y low outside a merge.
 # The Y stack is pfet_01v8 because three hvt copies gave 0.299 ns from an
 # input to Y on the extracted cell at ss_n40C_1v60, where 0.20 ns is allowed.
+# Its three copies are 0.64 um, so that they stand low in the p row and the
+# hvtp hole over them closes 0.38 um below the row edge (design review,
+# finding 28). One x-gated nfet holds Y low while x is high: Y never falls
+# through it, since x rises only while PCHB is low and EVALB is then high.
 [devices]
 columns = ["name", "model", "d", "g", "s", "b", "w", "l", "nf", "role"]
 rows = [

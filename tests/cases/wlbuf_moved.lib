@@ -3,7 +3,7 @@
  * ---------------------------------------------------------------------------- */
 
 /* The A to X tables of furrow_tt_025C_1v80, but cell_rise[2][2] reads
- * 0.179634 ns where furrow lib measured 0.169634 ns. */
+ * 0.173303 ns where furrow lib measured 0.163303 ns. */
 library ("furrow_moved") {
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -16,10 +16,10 @@ library ("furrow_moved") {
         index_2 ("1, 2, 3");
     }
     cell ("rf_wlbuf_4") {
-        area : 10.0096;
+        area : 7.5072;
         pin ("A") {
             direction : "input";
-            capacitance : 0.00288725;
+            capacitance : 0.0029576;
         }
         pin ("X") {
             direction : "output";
@@ -33,21 +33,21 @@ library ("furrow_moved") {
                     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
                     values ( \
-                        "0.0761613, 0.0867073, 0.118178, 0.193917, 0.360903", \
-                        "0.0873023, 0.0978413, 0.129266, 0.204924, 0.372013", \
-                        "0.127857, 0.138439, 0.179634, 0.245042, 0.41212", \
-                        "0.197968, 0.211884, 0.246621, 0.322422, 0.489007", \
-                        "0.261099, 0.281703, 0.328548, 0.40901, 0.57452");
+                        "0.0713413, 0.0815623, 0.112573, 0.188052, 0.354523", \
+                        "0.0824413, 0.0926553, 0.123607, 0.199048, 0.366053", \
+                        "0.1222, 0.132548, 0.173303, 0.238637, 0.40573", \
+                        "0.187651, 0.201245, 0.235447, 0.310978, 0.477487", \
+                        "0.24268, 0.262937, 0.308848, 0.38855, 0.55407");
                 }
                 cell_fall (delay_template) {
                     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
                     values ( \
-                        "0.122169, 0.132629, 0.15776, 0.201579, 0.279593", \
-                        "0.134785, 0.14523, 0.170371, 0.214198, 0.292193", \
-                        "0.184915, 0.19533, 0.22038, 0.26419, 0.34225", \
-                        "0.332802, 0.345072, 0.373372, 0.419682, 0.498617", \
-                        "0.606307, 0.623671, 0.664204, 0.72562, 0.81461");
+                        "0.114218, 0.124161, 0.14809, 0.190428, 0.267333", \
+                        "0.126722, 0.136649, 0.160564, 0.2029, 0.279813", \
+                        "0.176882, 0.186769, 0.210584, 0.252947, 0.32991", \
+                        "0.321192, 0.333144, 0.360697, 0.405947, 0.483907", \
+                        "0.58508, 0.602078, 0.64178, 0.70168, 0.78909");
                 }
             }
         }

@@ -30,22 +30,22 @@ module rf_rmerge4_1 (
 
     // furrow_tt_025C_1v80, each table at its middle index, a release at its first
     specify
-        (N => Y) = 0.167875;                        // cell_rise[2][2]
-        (E => Y) = 0.167848;                        // cell_rise[2][2]
-        (W => Y) = 0.167844;                        // cell_rise[2][2]
-        (S => Y) = 0.168051;                        // cell_rise[2][2]
-        (M => Y) = 0.167895;                        // cell_rise[2][2]
-        (U => Y) = (0.18298, 0.28345);              // cell_rise[2][2], cell_fall[2][2]
-        (EVALB => Y) = (0.280058, 0.30021);         // cell_rise[2][2], cell_fall[2][2]
-        $setup(negedge N, posedge PCHB, 0.204525);  // setup_rising fall_constraint[1][1]
+        (N => Y) = 0.171967;                        // cell_rise[2][2]
+        (E => Y) = 0.171998;                        // cell_rise[2][2]
+        (W => Y) = 0.17199;                         // cell_rise[2][2]
+        (S => Y) = 0.172179;                        // cell_rise[2][2]
+        (M => Y) = 0.17201;                         // cell_rise[2][2]
+        (U => Y) = (0.18831, 0.29329);              // cell_rise[2][2], cell_fall[2][2]
+        (EVALB => Y) = (0.285283, 0.31011);         // cell_rise[2][2], cell_fall[2][2]
+        $setup(negedge N, posedge PCHB, 0.205244);  // setup_rising fall_constraint[1][1]
         $hold(negedge PCHB, negedge N, 0);          // hold_falling fall_constraint
-        $setup(negedge E, posedge PCHB, 0.204432);  // setup_rising fall_constraint[1][1]
+        $setup(negedge E, posedge PCHB, 0.205304);  // setup_rising fall_constraint[1][1]
         $hold(negedge PCHB, negedge E, 0);          // hold_falling fall_constraint
-        $setup(negedge W, posedge PCHB, 0.204229);  // setup_rising fall_constraint[1][1]
+        $setup(negedge W, posedge PCHB, 0.205053);  // setup_rising fall_constraint[1][1]
         $hold(negedge PCHB, negedge W, 0);          // hold_falling fall_constraint
-        $setup(negedge S, posedge PCHB, 0.205338);  // setup_rising fall_constraint[1][1]
+        $setup(negedge S, posedge PCHB, 0.206007);  // setup_rising fall_constraint[1][1]
         $hold(negedge PCHB, negedge S, 0);          // hold_falling fall_constraint
-        $setup(negedge M, posedge PCHB, 0.204613);  // setup_rising fall_constraint[1][1]
+        $setup(negedge M, posedge PCHB, 0.205235);  // setup_rising fall_constraint[1][1]
         $hold(negedge PCHB, negedge M, 0);          // hold_falling fall_constraint
     endspecify
 

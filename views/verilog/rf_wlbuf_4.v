@@ -14,7 +14,7 @@ module rf_wlbuf_4 (
 
     // furrow_tt_025C_1v80, each table at its middle index, a release at its first
     specify
-        (A => X) = (0.169634, 0.22038);  // cell_rise[2][2], cell_fall[2][2]
+        (A => X) = (0.163303, 0.210584);  // cell_rise[2][2], cell_fall[2][2]
     endspecify
 
 endmodule

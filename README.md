@@ -12,16 +12,16 @@ layout, a CDL netlist, a LEF abstract and a behavioural Verilog model.
 The library holds the five cells below, the first five of the register-file
 family. Each is generated from its topology table in cells/. The areas and
 figures in this section come from `signoff run signoff/furrow.toml` on the
-extracted layouts, as run by .ci/run in the landing of the timed write port,
-where rf_bit_wl_1 makes its own WLB.
+extracted layouts, as run by .ci/run in the landing of the six-site
+rf_wlbuf_4 and the 18-site rf_rmerge4_1.
 
 | cell           | function                                         | sites | area, um2 | kit cell compared, um2      |
 |----------------|--------------------------------------------------|-------|-----------|-----------------------------|
 | rf_bit_wl_1    | static bit, Q follows D while WL is high         | 10    | 12.51     | sky130_fd_sc_hd__dlxtp_1, 15.01 |
 | rf_rdpd_1      | RBL pulled low while A and RWL are high          | 3     | 3.75      | none                        |
 | rf_pchg_keep_2 | BL precharged while PCHB is low and kept, Y = !BL | 9     | 11.26     | none                        |
-| rf_rmerge4_1   | x precharged by PCHB, Y = !EVALB & U & (x fell)  | 16    | 20.02     | sky130_fd_sc_hd__or4_1, 7.51 |
-| rf_wlbuf_4     | wordline buffer, X = A                           | 8     | 10.01     | sky130_fd_sc_hd__buf_4, 7.51 |
+| rf_rmerge4_1   | x precharged by PCHB, Y = !EVALB & U & (x fell)  | 18    | 22.52     | sky130_fd_sc_hd__or4_1, 7.51 |
+| rf_wlbuf_4     | wordline buffer, X = A                           | 6     | 7.51      | sky130_fd_sc_hd__buf_4, 7.51 |
 
 A stored bit with its read port, rf_bit_wl_1 and rf_rdpd_1, takes 16.26 um2,
 where sky130_fd_sc_hd__dlxtp_1 and sky130_fd_sc_hd__ebufn_2 take 26.27 um2.
@@ -51,49 +51,60 @@ rows skew_bit_rise and skew_bit_fall record them at every corner.
 | rising D  | -0.118       | -0.083       | -0.048       | -0.065       |
 | falling D | -0.340       | -0.260       | -0.208       | -0.230       |
 
-rf_wlbuf_4 has the devices of sky130_fd_sc_hd__buf_4, with a 1.0 um input
-pfet where the earlier drawing had 0.64 um, but its column layout takes 8
-sites against the kit cell's 6. benches/compare_wlbuf.py extracts both cells
-with `signoff extract` and runs them in one ngspice deck per corner, on the
-same 0.1 ns ramp into 10, 30 and 60 fF. The table below gives the ratio of
-rf_wlbuf_4's delay to buf_4's at 30 fF in the landing of the RBL release
-repair, beside the earlier drawing's. The rise stays within 1.052 at every
-load, and the fall is the worse arc at every corner.
+rf_wlbuf_4 has the devices of sky130_fd_sc_hd__buf_4 and is drawn at fixed
+places in its recipe, in 6 sites like the kit cell. One diffusion a row holds
+the input inverter at the left and the four output fingers, whose gates meet on
+one poly bar contacted at its left end. A's contact stands left of the
+inverter's gate, and the inverter's drain passes under and over it on li1.
+benches/compare_wlbuf.py extracts both cells with `signoff extract` and runs
+them in one ngspice deck per corner, on the same 0.1 ns ramp into 10, 30 and
+60 fF. The table below gives the ratio of rf_wlbuf_4's delay to buf_4's at
+30 fF in the landing of the six-site cell, beside the earlier 8-site drawings'.
 
-| arc, 30 fF                  | ss_n40C_1v60 | tt_025C_1v80 | ff_125C_1v95 |
-|-----------------------------|--------------|--------------|--------------|
-| A falling to X falling      | 1.071        | 1.056        | 1.051        |
-| the same, 0.64 um input pfet | 1.554       | 1.390        | 1.225        |
-| A rising to X rising        | 1.037        | 1.038        | 1.033        |
+| arc, 30 fF                                  | ss_n40C_1v60 | tt_025C_1v80 | ff_125C_1v95 |
+|---------------------------------------------|--------------|--------------|--------------|
+| A falling to X falling, 6 sites             | 0.999        | 0.999        | 0.999        |
+| A rising to X rising, 6 sites               | 0.999        | 0.999        | 0.999        |
+| A falling to X falling, 8 sites             | 1.071        | 1.056        | 1.051        |
+| the same, 8 sites with a 0.64 um input pfet | 1.554        | 1.390        | 1.225        |
 
-The worst ratio, 1.074 at 10 fF and ss_n40C_1v60, is a listed miss. The cell
-is still larger and slightly slower than buf_4, so a block would place the
-kit's buffer.
+The six-site cell's worst ratio over all eighteen arcs is 0.9995, A rising to
+X rising into 60 fF at ss_n40C_1v60, so it is no slower than buf_4 on any arc
+at the three CI corners. test_compare_wlbuf.py runs the same comparison and
+fails on a ratio above 1.00.
 
 rf_rmerge4_1 is drawn at fixed places in its recipe. Its nineteen devices
-stand in thirteen gate columns, the pull-downs share diffusion with each other
+stand in fifteen gate columns, the pull-downs share diffusion with each other
 and with the keeper's inverter, and the precharge and keeper pfets stand over
 two of them. x runs on one li1 lane across the pull-downs. block and the pfet
-drain of x each cross the Y riser on one met1 line along the row. The table
-below gives the cell's figures beside those of the earlier drawings, each from
-sign-off on its own extracted layout.
+drain of x each cross the Y riser on one met1 line along the row, and Y joins
+its last drain on a third. The Y stack's pfet_01v8 stand on the nwell's lowest
+line in three copies of 0.64 um, so that the hvtp hole over them closes
+0.415 um below the row edge, and hvtp crosses every cell's width there. The
+16-site drawing's two 0.96 um copies opened hvtp up to the row edge, and two
+such holes met corner to corner across the rail in sign-off's abutment check
+(design review, finding 28). Y keeps one x-gated nfet, since it never falls
+through it in a legal sequence. The table below gives the cell's figures
+beside those of the earlier drawings, each from sign-off on its own extracted
+layout; wiring is the sum of the extracted capacitances.
 
-| drawing                    | sites | wiring, fF | evaluate_rmerge4, ns |
-|----------------------------|-------|------------|----------------------|
-| first landing              | 24    | 12.4       | 0.184                |
-| column generator           | 19    | 10.87      | 0.191                |
-| fixed places, this landing | 16    | 9.31       | 0.178                |
+| drawing                            | sites | wiring, fF | evaluate_rmerge4, ns |
+|------------------------------------|-------|------------|----------------------|
+| first landing                      | 24    | 12.4       | 0.184                |
+| column generator                   | 19    | 10.87      | 0.191                |
+| fixed places, hvtp to the row edge | 16    | 9.31       | 0.178                |
+| fixed places, this landing         | 18    | 10.74      | 0.192                |
 
 The cells meet their specification rows as below.
 
 | row                  | figure       | bound    | corner        |
 |----------------------|--------------|----------|---------------|
-| hold_rmerge4         | 0.039 %      | max 10   | ff_125C_1v95  |
-| hold_rmerge4_noise   | 0.059 %      | max 10   | ff_125C_1v95  |
+| hold_rmerge4         | 0.047 %      | max 10   | ff_125C_1v95  |
+| hold_rmerge4_noise   | 0.089 %      | max 10   | ff_125C_1v95  |
 | hold_pchg            | 0.0016 %     | max 10   | ff_125C_1v95  |
 | hold_pchg_noise      | 0.37 %       | max 10   | ff_125C_1v95  |
-| evaluate_rmerge4     | 0.178 ns     | max 0.20 | ss_n40C_1v60  |
-| evaluate_rmerge4_low | 0.00000062 % | max 10   | ss_n40C_1v60  |
+| evaluate_rmerge4     | 0.192 ns     | max 0.20 | ss_n40C_1v60  |
+| evaluate_rmerge4_low | 0.0000028 %  | max 10   | ss_n40C_1v60  |
 | write_bit            | 0.35 ns      | max 0.71 | ss_n40C_1v60  |
 
 The hold rows take the worse of two bitline loads: eight rf_rdpd_1, and two
@@ -106,7 +117,7 @@ run records the timing that a block must give the cells, as below.
 
 | figure                                                  | ff_125C_1v95 | ff_n40C_1v95 | tt_025C_1v80 | ss_n40C_1v60 |
 |---------------------------------------------------------|--------------|--------------|--------------|--------------|
-| PCHB low time that restores x, ns (precharge_rmerge4)   | 0.22         | 0.24         | 0.32         | 0.59         |
+| PCHB low time that restores x, ns (precharge_rmerge4)   | 0.22         | 0.24         | 0.33         | 0.60         |
 | last input falling to PCHB rising, ns (release_rmerge4) | 0.16         | 0.16         | 0.23         | 0.46         |
 | PCHB low time that restores BL, ns (precharge_pchg)     | 0.29         | 0.29         | 0.36         | 0.64         |
 
@@ -338,24 +349,24 @@ every word with its own pattern, reads each back, and does the same with all
 zeros, all ones and a checkerboard. Its write cycles follow the block SDC, with
 waddr and wdata unknown through the window of their input delays. In the run
 that wrote the committed block report (`furrow block --jobs 6`, in the landing
-of the RBL release repair), rf8x4 and hd8x4 both routed with no violation, and
+of the six-site rf_wlbuf_4), rf8x4 and hd8x4 both routed with no violation, and
 the table below is taken from it.
 
 | figure                      | rf8x4  | hd8x4  |
 |-----------------------------|--------|--------|
-| core area, um2              | 1317.5 | 1366.3 |
-| storage and read cells, um2 | 850.82 | 960.92 |
-| area per bit, um2           | 26.59  | 30.03  |
-| routed wire length, um      | 1714   | 1764   |
+| core area, um2              | 1301.2 | 1366.3 |
+| storage and read cells, um2 | 820.79 | 960.92 |
+| area per bit, um2           | 25.65  | 30.03  |
+| routed wire length, um      | 1733   | 1764   |
 
 The storage and read cells include the word drivers. The furrow bit with its
 read port takes 16.26 um2 against 26.27 um2, but the bitline keepers, the
-merge cells and sixteen rf_wlbuf_4 add 10.33 um2 a bit, so the file as a whole
-saves 11% of that area and 4% of its core. The block of the 8-site
+merge cells and sixteen rf_wlbuf_4 add 9.39 um2 a bit, so the file as a whole
+saves 15% of that area and 5% of its core. The block of the 8-site
 rf_bit_wl_1, which took WLB as a pin from eight hd inverters, saved 20% and
 13%. The detailed router of the committed run ended with no violation after
-four iterations, with 17, 6 and 1 violations after the first three, where the
-block of the 19-site rf_rmerge4_1 had 21, 3 and 1.
+four iterations, with 27, 19 and 9 violations after the first three, where the
+block of the 16-site rf_rmerge4_1 and the 8-site rf_wlbuf_4 had 17, 6 and 1.
 
 The flow skips repair after global routing (SKIP_INCREMENTAL_REPAIR), because
 OpenROAD's repair_design stops with RSZ-0074 on a net whose pins are all
@@ -373,10 +384,10 @@ rf_bit_wl_1 had one for each WLB. This block has none.
 block/rf8x4.sdc makes pchb, evalb and we clocks of 10 ns, each driven by a
 sky130_fd_sc_hd__clkbuf_8. pchb is low for 1.5 ns of precharge, and evalb is
 low from 1 ns to 7 ns, inside the high phase of pchb. At ss_n40C_1v60 the low
-time of pchb covers the min_pulse_width_low of rf_rmerge4_1's PCHB, 0.590 ns.
+time of pchb covers the min_pulse_width_low of rf_rmerge4_1's PCHB, 0.602 ns.
 It also covers the PCHB to Y fall of rf_pchg_keep_2 plus the setup of N to
-PCHB on rf_rmerge4_1, 0.632 and 0.474 ns at the tables' points nearest the
-block, which is the time a merge input needs to fall and x to restore.
+PCHB on rf_rmerge4_1, 0.584 and 0.449 ns in the timing of the committed
+report, which is the time a merge input needs to fall and x to restore.
 
 we is high from 0 ns to 5 ns, and the decoder gates it with waddr into each
 word's WL through its rf_wlbuf_4, so each bit's latch closes on the fall of
@@ -400,15 +411,15 @@ the committed report the figures are as below.
 
 | figure                                    | corner       | value        | pin           |
 |-------------------------------------------|--------------|--------------|---------------|
-| worst setup slack at D of rf_bit_wl_1, ns | ss_n40C_1v60 | 2.580        | u_bit1_0/D    |
-| worst hold slack at D of rf_bit_wl_1, ns  | ff_n40C_1v95 | 0.721        | u_bit6_0/D    |
-| worst hold slack at D of rf_bit_wl_1, ns  | ss_n40C_1v60 | 0.262        | u_bit6_0/D    |
-| worst setup slack at rf_rmerge4_1, ns     | ss_n40C_1v60 | 0.144        | u_merge3/E    |
-| worst hold slack at rf_rmerge4_1, ns      | ff_n40C_1v95 | 0.192        | u_merge0/E    |
-| worst clock gating setup slack, ns        | ss_n40C_1v60 | 0.787        | _33_/A        |
-| worst clock gating hold slack, ns         | ff_n40C_1v95 | 1.212        | _28_/B        |
-| PCHB low width required and slack, ns     | ss_n40C_1v60 | 0.590, 0.951 | u_merge2/PCHB |
-| PCHB to Y fall that STA used, ns          | ss_n40C_1v60 | 0.546        | u_pchg_lo0/Y  |
+| worst setup slack at D of rf_bit_wl_1, ns | ss_n40C_1v60 | 2.582        | u_bit2_3/D    |
+| worst hold slack at D of rf_bit_wl_1, ns  | ff_n40C_1v95 | 0.731        | u_bit6_1/D    |
+| worst hold slack at D of rf_bit_wl_1, ns  | ss_n40C_1v60 | 0.291        | u_bit6_1/D    |
+| worst setup slack at rf_rmerge4_1, ns     | ss_n40C_1v60 | 0.103        | u_merge2/E    |
+| worst hold slack at rf_rmerge4_1, ns      | ff_n40C_1v95 | 0.194        | u_merge0/E    |
+| worst clock gating setup slack, ns        | ss_n40C_1v60 | 0.800        | _32_/A        |
+| worst clock gating hold slack, ns         | ff_n40C_1v95 | 1.213        | _28_/A        |
+| PCHB low width required and slack, ns     | ss_n40C_1v60 | 0.602, 0.942 | u_merge3/PCHB |
+| PCHB to Y fall that STA used, ns          | ss_n40C_1v60 | 0.584        | u_pchg_lo0/Y  |
 
 Hold at D is tighter at ss_n40C_1v60 than at ff_n40C_1v95, because WL reaches
 the bits through the decoder and rf_wlbuf_4 while D comes straight from its

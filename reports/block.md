@@ -23,11 +23,11 @@ divides their area by the 32 bits.
 | figure                           | rf8x4  | hd8x4  |
 |----------------------------------|--------|--------|
 | core utilisation set, %          | 70     | 70     |
-| core area, um2                   | 1317.5 | 1366.3 |
-| storage and read cells, um2      | 850.82 | 960.92 |
-| area per bit, um2                | 26.59  | 30.03  |
-| core area per bit, um2           | 41.17  | 42.70  |
-| routed wire length, um           | 1714   | 1764   |
+| core area, um2                   | 1301.2 | 1366.3 |
+| storage and read cells, um2      | 820.79 | 960.92 |
+| area per bit, um2                | 25.65  | 30.03  |
+| core area per bit, um2           | 40.66  | 42.70  |
+| routed wire length, um           | 1733   | 1764   |
 | DRC count after detailed routing | 0      | 0      |
 | testbench reads, wrong           | 32, 0  | 32, 0  |
 
@@ -40,8 +40,8 @@ The named instances of each file are counted in its 6_final.odb as below.
 | rf8x4 | rf_bit_wl_1              | 32    | 12.51    | 400.38 |
 | rf8x4 | rf_pchg_keep_2           | 8     | 11.26    | 90.09  |
 | rf8x4 | rf_rdpd_1                | 32    | 3.75     | 120.12 |
-| rf8x4 | rf_rmerge4_1             | 4     | 20.02    | 80.08  |
-| rf8x4 | rf_wlbuf_4               | 16    | 10.01    | 160.15 |
+| rf8x4 | rf_rmerge4_1             | 4     | 22.52    | 90.09  |
+| rf8x4 | rf_wlbuf_4               | 16    | 7.51     | 120.12 |
 | hd8x4 | sky130_fd_sc_hd__dlxtp_1 | 32    | 15.01    | 480.46 |
 | hd8x4 | sky130_fd_sc_hd__ebufn_2 | 32    | 11.26    | 360.35 |
 | hd8x4 | sky130_fd_sc_hd__buf_4   | 16    | 7.51     | 120.12 |
@@ -52,7 +52,7 @@ The detailed router's violation count after each iteration is given below.
 
 | block | iterations | violations after each |
 |-------|------------|-----------------------|
-| rf8x4 | 4          | 17, 6, 1, 0           |
+| rf8x4 | 4          | 27, 19, 9, 0          |
 | hd8x4 | 2          | 1, 0                  |
 
 The router gave no warning on a named instance of rf8x4, pin access included.
@@ -65,19 +65,19 @@ Each ORFS stage took the wall time below, in seconds.
 
 | stage     | rf8x4 | hd8x4 |
 |-----------|-------|-------|
-| synth     | 6.0   | 4.3   |
-| floorplan | 7.7   | 8.1   |
-| place     | 10.2  | 11.4  |
-| cts       | 5.4   | 5.5   |
-| route     | 15.5  | 15.8  |
-| finish    | 10.8  | 11.8  |
+| synth     | 6.2   | 4.7   |
+| floorplan | 8.7   | 8.2   |
+| place     | 10.3  | 10.7  |
+| cts       | 5.1   | 6.7   |
+| route     | 18.8  | 16.1  |
+| finish    | 11.8  | 10.8  |
 
 ## 6. Timing of rf8x4
 
 OpenSTA 3.1.0 timed the routed netlist of this run with its parasitics for setup at
 ss_n40C_1v60 and for hold at ff_n40C_1v95, each time with the Liberty of the
 sky130_fd_sc_hd cells and of the furrow cells at that corner and with
-block/rf8x4.sdc, in 0.5 s and 0.6 s. we is high for 5.000 ns of its 10.0 ns period,
+block/rf8x4.sdc, in 0.8 s and 0.7 s. we is high for 5.000 ns of its 10.0 ns period,
 and each WL is we through the decoder and its rf_wlbuf_4, so OpenSTA checks D of
 every rf_bit_wl_1 against the fall of its WL. pchb is low for 1.500 ns of its 10.0
 ns period. The table gives the worst checks at D of rf_bit_wl_1, at the pins of
@@ -86,22 +86,22 @@ path from rf_pchg_keep_2 that sets the low time of pchb, in ns and pF.
 
 | figure                                | corner       | value | pin             |
 |---------------------------------------|--------------|-------|-----------------|
-| worst setup slack at D of rf_bit_wl_1 | ss_n40C_1v60 | 2.580 | u_bit1_0/D      |
-| worst hold slack at D of rf_bit_wl_1  | ff_n40C_1v95 | 0.721 | u_bit6_0/D      |
-| worst hold slack at D of rf_bit_wl_1  | ss_n40C_1v60 | 0.262 | u_bit6_0/D      |
-| worst setup slack at rf_rmerge4_1     | ss_n40C_1v60 | 0.144 | u_merge3/E      |
-| worst hold slack at rf_rmerge4_1      | ff_n40C_1v95 | 0.192 | u_merge0/E      |
-| worst clock gating setup slack        | ss_n40C_1v60 | 0.787 | _33_/A          |
-| worst clock gating hold slack         | ff_n40C_1v95 | 1.212 | _28_/B          |
+| worst setup slack at D of rf_bit_wl_1 | ss_n40C_1v60 | 2.582 | u_bit2_3/D      |
+| worst hold slack at D of rf_bit_wl_1  | ff_n40C_1v95 | 0.731 | u_bit6_1/D      |
+| worst hold slack at D of rf_bit_wl_1  | ss_n40C_1v60 | 0.291 | u_bit6_1/D      |
+| worst setup slack at rf_rmerge4_1     | ss_n40C_1v60 | 0.103 | u_merge2/E      |
+| worst hold slack at rf_rmerge4_1      | ff_n40C_1v95 | 0.194 | u_merge0/E      |
+| worst clock gating setup slack        | ss_n40C_1v60 | 0.800 | _32_/A          |
+| worst clock gating hold slack         | ff_n40C_1v95 | 1.213 | _28_/A          |
 | pchb low time in the SDC              |              | 1.500 | pchb            |
-| PCHB min_pulse_width_low              | ss_n40C_1v60 | 0.590 | u_merge2/PCHB   |
-| PCHB low pulse width                  | ss_n40C_1v60 | 1.541 | u_merge2/PCHB   |
-| PCHB low pulse width slack            | ss_n40C_1v60 | 0.951 | u_merge2/PCHB   |
-| rf_pchg_keep_2 PCHB transition        | ss_n40C_1v60 | 0.083 | u_pchg_lo0/PCHB |
-| rf_pchg_keep_2 Y load                 | ss_n40C_1v60 | 0.002 | u_pchg_lo0/Y    |
-| rf_pchg_keep_2 PCHB to Y fall         | ss_n40C_1v60 | 0.546 | u_pchg_lo0/Y    |
+| PCHB min_pulse_width_low              | ss_n40C_1v60 | 0.602 | u_merge3/PCHB   |
+| PCHB low pulse width                  | ss_n40C_1v60 | 1.544 | u_merge3/PCHB   |
+| PCHB low pulse width slack            | ss_n40C_1v60 | 0.942 | u_merge3/PCHB   |
+| rf_pchg_keep_2 PCHB transition        | ss_n40C_1v60 | 0.086 | u_pchg_lo0/PCHB |
+| rf_pchg_keep_2 Y load                 | ss_n40C_1v60 | 0.005 | u_pchg_lo0/Y    |
+| rf_pchg_keep_2 PCHB to Y fall         | ss_n40C_1v60 | 0.584 | u_pchg_lo0/Y    |
 | rf_rmerge4_1 setup to PCHB rising     | ss_n40C_1v60 | 0.449 | u_merge0/N      |
-| slack of the precharge path           | ss_n40C_1v60 | 0.546 | u_merge0/N      |
+| slack of the precharge path           | ss_n40C_1v60 | 0.511 | u_merge0/N      |
 
 Setup fails the block only at ss_n40C_1v60 and hold only at ff_n40C_1v95. The table
 also gives the hold at D at ss_n40C_1v60, where WL reaches the bits later through
