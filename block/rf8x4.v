@@ -16,7 +16,10 @@ module rf8x4 (
 
     // decoders
     wire [7:0] wsel = we ? (8'b1 << waddr) : 8'b0;
-    wire [7:0] rsel = (pchb & re) ? (8'b1 << raddr) : 8'b0;
+    wire [7:0] rdec = re ? (8'b1 << raddr) : 8'b0;
+
+    // read selects, rdec while pchb is high
+    wire [7:0] rsel;
 
     // wordlines
     wire [7:0] wl;
@@ -38,6 +41,11 @@ module rf8x4 (
     wire [3:0] q7;
 
     // word 0
+    sky130_fd_sc_hd__and2_1 u_rgate0 (
+        .A (pchb),
+        .B (rdec[0]),
+        .X (rsel[0])
+    );
     rf_wlbuf_4 u_wl0 (
         .A (wsel[0]),
         .X (wl[0])
@@ -88,6 +96,11 @@ module rf8x4 (
     );
 
     // word 1
+    sky130_fd_sc_hd__and2_1 u_rgate1 (
+        .A (pchb),
+        .B (rdec[1]),
+        .X (rsel[1])
+    );
     rf_wlbuf_4 u_wl1 (
         .A (wsel[1]),
         .X (wl[1])
@@ -138,6 +151,11 @@ module rf8x4 (
     );
 
     // word 2
+    sky130_fd_sc_hd__and2_1 u_rgate2 (
+        .A (pchb),
+        .B (rdec[2]),
+        .X (rsel[2])
+    );
     rf_wlbuf_4 u_wl2 (
         .A (wsel[2]),
         .X (wl[2])
@@ -188,6 +206,11 @@ module rf8x4 (
     );
 
     // word 3
+    sky130_fd_sc_hd__and2_1 u_rgate3 (
+        .A (pchb),
+        .B (rdec[3]),
+        .X (rsel[3])
+    );
     rf_wlbuf_4 u_wl3 (
         .A (wsel[3]),
         .X (wl[3])
@@ -238,6 +261,11 @@ module rf8x4 (
     );
 
     // word 4
+    sky130_fd_sc_hd__and2_1 u_rgate4 (
+        .A (pchb),
+        .B (rdec[4]),
+        .X (rsel[4])
+    );
     rf_wlbuf_4 u_wl4 (
         .A (wsel[4]),
         .X (wl[4])
@@ -288,6 +316,11 @@ module rf8x4 (
     );
 
     // word 5
+    sky130_fd_sc_hd__and2_1 u_rgate5 (
+        .A (pchb),
+        .B (rdec[5]),
+        .X (rsel[5])
+    );
     rf_wlbuf_4 u_wl5 (
         .A (wsel[5]),
         .X (wl[5])
@@ -338,6 +371,11 @@ module rf8x4 (
     );
 
     // word 6
+    sky130_fd_sc_hd__and2_1 u_rgate6 (
+        .A (pchb),
+        .B (rdec[6]),
+        .X (rsel[6])
+    );
     rf_wlbuf_4 u_wl6 (
         .A (wsel[6]),
         .X (wl[6])
@@ -388,6 +426,11 @@ module rf8x4 (
     );
 
     // word 7
+    sky130_fd_sc_hd__and2_1 u_rgate7 (
+        .A (pchb),
+        .B (rdec[7]),
+        .X (rsel[7])
+    );
     rf_wlbuf_4 u_wl7 (
         .A (wsel[7]),
         .X (wl[7])

@@ -31,6 +31,7 @@ CHECK_CORNERS = {SETUP_CORNER: "setup", HOLD_CORNER: "hold"}
 # a step's log or its announcement in the flow's output, 2_1_floorplan
 STEP = re.compile(r"(?:Running \S+\.tcl, stage ((\d)_\w+)|/logs/\S+/((\d)_\w+)\.log\b)")
 SEED = 1
+PORT_BUFFER = "sky130_fd_sc_hd__buf_2"
 
 # utilisations tried for the comparison file, densest first
 FALLBACK = [60, 50, 40]
@@ -152,6 +153,9 @@ def config(design, lines):
         # repair_design after global routing stops with RSZ-0074 on a net
         # whose pins are all inouts, as each local bitline is
         ("SKIP_INCREMENTAL_REPAIR", 1),
+        # the resizer's own pick, clkdlybuf4s50_1, takes 1 ns at ss_n40C_1v60
+        # of the 1.5 ns in which the read address must settle
+        ("BUFFER_PORTS_ARGS", f"-buffer_cell {PORT_BUFFER}"),
     ]
     width = max(len(name) for name, _ in common + lines)
     text = [f"# Written by furrow block: ORFS configuration of {design.name}", ""]

@@ -9,6 +9,10 @@ WORDS = 8
 BITS = 4
 HALF = WORDS // 2
 
+# gates pchb into each read select; the block's SDC checks rdec at B against
+# pchb at A by name
+PHASE = "sky130_fd_sc_hd__and2_1"
+
 COMMAND = "python3 -m furrow.block.sources block"
 
 PORTS = """\
@@ -56,7 +60,10 @@ def rf8x4():
     text += [
         "    // decoders",
         f"    wire [{WORDS - 1}:0] wsel = we ? ({WORDS}'b1 << waddr) : {WORDS}'b0;",
-        f"    wire [{WORDS - 1}:0] rsel = (pchb & re) ? ({WORDS}'b1 << raddr) : {WORDS}'b0;",
+        f"    wire [{WORDS - 1}:0] rdec = re ? ({WORDS}'b1 << raddr) : {WORDS}'b0;",
+        "",
+        "    // read selects, rdec while pchb is high",
+        f"    wire [{WORDS - 1}:0] rsel;",
         "",
         "    // wordlines",
         f"    wire [{WORDS - 1}:0] wl;",
@@ -73,6 +80,8 @@ def rf8x4():
 
     for word in range(WORDS):
         text.append(f"    // word {word}")
+        text += instance(PHASE, f"u_rgate{word}",
+                         [("A", "pchb"), ("B", f"rdec[{word}]"), ("X", f"rsel[{word}]")])
         text += drivers("rf_wlbuf_4", word, (f"wsel[{word}]", f"wl[{word}]"),
                         (f"rsel[{word}]", f"rwl[{word}]"))
         bitline = "bl_lo" if word < HALF else "bl_hi"
@@ -141,10 +150,17 @@ SOURCES = {
 
 
 def main(argv):
-    if len(argv) != 1:
-        print(f"usage: {COMMAND.rsplit(' ', 1)[0]} FOLDER", file=sys.stderr)
+    usage = f"usage: {COMMAND.rsplit(' ', 1)[0]} FOLDER"
+    if argv in (["-h"], ["--help"]):
+        print(usage)
+        return 0
+    if len(argv) != 1 or argv[0].startswith("-"):
+        print(usage, file=sys.stderr)
         return 2
     folder = Path(argv[0])
+    if folder.exists() and not folder.is_dir():
+        print(f"{COMMAND.rsplit(' ', 1)[0]}: {folder} is a file, not a folder", file=sys.stderr)
+        return 2
     folder.mkdir(parents=True, exist_ok=True)
     for name, make in SOURCES.items():
         (folder / name).write_text(make())
