@@ -13,9 +13,7 @@ foreach liberty $::env(LIBERTY) {
 }
 read_verilog $::env(NETLIST)
 link_design rf8x4
-if {$::env(SPEF) ne ""} {
-    read_spef $::env(SPEF)
-}
+read_spef $::env(SPEF)
 read_sdc $::env(SDC)
 set_propagated_clock [get_clocks {pchb evalb we}]
 
@@ -24,6 +22,38 @@ report_clock_properties
 
 section unconstrained
 check_setup -verbose -unconstrained_endpoints
+
+# the drivers that the SPEF leaves out, each with the loads on its net, since
+# an unused tie output has no wire to extract
+proc loads {name} {
+    set port [get_ports -quiet $name]
+    if {$port ne ""} {
+        set net [get_nets $name]
+    } else {
+        set pin [sta::find_pin $name]
+        if {$pin eq "NULL"} {
+            return -1
+        }
+        if {[$pin net] eq "NULL"} {
+            return 0
+        }
+        set net [get_nets -of_objects [get_pins $name]]
+    }
+    return [expr {[llength [get_pins -quiet -of_objects $net -filter "direction != output"]] +
+                  [llength [get_ports -quiet -of_objects $net -filter "direction == output"]]}]
+}
+
+section parasitics
+with_output_to_variable annotation {
+    report_parasitic_annotation -report_unannotated
+}
+puts -nonewline $annotation
+foreach line [split $annotation "\n"] {
+    if {[string match " *" $line]} {
+        set driver [string trim $line]
+        puts "loads $driver [loads $driver]"
+    }
+}
 
 # the merge cells, their tied pins and the paths through each input
 set merges {}
@@ -52,6 +82,21 @@ foreach bit [lsort $bits] {
 foreach bit [lsort $bits] {
     section "pin $bit/D"
     report_checks -unconstrained -path_delay min_max -through [get_pins $bit/D] \
+        -format end -digits 3
+}
+
+# the read select gates and the checks of rdec at each, against pchb
+set gates {}
+foreach cell [get_cells -filter "ref_name == sky130_fd_sc_hd__and2_1" u_rgate*] {
+    lappend gates [get_full_name $cell]
+}
+section gates
+foreach gate [lsort $gates] {
+    puts $gate
+}
+foreach gate [lsort $gates] {
+    section "pin $gate/B"
+    report_checks -unconstrained -path_delay min_max -to [get_pins $gate/B] \
         -format end -digits 3
 }
 

@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -197,29 +198,68 @@ def test_nothing_clean_gives_none():
 # testbench verdicts
 # ----------------------------------------------------------------------------
 
+PATTERNS = "tb: pattern own 16 cycles, 8 reads, {own} wrong\ntb: pattern random 10 cycles, 4 reads, 0 wrong\n"
+
+
 def test_verdicts():
-    assert sim.verdict("tb: PASS 32 reads\n").wrong == 0
-    found = sim.verdict("tb: word 2 read 0101, wrote 0011\ntb: FAIL 1 of 32 reads wrong\n")
-    assert (found.reads, found.wrong) == (32, 1)
+    found = sim.verdict(PATTERNS.format(own=0) + "tb: PASS 26 cycles, 12 reads\n")
+    assert (found.cycles, found.reads, found.wrong) == (26, 12, 0)
+    assert found.patterns == {"own": (16, 8, 0), "random": (10, 4, 0)}
+    found = sim.verdict("tb: word 2 read 0101, wrote 0011\n" + PATTERNS.format(own=1) +
+                        "tb: FAIL 1 of 26 cycles wrong, 12 reads\n")
+    assert (found.cycles, found.reads, found.wrong) == (26, 12, 1)
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "tb: PASS 0 reads\n",
-    "tb: PASS 32 reads\ntb: PASS 32 reads\n",
-    "tb: PASS thirty reads\n",
-    "tb: word 2 read 0101, wrote 0011\ntb: PASS 32 reads\n",
-    "tb: something else\ntb: PASS 32 reads\n",
-], ids=["none", "no reads", "two", "garbled", "wrong under pass", "unparsed"])
+    "tb: PASS 26 cycles, 12 reads\n",
+    PATTERNS.format(own=0) + "tb: PASS 26 cycles, 0 reads\n",
+    PATTERNS.format(own=0) + "tb: PASS 26 cycles, 12 reads\ntb: PASS 26 cycles, 12 reads\n",
+    PATTERNS.format(own=0) + "tb: PASS twenty cycles, 12 reads\n",
+    "tb: word 2 read 0101, wrote 0011\n" + PATTERNS.format(own=0) +
+    "tb: PASS 26 cycles, 12 reads\n",
+    "tb: something else\n" + PATTERNS.format(own=0) + "tb: PASS 26 cycles, 12 reads\n",
+    PATTERNS.format(own=0) + "tb: PASS 27 cycles, 12 reads\n",
+    PATTERNS.format(own=0) + "tb: PASS 26 cycles, 13 reads\n",
+    PATTERNS.format(own=0) + "tb: FAIL 1 of 26 cycles wrong, 12 reads\n",
+    PATTERNS.format(own=0) * 2 + "tb: PASS 26 cycles, 12 reads\n",
+    PATTERNS.format(own=0).replace("16 cycles, 8", "0 cycles, 0").replace("10 cycles", "26 cycles")
+    .replace("4 reads", "12 reads") + "tb: PASS 26 cycles, 12 reads\n",
+    PATTERNS.format(own=0) + "tb: PASS 26 cycles, 30 reads\n",
+], ids=["none", "no patterns", "no reads", "two", "garbled", "wrong under pass", "unparsed",
+        "cycles do not add up", "reads do not add up", "wrong does not add up",
+        "pattern twice", "empty pattern", "more reads than cycles"])
 def test_bad_verdicts_fail(text):
     with pytest.raises(sim.SimError):
         sim.verdict(text)
 
 
+def test_a_line_after_the_verdict_fails():
+    with pytest.raises(sim.SimError, match="after the verdict"):
+        sim.verdict(PATTERNS.format(own=0) + "tb: PASS 26 cycles, 12 reads\n"
+                    "tb: word 2 read 0101, wrote 0011\n")
+
+
+# the cycles of each pattern of tests/cases/rf8x4_tb.v, reads beside them
+BENCH_PATTERNS = {
+    "own": (16, 8), "zeros": (16, 8), "ones": (16, 8), "checkerboard": (16, 8),
+    "written_twice": (24, 8), "read_after_write": (16, 8), "written_after_read": (24, 16),
+    "written_while_read": (16, 16), "moved_with_we_low": (24, 16), "evalb_with_re_low": (8, 0),
+}
+
+
+def bench_counts(found):
+    assert found.wrong == 0, found.lines[:5]
+    assert {name: counts[:2] for name, counts in found.patterns.items()
+            if name != "random"} == BENCH_PATTERNS
+    assert found.patterns["random"][0] == 1000
+    assert found.cycles == 1176
+
+
 def test_source_netlist_reads_back(tmp_path):
     found = sim.simulate("rf8x4", [ROOT / "block" / "rf8x4.v"] +
-                         sim.furrow_models(ROOT / "views"), tmp_path, gate_level=False)
-    assert (found.reads, found.wrong) == (32, 0)
+                         sim.furrow_models(ROOT / "views"), tmp_path)
+    bench_counts(found)
 
 
 def test_swapped_read_ports_fail_the_bench(tmp_path):
@@ -230,14 +270,39 @@ def test_swapped_read_ports_fail_the_bench(tmp_path):
                              capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
     found = sim.simulate("rf8x4", [copy / "block" / "rf8x4.v"] +
-                         sim.furrow_models(ROOT / "views"), tmp_path / "run", gate_level=False)
+                         sim.furrow_models(ROOT / "views"), tmp_path / "run")
     assert found.wrong > 0
     assert "tb: word 2 read 0101, wrote 0011" in found.lines
 
 
 def test_hd_source_reads_back_with_kit_models(tmp_path):
-    found = sim.simulate("hd8x4", [ROOT / "block" / "hd8x4.v"], tmp_path, gate_level=True)
-    assert (found.reads, found.wrong) == (32, 0)
+    bench_counts(sim.simulate("hd8x4", [ROOT / "block" / "hd8x4.v"], tmp_path))
+
+
+def test_a_read_address_moving_in_evaluate_reads_wrong(tmp_path):
+    """A copy of the bench moves re and raddr 2 ns into the cycle, while pchb
+    is high, as the first block SDC let them move, and reads go wrong."""
+    text = sim.BENCH.read_text()
+    window = """\
+            #0.2 re = 1'bx;
+            raddr = 3'bx;
+            #0.4 if (at + 1 < cycles) begin
+                re    = reads[at + 1];
+                raddr = read[at + 1];
+            end else
+                re = 1'b0;
+            #0.9;
+"""
+    opened = "            #1   evalb = 1'b0;\n"
+    assert window in text and opened in text
+    text = text.replace(window, "            #1.5;\n").replace(
+        opened, opened + "            re    <= #1 (at + 1 < cycles) ? reads[at + 1] : 1'b0;\n"
+                         "            raddr <= #1 read[at + 1];\n")
+    bench = tmp_path / "late_tb.v"
+    bench.write_text(text)
+    found = sim.simulate("rf8x4", [ROOT / "block" / "rf8x4.v"] +
+                         sim.furrow_models(ROOT / "views"), tmp_path / "run", bench=bench)
+    assert found.wrong > found.reads // 4
 
 
 # ----------------------------------------------------------------------------
@@ -266,6 +331,43 @@ def test_out_a_file_exits_2_on_one_line(furrow, tmp_path, under):
     assert len(done.stderr.strip().splitlines()) == 1
     assert done.stderr.startswith(f"furrow block: --out {out} ")
     assert blocker.read_text() == "kept"
+
+
+def test_report_under_a_file_exits_2_before_any_work(furrow, tmp_path):
+    blocker = tmp_path / "FILE"
+    blocker.write_text("")
+    done = furrow("block", "--report", blocker / "block.md", "--out", tmp_path / "run")
+    assert done.returncode == 2
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1 and "--report" in lines[0], lines
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["FILE"]
+
+
+def test_report_a_folder_exits_2(furrow, tmp_path):
+    done = furrow("block", "--report", tmp_path, "--out", tmp_path / "run")
+    assert done.returncode == 2
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("arguments, code", [(["--help"], 0), (["-h"], 0), (["--bogus"], 2),
+                                             ([], 2), (["a", "b"], 2)])
+def test_sources_command_line(tmp_path, arguments, code):
+    done = subprocess.run([sys.executable, "-m", "furrow.block.sources", *arguments],
+                          cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == code
+    said = (done.stdout if code == 0 else done.stderr).strip().splitlines()
+    assert len(said) == 1 and said[0].startswith("usage:")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_sources_into_a_file_exits_2(tmp_path):
+    blocker = tmp_path / "FILE"
+    blocker.write_text("")
+    done = subprocess.run([sys.executable, "-m", "furrow.block.sources", str(blocker)],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2 and len(done.stderr.strip().splitlines()) == 1
+    assert blocker.read_text() == ""
 
 
 def test_no_flow_home_exits_2(furrow):
@@ -465,6 +567,8 @@ def test_a_missing_liberty_exits_2_on_one_line(furrow, tmp_path):
 SETUP = flow.SETUP_CORNER
 HOLD = flow.HOLD_CORNER
 FINAL_NETLIST = FIXTURES / "rf8x4_6_final.v"
+FINAL_SPEF = FIXTURES / "rf8x4_6_final.spef"
+READ_ADDRESS_IN_EVALUATE = ROOT / "tests" / "faults" / "read_address_in_evaluate.patch"
 WRITE_CLOCK_DROPPED = ROOT / "tests" / "faults" / "write_clock_dropped.patch"
 
 
@@ -485,8 +589,12 @@ def setup_liberties():
     return [flow.kit_liberty(SETUP), flow.furrow_liberty(ROOT / "views", SETUP)]
 
 
-def failures(found, merges=4, bits=32):
-    return command.timing_failures(found, merges, bits)
+# named instances of each master in the block's source
+COUNTS = {measure.MERGE: 4, measure.BIT: 32, measure.GATE: 8}
+
+
+def failures(found, counts=None):
+    return command.timing_failures(found, counts or COUNTS)
 
 
 def section(text, name):
@@ -537,6 +645,9 @@ def test_timing_of_the_routed_block():
         assert timed.gating_checks("setup") and timed.gating_checks("hold")
         assert timed.tied() == sorted(f"u_merge{bit}/{pin}" for bit in range(4)
                                       for pin in ("W", "S", "M"))
+        assert timed.gates == [f"u_rgate{word}" for word in range(8)]
+        assert timed.open_reads() == [] and timed.unannotated == []
+        assert len(timed.read_checks("setup")) == len(timed.read_checks("hold")) == 8
     assert failures(found) == []
     slow = found[SETUP]
     merges = [pulse for pulse in slow.pulses if pulse.pin.startswith("u_merge")]
@@ -668,13 +779,12 @@ def test_every_d_pin_unconstrained_fails_with_no_gating_check():
     assert len(said) == 2 * 33
 
 
-def test_a_cell_missing_from_the_report_fails():
+@pytest.mark.parametrize("master, listed", [
+    (measure.MERGE, 4), (measure.BIT, 32), (measure.GATE, 8)])
+def test_a_cell_missing_from_the_report_fails(master, listed):
     found = reports()
-    assert failures(found, merges=5) == \
-        [f"rf8x4 at {corner}: the timing report covers 4 of 5 rf_rmerge4_1"
-         for corner in (SETUP, HOLD)]
-    assert failures(found, bits=33) == \
-        [f"rf8x4 at {corner}: the timing report covers 32 of 33 rf_bit_wl_1"
+    assert failures(found, dict(COUNTS, **{master: listed + 1})) == \
+        [f"rf8x4 at {corner}: the timing report covers {listed} of {listed + 1} {master}"
          for corner in (SETUP, HOLD)]
 
 
@@ -778,6 +888,106 @@ def test_a_short_pchb_pulse_fails():
         [f"rf8x4 at {SETUP}: PCHB low pulse width at u_merge2/PCHB misses by 0.141 ns"]
 
 
+# report_parasitic_annotation with two unannotated drivers and sta.tcl's loads
+PARASITICS = """\
+Found 2 unannotated drivers.
+ _17_/HI
+ pchb
+Found 0 partially unannotated drivers.
+loads _17_/HI 0
+loads pchb 20
+"""
+
+
+@pytest.mark.parametrize("loads, failed", [(0, False), (1, True)])
+def test_an_unannotated_net_with_a_load_fails(loads, failed):
+    text = with_section(sta_text(), "parasitics", PARASITICS.replace("pchb 20", f"pchb {loads}"))
+    found = reports(setup=lambda _: text)
+    assert found[SETUP].unannotated == (["pchb"] if failed else [])
+    said = [f"rf8x4 at {SETUP}: the SPEF gives no parasitics for 1 loaded nets, the first "
+            "driven by pchb"] if failed else []
+    assert failures(found) == said
+
+
+def test_partly_unannotated_drivers_count():
+    text = PARASITICS.replace("Found 0 partially unannotated drivers.",
+                              "Found 1 partially unannotated drivers.\n u_wl3/X").replace(
+        "loads pchb 20", "loads pchb 0\nloads u_wl3/X 4")
+    found = measure.parse_timing(with_section(sta_text(), "parasitics", text))
+    assert found.unannotated == ["u_wl3/X"]
+
+
+@pytest.mark.parametrize("first, second", [(0.09, 0.04), (0.04, 0.09)],
+                         ids=["less second", "less first"])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_the_least_read_select_slack_is_picked(first, second, kind):
+    def change(text):
+        text = with_slack(text, "u_rgate1/B", kind, first)
+        return with_slack(text, "u_rgate6/B", kind, second)
+
+    corner = SETUP if kind == "setup" else HOLD
+    found = reports(**{kind: change})
+    worst = measure.worst(found[corner].read_checks(kind))
+    assert worst.endpoint == ("u_rgate1/B" if first < second else "u_rgate6/B")
+    assert worst.slack == pytest.approx(min(first, second))
+    assert failures(found) == []
+
+
+@pytest.mark.parametrize("slack", [-0.001, -0.25])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_a_negative_read_select_slack_fails(slack, kind):
+    corner = SETUP if kind == "setup" else HOLD
+    found = reports(**{kind: lambda text: with_slack(text, "u_rgate5/B", kind, slack)})
+    assert failures(found) == \
+        [f"rf8x4 at {corner}: read select {kind} at u_rgate5/B misses by {-slack:.3f} ns"]
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_a_zero_read_select_slack_passes(kind):
+    found = reports(**{kind: lambda text: with_slack(text, "u_rgate5/B", kind, 0.0)})
+    assert failures(found) == []
+
+
+def without_read_checks(text, kind):
+    """Every read select with only the other kind of check."""
+    group = "max_delay/setup" if kind == "hold" else "min_delay/hold"
+    for word in range(8):
+        body, _, _ = section(text, f"pin u_rgate{word}/B")
+        start = body.index(f"{group} group ")
+        following = body.find(" group ", start + len(group) + 7)
+        end = body.rfind("\n\n", 0, following) + 2 if following >= 0 else len(body)
+        text = with_section(text, f"pin u_rgate{word}/B", body[start:end])
+    return text
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_a_missing_read_select_check_fails(kind):
+    corner = SETUP if kind == "setup" else HOLD
+    found = reports(**{kind: lambda text: without_read_checks(text, kind)})
+    said = failures(found)
+    assert f"rf8x4 at {corner}: no read select {kind} check against pchb" in said
+    assert f"rf8x4 at {corner}: u_rgate0/B of sky130_fd_sc_hd__and2_1 is unconstrained" in said
+    assert len(said) == 9
+
+
+def test_a_read_address_in_evaluate_fails_hold(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "block").mkdir(parents=True)
+    shutil.copy(ROOT / "block" / "rf8x4.sdc", copy / "block")
+    patched = subprocess.run(["git", "apply", str(READ_ADDRESS_IN_EVALUATE)], cwd=copy,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    liberties = [flow.kit_liberty(HOLD), flow.furrow_liberty(ROOT / "views", HOLD)]
+    found = measure.sta(FINAL_NETLIST, FINAL_SPEF, liberties, copy / "block" / "rf8x4.sdc",
+                        tmp_path / "sta.txt")
+    said = command.timing_failures({HOLD: found}, COUNTS)
+    assert len(said) == 8
+    assert all(re.fullmatch(rf"rf8x4 at {HOLD}: read select hold at u_rgate\d/B misses by "
+                            r"\d+\.\d{3} ns", line) for line in said), said
+    # re and raddr then change 2 ns after pchb rises, 6.5 ns before it falls
+    assert all(5 < -check.slack < 8.5 for check in found.read_checks("hold"))
+
+
 @pytest.mark.parametrize("corner", [SETUP, HOLD])
 @pytest.mark.parametrize("change", [
     lambda text: text.replace("\nend\n", "\n"),
@@ -806,12 +1016,25 @@ def test_a_short_pchb_pulse_fails():
     lambda text: text + "Error: late line\n",
     lambda text: "Error: cannot read file 6_final.v.\n",
     lambda text: "",
+    lambda text: with_section(text, "gates", "").replace("section gates\n", ""),
+    lambda text: text.replace("section gates\n", "section gates\nu_rgate0\n"),
+    lambda text: with_section(text, "pin u_rgate3/B", "").replace("section pin u_rgate3/B\n", ""),
+    lambda text: with_section(text, "parasitics", "").replace("section parasitics\n", ""),
+    lambda text: with_section(text, "parasitics", "Found 0 unannotated drivers.\n"),
+    lambda text: with_section(text, "parasitics", PARASITICS.replace("Found 2", "Found 3")),
+    lambda text: with_section(text, "parasitics", PARASITICS.replace("loads pchb 20\n", "")),
+    lambda text: with_section(text, "parasitics", PARASITICS.replace("loads pchb 20", "loads pchb")),
+    lambda text: with_section(text, "parasitics", PARASITICS + "loads we 9\n"),
+    lambda text: with_section(text, "parasitics", PARASITICS + "Found 0 unannotated drivers.\n"),
+    lambda text: with_section(text, "parasitics", "mystery\n" + PARASITICS),
 ], ids=["no end", "cut in the bits", "no pulse section", "no bits section",
         "no gating section", "no merge pin section", "no D section", "D of no bit",
         "bit twice", "garbled bit", "no bit", "garbled D line", "garbled gating line",
         "gating in another group", "garbled constant", "no arc path", "garbled clock",
         "endpoint count", "verdict against slack", "no pchb clock", "no setup in the arc",
-        "after end", "crash", "empty"])
+        "after end", "crash", "empty", "no gates section", "gate twice", "no read select section",
+        "no parasitics section", "partial annotation report", "driver count", "no loads",
+        "garbled loads", "loads of no listed driver", "counted twice", "garbled parasitics"])
 def test_a_garbled_or_missing_timing_report_fails(change, corner):
     with pytest.raises(measure.MeasureError):
         measure.parse_timing(change(sta_text(corner)))
@@ -822,7 +1045,7 @@ def test_sta_on_a_garbled_netlist_fails(tmp_path):
     netlist.write_text("module rf8x4 (\n")
     liberties = setup_liberties()
     with pytest.raises(measure.MeasureError, match="sta exited"):
-        measure.sta(netlist, None, liberties, ROOT / "block" / "rf8x4.sdc",
+        measure.sta(netlist, FINAL_SPEF, liberties, ROOT / "block" / "rf8x4.sdc",
                     tmp_path / "sta.txt")
 
 
@@ -834,12 +1057,12 @@ def test_a_dropped_write_clock_leaves_every_d_pin_unconstrained(tmp_path):
                              capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
     liberties = setup_liberties()
-    found = measure.sta(FINAL_NETLIST, None, liberties, copy / "block" / "rf8x4.sdc",
+    found = measure.sta(FINAL_NETLIST, FINAL_SPEF, liberties, copy / "block" / "rf8x4.sdc",
                         tmp_path / "sta.txt")
     assert "we" not in found.clocks
     assert found.open_data() == [f"u_bit{word}_{bit}/D" for word in range(8) for bit in range(4)]
     assert found.gating == []
-    clean = measure.sta(FINAL_NETLIST, None, liberties, ROOT / "block" / "rf8x4.sdc",
+    clean = measure.sta(FINAL_NETLIST, FINAL_SPEF, liberties, ROOT / "block" / "rf8x4.sdc",
                         tmp_path / "clean.txt")
     assert clean.open_data() == [] and clean.gating_checks("setup")
 
@@ -863,6 +1086,7 @@ def routed_copy(folder):
     results = folder / "rf8x4" / "results" / flow.PLATFORM / "rf8x4" / "base"
     results.mkdir(parents=True)
     shutil.copy(FINAL_NETLIST, results / "6_final.v")
+    shutil.copy(FINAL_SPEF, results / "6_final.spef")
     return results
 
 
@@ -883,6 +1107,67 @@ def test_timing_only_of_a_short_netlist_fails(furrow, tmp_path):
     done = furrow("block", "--timing-only", "--out", tmp_path)
     assert done.returncode == 1
     assert "endmodule" in done.stderr
+
+
+def failure_lines(done):
+    """The lines of stderr that are not progress lines."""
+    return [line for line in done.stderr.strip().splitlines()
+            if not re.fullmatch(r"furrow block: rf8x4 timing at \S+ \d+\.\d s", line)]
+
+
+def test_timing_only_without_parasitics_fails(furrow, tmp_path):
+    results = routed_copy(tmp_path)
+    (results / "6_final.spef").unlink()
+    done = furrow("block", "--timing-only", "--out", tmp_path)
+    assert done.returncode == 1
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].endswith("6_final.spef"), lines
+
+
+def test_timing_only_with_part_of_the_parasitics_fails(furrow, tmp_path):
+    """A SPEF cut after its tenth net leaves the others unannotated."""
+    results = routed_copy(tmp_path)
+    parts = FINAL_SPEF.read_text().split("*D_NET")
+    (results / "6_final.spef").write_text("*D_NET".join(parts[:11]))
+    done = furrow("block", "--timing-only", "--out", tmp_path)
+    assert done.returncode == 1
+    lines = failure_lines(done)
+    assert len(lines) == 2, lines
+    for line, corner in zip(lines, (SETUP, HOLD)):
+        assert re.fullmatch(rf"furrow block: rf8x4 at {corner}: the SPEF gives no parasitics "
+                            r"for \d+ loaded nets, the first driven by \S+", line), line
+        assert int(line.split(" for ")[1].split()[0]) == len(parts) - 11
+
+
+def test_timing_only_of_a_netlist_short_of_a_bit_fails(furrow, tmp_path):
+    results = routed_copy(tmp_path)
+    netlist = results / "6_final.v"
+    text = netlist.read_text()
+    cut = re.sub(r"^ rf_bit_wl_1 u_bit3_2 \(.*?\);\n", "", text, count=1, flags=re.M | re.S)
+    assert cut != text
+    netlist.write_text(cut)
+    done = furrow("block", "--timing-only", "--out", tmp_path)
+    assert done.returncode == 1
+    said = failure_lines(done)
+    assert said[0] == "furrow block: rf8x4: 6_final.v holds 31 rf_bit_wl_1 where rf8x4.v holds 32"
+    assert f"furrow block: rf8x4 at {SETUP}: the timing report covers 31 of 32 rf_bit_wl_1" \
+        in said
+
+
+@pytest.mark.parametrize("routed, written", [(4, 5), (5, 4)])
+def test_named_masters_differ_both_ways(tmp_path, routed, written):
+    for name, count in (("routed.v", routed), ("source.v", written)):
+        lines = [f"    rf_rmerge4_1 u_merge{index} (.Y(y));" for index in range(count)]
+        (tmp_path / name).write_text("module m;\n" + "\n".join(lines) + "\nendmodule\n")
+    assert measure.differing(tmp_path / "routed.v", tmp_path / "source.v") == \
+        [f"routed.v holds {routed} rf_rmerge4_1 where source.v holds {written}"]
+    assert measure.differing(tmp_path / "routed.v", tmp_path / "routed.v") == []
+
+
+def test_named_masters_of_the_source():
+    assert measure.named_masters(ROOT / "block" / "rf8x4.v") == {
+        "rf_bit_wl_1": 32, "rf_rdpd_1": 32, "rf_wlbuf_4": 16, "rf_pchg_keep_2": 8,
+        "rf_rmerge4_1": 4, "sky130_fd_sc_hd__and2_1": 8}
 
 
 def test_timing_only_without_a_routed_block_exits_2(furrow, tmp_path):
@@ -934,9 +1219,12 @@ def table_point(group, name, first, second, above):
 
 
 def sdc_low(clock):
+    """A clock's low time from the SDC's text, its Tcl variables put in."""
     text = (ROOT / "block" / "rf8x4.sdc").read_text()
+    for name, value in re.findall(r"^set (\w+) +(\S+)$", text, re.M):
+        text = text.replace(f"${name}", value)
     period, rise, fall = re.search(
-        rf"^create_clock -name {clock} +-period (\S+) -waveform {{(\S+) (\S+)}}", text,
+        rf"^create_clock -name {clock} +-period (\S+) -waveform \[list (\S+) (\S+)\]", text,
         re.M).groups()
     return float(period) - (float(fall) - float(rise))
 
@@ -992,7 +1280,7 @@ def test_the_report_takes_setup_from_ss_and_hold_from_ff(first, second):
 
     found = reports(setup=change(first), hold=change(second))
     block = report.Built("rf8x4", 70, None, None, {}, [], [], {}, None, [], timing=found,
-                         timing_seconds={SETUP: 0.7, HOLD: 0.8}, parasitics=True)
+                         timing_seconds={SETUP: 0.7, HOLD: 0.8})
     text = "\n".join(report.timing(block, "OpenSTA 3.1.0"))
     assert report_row(text, "worst hold slack at D of rf_bit_wl_1", HOLD) == \
         (second, "u_bit6_1/D")

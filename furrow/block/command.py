@@ -89,8 +89,9 @@ def finish(design, times, views_folder, say):
     sources = [design.results / "6_final.v"]
     if design.name == "rf8x4":
         sources += sim.furrow_models(views_folder)
-    verdict = sim.simulate(design.name, sources, design.folder / "tb", gate_level=True)
-    say(f"furrow block: {design.name} testbench {verdict.reads} reads, {verdict.wrong} wrong")
+    verdict = sim.simulate(design.name, sources, design.folder / "tb")
+    say(f"furrow block: {design.name} testbench {verdict.cycles} cycles, {verdict.reads} reads, "
+        f"{verdict.wrong} wrong")
     return report.Built(design.name, design.utilisation, counts,
                         measure.areas(counts, ARRAY[design.name]), route, iterations,
                         notes, times, verdict, ARRAY[design.name])
@@ -103,54 +104,64 @@ def check_liberties(views_folder):
 
 
 def timing(design, liberties, say):
-    """rf8x4 at each check corner from its routed netlist, with its
-    parasitics when the flow wrote them. Gives the reports and the seconds
-    of each corner, and whether the parasitics were read."""
-    spef = design.results / "6_final.spef"
-    parasitics = spef.is_file()
+    """rf8x4 at each check corner from its routed netlist and parasitics.
+    Gives the reports and the seconds of each corner."""
     reports, seconds = {}, {}
     for corner, files in liberties.items():
         started = time.monotonic()
         reports[corner] = measure.sta(design.results / "6_final.v",
-                                      spef if parasitics else None, files,
+                                      design.results / "6_final.spef", files,
                                       flow.BLOCK / "rf8x4.sdc",
                                       design.folder / f"sta_{corner}.txt")
         seconds[corner] = time.monotonic() - started
         say(f"furrow block: rf8x4 timing at {corner} {seconds[corner]:.1f} s")
-    return reports, seconds, parasitics
+    return reports, seconds
 
 
-def timing_failures(reports, merges, bits):
-    """Why the timing fails the block, corner by corner: a merge cell or a
-    bit left out of the report, a merge pin or D pin that nothing constrains,
-    no clock gating check of waddr, or a check of the corner's kind with
-    negative slack."""
+def expected():
+    """Named instances of each master in the block's source."""
+    return measure.named_masters(flow.BLOCK / "rf8x4.v")
+
+
+def timing_failures(reports, counts):
+    """Why the timing fails the block, corner by corner: nets the SPEF
+    leaves out, a merge cell, bit or read select gate left out of the
+    report, a merge pin, D pin or read select that nothing constrains, no
+    clock gating check of waddr, or a check of the corner's kind with
+    negative slack. counts are the source's instances of each master."""
     said = []
     for corner, found in reports.items():
         kind = flow.CHECK_CORNERS[corner]
         lines = []
-        if len(found.instances()) != merges:
-            lines.append(f"the timing report covers {len(found.instances())} of {merges} "
-                         f"{measure.MERGE}")
-        if len(found.bits) != bits:
-            lines.append(f"the timing report covers {len(found.bits)} of {bits} {measure.BIT}")
+        if found.unannotated:
+            lines.append(f"the SPEF gives no parasitics for {len(found.unannotated)} loaded "
+                         f"nets, the first driven by {found.unannotated[0]}")
+        for master, listed in ((measure.MERGE, found.instances()), (measure.BIT, found.bits),
+                               (measure.GATE, found.gates)):
+            if len(listed) != counts.get(master, 0):
+                lines.append(f"the timing report covers {len(listed)} of "
+                             f"{counts.get(master, 0)} {master}")
         lines += [f"{pin} of {measure.MERGE} is unconstrained" for pin in found.open_pins()]
         lines += [f"{pin} of {measure.BIT} is unconstrained" for pin in found.open_data()]
+        lines += [f"{pin} of {measure.GATE} is unconstrained" for pin in found.open_reads()]
         if not found.gating_checks(kind):
             lines.append(f"no clock gating {kind} check of waddr by we")
+        if not found.read_checks(kind):
+            lines.append(f"no read select {kind} check against pchb")
         lines += found.misses((kind,))
         said += [f"rf8x4 at {corner}: {line}" for line in lines]
     return said
 
 
 def timing_summary(reports):
-    """The worst slack of each corner's kind at the merge inputs, the D pins
-    and the decoder's gating."""
+    """The worst slack of each corner's kind at the merge inputs, the D pins,
+    the read selects and the decoder's gating."""
     lines = []
     for corner, found in reports.items():
         kind = flow.CHECK_CORNERS[corner]
         for what, checks in ((measure.MERGE, found.checks(kind)),
                              (measure.BIT, found.data_checks(kind)),
+                             ("read select", found.read_checks(kind)),
                              ("clock gating", found.gating_checks(kind))):
             row = measure.worst(checks)
             figure = f"{row.slack:.3f} ns at {row.endpoint}" if row else "none"
@@ -173,14 +184,15 @@ def timing_only(out, views_folder, say):
         return BAD_INPUT
 
     try:
-        cells = measure.netlist_counts(netlist, [measure.MERGE, measure.BIT])
-        reports, _, _ = timing(design, liberties, say)
+        counts = expected()
+        failures = [f"rf8x4: {line}" for line in measure.differing(netlist, flow.BLOCK / "rf8x4.v")]
+        reports, _ = timing(design, liberties, say)
     except measure.MeasureError as error:
         say(f"furrow block: {error}")
         return FAILED
     for line in timing_summary(reports):
         print(line)
-    failures = timing_failures(reports, cells[measure.MERGE], cells[measure.BIT])
+    failures += timing_failures(reports, counts)
     for line in failures:
         say(f"furrow block: {line}")
     return FAILED if failures else BUILT
@@ -193,6 +205,10 @@ def run(arguments, say):
         return timing_only(Path(arguments.out).resolve(), Path(arguments.views).resolve(), say)
 
     try:
+        target = Path(arguments.report).resolve()
+        if target.is_dir():
+            raise views.BadInput(f"--report {target} is a folder")
+        views.writable(target.parent, "--report")
         out = views.writable(Path(arguments.out).resolve())
         home = flow.flow_home()
         flow.tools()
@@ -206,6 +222,22 @@ def run(arguments, say):
         say(f"furrow block: {error}")
         return BAD_INPUT
 
+    # The wall times of the run go to its log, so that the report holds only
+    # figures of the design.
+    journal = [f"furrow block: NUM_CORES {arguments.jobs or flow.cores()}"]
+
+    def told(message):
+        journal.append(message)
+        say(message)
+
+    try:
+        return build_both(arguments, out, home, views_folder, liberty, liberties, target, told)
+    finally:
+        (out / "furrow_block.log").write_text("\n".join(journal) + "\n")
+
+
+def build_both(arguments, out, home, views_folder, liberty, liberties, target, say):
+    """rf8x4 and hd8x4 routed, simulated and timed, and the report."""
     jobs = arguments.jobs or flow.cores()
     timeout = arguments.timeout
     blocks = []
@@ -220,9 +252,11 @@ def run(arguments, say):
         for suffix in ("odb", "gds"):
             shutil.copyfile(design.results / f"6_final.{suffix}", out / f"6_final.{suffix}")
         built = finish(design, times, views_folder, say)
-        built.timing, built.timing_seconds, built.parasitics = timing(design, liberties, say)
-        for line in timing_failures(built.timing, built.counts.count(measure.MERGE),
-                                    built.counts.count(measure.BIT)):
+        built.timing, built.timing_seconds = timing(design, liberties, say)
+        netlist = design.results / "6_final.v"
+        for line in ([f"rf8x4: {line}" for line in
+                      measure.differing(netlist, flow.BLOCK / "rf8x4.v")] +
+                     timing_failures(built.timing, expected())):
             say(f"furrow block: {line}")
             status = FAILED
         absent = measure.missing(built.counts, flow.library_cells())
@@ -260,13 +294,10 @@ def run(arguments, say):
 
     for built in blocks:
         if built.verdict.wrong:
-            say(f"furrow block: {built.name} read {built.verdict.wrong} words wrong")
+            say(f"furrow block: {built.name} gave wrong rdata in {built.verdict.wrong} cycles")
             status = FAILED
 
-    text = report.write(blocks, jobs, version("openroad", "OpenROAD"),
-                        version("sta", "OpenSTA"))
-    target = Path(arguments.report)
-    target.parent.mkdir(parents=True, exist_ok=True)
+    text = report.write(blocks, version("openroad", "OpenROAD"), version("sta", "OpenSTA"))
     partial = target.with_name(target.name + ".part")
     partial.write_text(text)
     partial.replace(target)

@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .flow import BLOCK
+from .sources import PHASE
 
 BITS = 32
 TIMEOUT = 300
@@ -112,6 +113,32 @@ def netlist_counts(path, cells):
             for cell in cells}
 
 
+def named_masters(path):
+    """Instances named u_* in a Verilog netlist, counted by master."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no {path}")
+    text = path.read_text()
+    if not re.search(r"^\s*endmodule\b", text, re.M):
+        raise MeasureError(f"{path.name} ends before endmodule")
+    found = {}
+    for master in re.findall(r"^\s*(\S+)\s+u_\S+\s*\(", text, re.M):
+        found[master] = found.get(master, 0) + 1
+    if not found:
+        raise MeasureError(f"{path.name} has no named instance")
+    return found
+
+
+def differing(netlist, source):
+    """Masters whose named instances differ in number between a routed
+    netlist and its source, as lines naming both counts."""
+    routed, written = named_masters(netlist), named_masters(source)
+    return [f"{Path(netlist).name} holds {routed.get(master, 0)} {master} where "
+            f"{Path(source).name} holds {written.get(master, 0)}"
+            for master in sorted(set(routed) | set(written))
+            if routed.get(master, 0) != written.get(master, 0)]
+
+
 def missing(counts, cells):
     return [cell for cell in cells if counts.count(cell) == 0]
 
@@ -188,6 +215,7 @@ def areas(counts, array_masters, bits=BITS):
 MERGE = "rf_rmerge4_1"
 KEEPER = "rf_pchg_keep_2"
 BIT = "rf_bit_wl_1"
+GATE = PHASE
 KINDS = ("setup", "hold")
 MERGE_PINS = ("N", "E", "W", "S", "M", "U", "PCHB", "EVALB")
 # pins with a setup and hold check to PCHB, pins timed by paths through them
@@ -195,8 +223,8 @@ ENDPOINTS = ("N", "E", "W", "S", "M")
 THROUGH = ("N", "E", "W", "S", "M", "U", "EVALB")
 
 NUMBER = r"-?INF|-?\d+\.\d+"
-SECTION = re.compile(r"section (clocks|unconstrained|bits|gating|pulse|arc|instance \S+|"
-                     r"pin \S+)")
+SECTION = re.compile(r"section (clocks|unconstrained|bits|gates|gating|pulse|arc|parasitics|"
+                     r"instance \S+|pin \S+)")
 CLOCK = re.compile(r"(\S+)\s+(\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)")
 CLOCK_HEAD = re.compile(r"Clock\s+Period\s+Waveform")
 UNCONSTRAINED = re.compile(r"Warning: There (?:is|are) (\d+) unconstrained endpoints?\.")
@@ -215,6 +243,8 @@ PATH_HEAD = re.compile(r"Cap\s+Slew\s+Delay\s+Time\s+Description")
 # a line of a path: up to four figures, then what they belong to
 PATH_ROW = re.compile(r"((?:-?\d+\.\d+\s+){1,4})(.*)")
 PIN_ROW = re.compile(r"([v^]) (\S+) \((\S+)\)")
+FOUND = re.compile(r"Found (\d+) (unannotated|partially unannotated) drivers\.")
+LOADS = re.compile(r"loads (\S+) (-?\d+)")
 
 
 def number(text):
@@ -270,6 +300,9 @@ class Timing:
     bits: list = field(default_factory=list)
     data: dict = field(default_factory=dict)
     gating: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+    reads: dict = field(default_factory=dict)
+    unannotated: list = field(default_factory=list)
 
     def instances(self):
         return sorted({pin.rsplit("/", 1)[0] for pin in self.constants})
@@ -294,6 +327,10 @@ class Timing:
 
     def gating_checks(self, kind):
         return [check for check in self.gating if check.kind == kind]
+
+    def read_checks(self, kind):
+        """The checks of one kind that end at B of a read select gate."""
+        return ends(self.reads, kind)
 
     def tied(self):
         return sorted(pin for pin, value in self.constants.items() if value != "X")
@@ -330,14 +367,27 @@ class Timing:
                 found.append(pin)
         return found
 
+    def open_reads(self):
+        """B pins of the read select gates without both a setup and a hold
+        check."""
+        found = []
+        for pin, checks in sorted(self.reads.items()):
+            kinds = {check.kind for check in checks
+                     if check.endpoint == pin and math.isfinite(check.slack)}
+            if pin in self.unconstrained or kinds != set(KINDS):
+                found.append(pin)
+        return found
+
     def misses(self, kinds=KINDS):
-        """Checks of the kinds at the merge inputs, the D pins and the
-        decoder's gating, and PCHB pulse widths, with negative slack, worst
-        first."""
+        """Checks of the kinds at the merge inputs, the D pins, the read
+        selects and the decoder's gating, and PCHB pulse widths, with
+        negative slack, worst first."""
         late = [(check.slack, f"{check.kind} at {check.endpoint}")
                 for kind in kinds
                 for check in self.checks(kind) + self.data_checks(kind)
                 if check.violated]
+        late += [(check.slack, f"read select {check.kind} at {check.endpoint}")
+                 for kind in kinds for check in self.read_checks(kind) if check.violated]
         late += [(check.slack, f"clock gating {check.kind} at {check.endpoint}")
                  for kind in kinds for check in self.gating_checks(kind) if check.violated]
         late += [(pulse.slack, f"PCHB {pulse.sense} pulse width at {pulse.pin}")
@@ -387,7 +437,8 @@ def sections(text):
             raise MeasureError(f"line before the first section: {line}")
     if not ended:
         raise MeasureError("the timing report ended early: no end line")
-    for name in ("clocks", "unconstrained", "bits", "gating", "pulse", "arc"):
+    for name in ("clocks", "unconstrained", "bits", "gates", "gating", "pulse", "arc",
+                 "parasitics"):
         if name not in found:
             raise MeasureError(f"the timing report has no {name} section")
     return found
@@ -461,15 +512,58 @@ def parse_ends(pin, lines):
     return checks
 
 
-def parse_bits(lines):
+def parse_instances(lines, master):
     for line in lines:
         if not INSTANCE.fullmatch(line):
-            raise MeasureError(f"unparsed {BIT} line: {line}")
+            raise MeasureError(f"unparsed {master} line: {line}")
     if len(set(lines)) != len(lines):
-        raise MeasureError(f"a {BIT} listed twice")
+        raise MeasureError(f"a {master} listed twice")
     if not lines:
-        raise MeasureError(f"the timing report has no {BIT}")
+        raise MeasureError(f"the timing report has no {master}")
     return list(lines)
+
+
+def parse_bits(lines):
+    return parse_instances(lines, BIT)
+
+
+def parse_parasitics(lines):
+    """Driver pins that the SPEF leaves unannotated while their net has a
+    load. report_parasitic_annotation lists each driver after its count, and
+    sta.tcl then gives the loads of each."""
+    listed, loads, counts = [], {}, {}
+    expected = None
+    for line in lines:
+        match = FOUND.fullmatch(line)
+        if match:
+            if expected:
+                raise MeasureError(f"{expected[0]} drivers announced before {line}, "
+                                   f"{len(listed) - expected[1]} listed")
+            if match.group(2) in counts:
+                raise MeasureError(f"unannotated drivers counted twice: {line}")
+            counts[match.group(2)] = int(match.group(1))
+            expected = (int(match.group(1)), len(listed)) if int(match.group(1)) else None
+            continue
+        match = LOADS.fullmatch(line)
+        if match:
+            if expected:
+                raise MeasureError(f"{expected[0]} unannotated drivers announced, "
+                                   f"{len(listed) - expected[1]} listed")
+            if match.group(1) not in listed or match.group(1) in loads:
+                raise MeasureError(f"loads of a driver not listed once: {line}")
+            loads[match.group(1)] = int(match.group(2))
+            continue
+        if expected is None or " " in line:
+            raise MeasureError(f"unparsed parasitics line: {line}")
+        listed.append(line)
+        if len(listed) - expected[1] == expected[0]:
+            expected = None
+    if set(counts) != {"unannotated", "partially unannotated"} or expected:
+        raise MeasureError("the parasitics section is incomplete")
+    absent = [pin for pin in listed if pin not in loads]
+    if absent:
+        raise MeasureError(f"no loads given for {absent[0]}")
+    return [pin for pin in listed if loads[pin] != 0]
 
 
 def parse_gating(lines):
@@ -568,19 +662,31 @@ def parse_timing(text):
         if f"pin {pin}" not in found:
             raise MeasureError(f"the timing report has no section for {pin}")
         data[pin] = parse_ends(pin, found[f"pin {pin}"])
+    gates = parse_instances(found["gates"], GATE)
+    reads = {}
+    for gate in gates:
+        pin = f"{gate}/B"
+        if f"pin {pin}" not in found:
+            raise MeasureError(f"the timing report has no section for {pin}")
+        reads[pin] = parse_ends(pin, found[f"pin {pin}"])
     extra = [name for name in found
-             if name.startswith("pin ") and name[4:] not in paths and name[4:] not in data]
+             if name.startswith("pin ") and name[4:] not in paths and name[4:] not in data
+             and name[4:] not in reads]
     if extra:
-        raise MeasureError(f"a section for a pin of no {MERGE} or {BIT}: {extra[0]}")
+        raise MeasureError(f"a section for a pin of no {MERGE}, {BIT} or {GATE}: {extra[0]}")
     return Timing(clocks=parse_clocks(found["clocks"]),
                   unconstrained=parse_unconstrained(found["unconstrained"]),
                   constants=constants, paths=paths, pulses=parse_pulses(found["pulse"]),
                   arc=parse_arc(found["arc"]), bits=bits, data=data,
-                  gating=parse_gating(found["gating"]))
+                  gating=parse_gating(found["gating"]), gates=gates, reads=reads,
+                  unannotated=parse_parasitics(found["parasitics"]))
 
 
 def sta(netlist, spef, liberties, sdc, out):
-    """OpenSTA on a routed rf8x4; its standard output is kept in out."""
+    """OpenSTA on a routed rf8x4 with its parasitics; its standard output is
+    kept in out."""
+    if spef is None or not Path(spef).is_file():
+        raise MeasureError(f"no parasitics: {spef or 'no SPEF given'}")
     environment = dict(os.environ, NETLIST=str(netlist), SPEF=str(spef or ""),
                        LIBERTY=" ".join(str(path) for path in liberties), SDC=str(sdc))
     try:

@@ -6,7 +6,7 @@ import textwrap
 from dataclasses import dataclass, field
 
 from .flow import HOLD_CORNER, SEED, SETUP_CORNER, STAGES
-from .measure import BIT, KEEPER, MERGE, MERGE_PINS, worst
+from .measure import BIT, GATE, KEEPER, MERGE, MERGE_PINS, worst
 
 ABOUT = {
     "rf8x4": "furrow cells",
@@ -29,7 +29,6 @@ class Built:
     tried: list = field(default_factory=list)
     timing: dict = None
     timing_seconds: dict = None
-    parasitics: bool = False
 
 
 def table(header, rows):
@@ -93,21 +92,23 @@ def timing(block, version):
                f"checks D of every {BIT} against the fall of its WL. " if "we" in slow.clocks
                else f"The SDC makes no clock of we, so no clock reaches WL of {BIT}. ")
     text += paragraph(
-        f"{version} timed the routed netlist of this run "
-        f"{'with its parasitics' if block.parasitics else 'without parasitics'} for setup "
+        f"{version} timed the routed netlist of this run with its parasitics for setup "
         f"at {setup} and for hold at {hold}, each time with the Liberty of the "
         f"sky130_fd_sc_hd cells and of the furrow cells at that corner and with "
-        f"block/{block.name}.sdc, in {block.timing_seconds[setup]:.1f} s and "
-        f"{block.timing_seconds[hold]:.1f} s. {writing}pchb is low for "
-        f"{slow.low('pchb'):.3f} ns of its {period:.1f} ns period. The table gives the worst "
-        f"checks at D of {BIT}, at the pins of {MERGE} and at the decoder's clock gating of "
-        f"waddr by we, and the precharge path from {KEEPER} that sets the low time of pchb, "
-        "in ns and pF.")
+        f"block/{block.name}.sdc. {writing}pchb is low for "
+        f"{slow.low('pchb'):.3f} ns of its {period:.1f} ns period, and re and raddr change "
+        f"only then. Each read select is rdec gated by pchb in a {GATE}, where data checks "
+        "hold rdec still while pchb is high. The table gives the worst checks at D of "
+        f"{BIT}, at B of the read select gates, at the pins of {MERGE} and at the "
+        f"decoder's clock gating of waddr by we, and the precharge path from {KEEPER} that "
+        "sets the low time of pchb, in ns and pF.")
     text.append("")
     rows = [
         cornered(f"worst setup slack at D of {BIT}", setup, worst(slow.data_checks("setup"))),
         cornered(f"worst hold slack at D of {BIT}", hold, worst(fast.data_checks("hold"))),
         cornered(f"worst hold slack at D of {BIT}", setup, worst(slow.data_checks("hold"))),
+        cornered("worst setup slack at a read select", setup, worst(slow.read_checks("setup"))),
+        cornered("worst hold slack at a read select", hold, worst(fast.read_checks("hold"))),
         cornered(f"worst setup slack at {MERGE}", setup, worst(slow.checks("setup"))),
         cornered(f"worst hold slack at {MERGE}", hold, worst(fast.checks("hold"))),
         cornered("worst clock gating setup slack", setup, worst(slow.gating_checks("setup"))),
@@ -149,6 +150,16 @@ def timing(block, version):
         said += f" {len(open_data)} D pins of {BIT} are unconstrained."
     else:
         said += f" No D pin of {BIT} is unconstrained."
+    open_reads = sorted(set(slow.open_reads()) | set(fast.open_reads()))
+    if open_reads:
+        said += f" {listed(open_reads)} of the read select gates are unconstrained."
+    else:
+        said += " No read select is unconstrained."
+    unannotated = sorted(set(slow.unannotated))
+    if unannotated:
+        said += f" The SPEF gives no parasitics for {len(unannotated)} loaded nets."
+    else:
+        said += " The SPEF gives parasitics for every loaded net."
     held = tied(slow)
     if held:
         said += f" Tie cells hold {listed(held)}, so no check applies there."
@@ -160,12 +171,12 @@ def timing(block, version):
     return text
 
 
-def write(blocks, jobs, version, sta_version):
-    """Markdown of the blocks, rf8x4 first."""
+def write(blocks, version, sta_version):
+    """Markdown of the blocks, rf8x4 first. It holds figures of the design
+    alone, so that a run of the same design writes the same file."""
     names = [block.name for block in blocks]
     text = [
-        f"<!-- Written by furrow block: ORFS on sky130hd, {version}, "
-        f"NUM_CORES {jobs}, OR_SEED {SEED}. -->",
+        f"<!-- Written by furrow block: ORFS on sky130hd, {version}, OR_SEED {SEED}. -->",
         "",
         "# rf8x4 beside hd8x4",
         "",
@@ -196,8 +207,9 @@ def write(blocks, jobs, version, sta_version):
         ["core area per bit, um2"] + [f"{block.area.core_per_bit:.2f}" for block in blocks],
         ["routed wire length, um"] + [f"{block.route['wire_um']:.0f}" for block in blocks],
         ["DRC count after detailed routing"] + [str(block.route["drc"]) for block in blocks],
-        ["testbench reads, wrong"] + [f"{block.verdict.reads}, {block.verdict.wrong}"
-                                      for block in blocks],
+        ["testbench cycles, reads, wrong"] + [
+            f"{block.verdict.cycles}, {block.verdict.reads}, {block.verdict.wrong}"
+            for block in blocks],
     ]
     text += table(["figure"] + names, rows)
     for block in blocks:
@@ -232,11 +244,20 @@ def write(blocks, jobs, version, sta_version):
             text.append(f"The router gave no warning on a named instance of {block.name}, "
                         "pin access included.")
 
-    text += ["", "## 5. Stage times", "",
-             "Each ORFS stage took the wall time below, in seconds.", ""]
-    rows = [[name] + [f"{block.times.get(name, 0.0):.1f}" for block in blocks]
-            for name in STAGES]
-    text += table(["stage"] + names, rows)
+    text += ["", "## 5. Testbench", ""]
+    text += paragraph(
+        "tests/cases/rf8x4_tb.v runs each routed netlist with the kit's functional models "
+        "at the 10 ns cycle of the block's SDC, with its clock edges and its input windows, "
+        "and checks rdata in every cycle, against the word in a read cycle and idle in any "
+        "other. The table gives the cycles, reads and wrong cycles of each pattern as "
+        f"{' and '.join(names)}.")
+    text.append("")
+    rows = []
+    for name in blocks[0].verdict.patterns:
+        rows.append([name] + [", ".join(str(value) for value in
+                                        block.verdict.patterns.get(name, ("none",)))
+                              for block in blocks])
+    text += table(["pattern"] + names, rows)
 
     for block in blocks:
         if block.timing is not None:
