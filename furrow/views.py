@@ -52,9 +52,13 @@ def lookup(family, drive_text):
         raise BadInput(f"{family} is a cell, not a family")
     try:
         drive = table.parse_drive(drive_text)
-        return table.at_drive(found, drive)
+        sized = table.at_drive(found, drive)
     except table.TableError as error:
         raise BadInput(str(error))
+    if drive not in found.drives:
+        raise BadInput(f"drive {drive} of {family} is not one of its table's drives "
+                       f"{' '.join(map(str, found.drives))}")
+    return sized
 
 
 def make(sized):

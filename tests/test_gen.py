@@ -86,6 +86,26 @@ def test_bad_request(furrow, tmp_path, family, drive, named):
     assert not out.exists() or not any(out.iterdir())
 
 
+# Each table lists the drives it makes; another drive is refused before it is
+# drawn, even one that the recipe could draw.
+@pytest.mark.parametrize("family, drive, listed", [
+    ("rf_bit_wl",    "2", "1"),
+    ("rf_pchg_keep", "3", "2 4"),
+    ("rf_pchg_keep", "1", "2 4"),
+    ("rf_rdpd",      "3", "1 2"),
+    ("rf_wlbuf",     "2", "4 8"),
+    ("rf_wlbuf",     "3", "4 8"),
+    ("rf_wlbuf",     "5", "4 8"),
+])
+def test_drive_not_in_the_table(furrow, tmp_path, family, drive, listed):
+    out = tmp_path / "out"
+    done = furrow("gen", family, "--drive", drive, "--out", out)
+    assert done.returncode == 2
+    assert done.stderr.splitlines() == [f"furrow gen: drive {drive} of {family} is not one of its "
+                                        f"table's drives {listed}"]
+    assert not out.exists()
+
+
 @pytest.mark.parametrize("family", ["../cells/rf_rdpd", "cells/rf_rdpd", "rf_rdpd.toml",
                                     str(ROOT / "cells" / "rf_rdpd"), "~/rf_rdpd", "."])
 def test_family_given_as_a_path(furrow, tmp_path, family):

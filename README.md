@@ -163,8 +163,9 @@ The exit codes are the same for both commands.
 | 2    | a bad input, named in one line on stderr                                 |
 
 A bad input is an unknown family, a drive that is not a whole number from 1,
-a drive that the table cannot scale to, an --out folder that cannot be written,
-or Magic missing from PATH. A family is the bare name of a table in cells/, so
+a drive that the family's table does not list in its drives, a drive that the
+table cannot scale to, an --out folder that cannot be written, or Magic missing
+from PATH. A family is the bare name of a table in cells/, so
 a path such as ../cells/rf_rdpd is a bad input. A drive whose cell would be
 wider than 50 um is refused before it is drawn. `furrow views` also refuses a
 --gds folder that cannot be written.
