@@ -7,7 +7,8 @@ import os
 import sys
 
 from . import magic, views
-from .table import FitError, TableError
+from .recipes import layout
+from .table import FitError, NotBuilt, TableError
 
 DRAWN = 0
 NOT_DRAWN = 1
@@ -30,17 +31,32 @@ def gen(arguments):
     try:
         sized = views.lookup(arguments.family, arguments.drive)
         magic.find()
-        out = views.writable(arguments.out)
     except (views.BadInput, magic.MagicError) as error:
         say(f"furrow gen: {error}")
         return BAD_INPUT
 
+    # drawn before DIR is made, so that a refused drive leaves no DIR
     try:
-        made = views.make(sized)
-        views.place(views.flat(made, out))
+        drawn = layout(sized)
+    except NotBuilt as error:
+        say(f"furrow gen: {error}")
+        return BAD_INPUT
     except FitError as error:
         say(f"furrow gen: drive {sized.drive} of {sized.family} does not fit: {error}")
         return BAD_INPUT
+    except TableError as error:
+        say(f"furrow gen: {sized.cell}: {error}")
+        return NOT_DRAWN
+
+    try:
+        out = views.writable(arguments.out)
+    except views.BadInput as error:
+        say(f"furrow gen: {error}")
+        return BAD_INPUT
+
+    try:
+        made = views.make(sized, drawn)
+        views.place(views.flat(made, out))
     except (TableError, magic.MagicError, OSError) as error:
         say(f"furrow gen: {sized.cell}: {error}")
         return NOT_DRAWN

@@ -47,6 +47,10 @@ class FitError(TableError):
     """A drive whose devices do not fit the row template."""
 
 
+class NotBuilt(TableError):
+    """A drive that the table lists and its recipe does not draw yet."""
+
+
 @dataclass(frozen=True)
 class Device:
     name: str

@@ -61,12 +61,14 @@ def lookup(family, drive_text):
     return sized
 
 
-def make(sized):
-    """Layout, schematic, model and LEF of one sized table.
+def make(sized, layout=None):
+    """Layout, schematic, model and LEF of one sized table, from its layout
+    when one is given.
 
     TableError when the cell cannot be drawn, MagicError when Magic fails."""
     line = command(sized.family, sized.drive)
-    layout = recipe_layout(sized)
+    if layout is None:
+        layout = recipe_layout(sized)
     mag_text = layout.mag_text()
     texts = {
         "mag": mag_text,

@@ -41,7 +41,7 @@ def test_gen_first_lines(furrow, tmp_path):
 
 
 # A listed miss: rf_rmerge4_2 is not drawn yet, and stands on the pending list.
-NOT_DRAWN = pytest.mark.xfail(raises=table.TableError, strict=True,
+NOT_DRAWN = pytest.mark.xfail(raises=table.NotBuilt, strict=True,
                               reason="rf_rmerge4_2 is not drawn yet")
 
 
@@ -178,7 +178,17 @@ def test_case_tables_leave_nothing(furrow, tmp_path, family, code, words):
     assert done.returncode == code
     assert words in done.stderr
     assert len(done.stderr.splitlines()) == 1
-    assert not out.exists() or not any(out.iterdir())
+    assert not out.exists()
+
+
+# rf_rmerge4's table lists drive 2, which its recipe does not draw yet
+def test_drive_not_built_yet(furrow, tmp_path):
+    out = tmp_path / "out"
+    done = furrow("gen", "rf_rmerge4", "--drive", "2", "--out", out)
+    assert done.returncode == 2
+    assert done.stderr.splitlines() == ["furrow gen: drive 2 of rf_rmerge4 is not built yet, "
+                                        "since its recipe draws drive 1 only"]
+    assert not out.exists()
 
 
 # rf_rmerge4_1 within 16 sites (7.36 um), beside or4_1's 6

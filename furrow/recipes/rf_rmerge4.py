@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from ..layout.sheet import Sheet
-from ..table import FitError
+from ..table import NotBuilt
 
 SITES = 18
 
@@ -38,7 +38,8 @@ def slot(a, b):
 
 def draw(table):
     if table.drive != 1:
-        raise FitError(f"{table.cell}: the recipe draws drive 1 only")
+        raise NotBuilt(f"drive {table.drive} of {table.family} is not built yet, since its recipe "
+                       f"draws drive 1 only")
     sheet = Sheet(table, SITES)
     _runs(sheet)
     _gates(sheet)

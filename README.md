@@ -149,10 +149,12 @@ The commands below are installed in the venv as `furrow`.
 | `furrow lib`                            | lib/CORNER/furrow_CORNER.lib for every library cell    |
 | `furrow block`                          | build/block/6_final.odb and .gds, and reports/block.md |
 
-CELL is FAMILY_N, such as rf_rdpd_1. `furrow gen` writes its four files under
-temporary names and renames them only when all four are ready, so a failed run
-leaves no CELL file in DIR. `furrow views` makes every library cell listed in
-furrow/views.py and goes on past a cell that fails.
+CELL is FAMILY_N, such as rf_rdpd_1. `furrow gen` draws the layout before it
+makes DIR, so a refused drive or a layout that cannot be drawn leaves no DIR.
+It writes its four files under temporary names and renames them only when all
+four are ready, so a failed run leaves no CELL file in DIR. `furrow views`
+makes every library cell listed in furrow/views.py and goes on past a cell
+that fails.
 
 The exit codes are the same for both commands.
 
@@ -165,8 +167,10 @@ The exit codes are the same for both commands.
 A bad input is an unknown family, a drive that is not a whole number from 1,
 a drive that the family's table does not list in its drives, a drive that the
 table cannot scale to, an --out folder that cannot be written, or Magic missing
-from PATH. A family is the bare name of a table in cells/, so
-a path such as ../cells/rf_rdpd is a bad input. A drive whose cell would be
+from PATH. A drive that the table lists and its recipe does not draw yet, such
+as drive 2 of rf_rmerge4, is also a bad input, and its line says that the drive
+is not built yet. A family is the bare name of a table in cells/, so a path
+such as ../cells/rf_rdpd is a bad input. A drive whose cell would be
 wider than 50 um is refused before it is drawn. `furrow views` also refuses a
 --gds folder that cannot be written.
 
