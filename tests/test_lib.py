@@ -161,6 +161,32 @@ def test_command_corner_twice(furrow, tmp_path):
     one_line(done, "tt_025C_1v80 is given twice")
 
 
+# One corner in two spellings of its temperature is given twice
+@pytest.mark.parametrize("names, first", [
+    ("tt_025C_1v80,tt_25C_1v80", "tt_025C_1v80"),
+    ("tt_25C_1v80,tt_025C_1v80", "tt_25C_1v80"),
+    ("ss_n40C_1v60,ss_n040C_1v60", "ss_n40C_1v60"),
+    ("tt_000C_1v80,tt_n00C_1v80", "tt_000C_1v80"),
+])
+def test_command_corner_twice_in_two_spellings(furrow, tmp_path, names, first):
+    again = names.split(",")[1]
+    done = furrow("lib", "--corners", names, "--out", tmp_path / "out", "--work", tmp_path / "work")
+    one_line(done, f"corner {again} is given twice in --corners, first as {first}")
+    assert not (tmp_path / "out").exists() and not (tmp_path / "work").exists()
+
+
+def test_corners_one_apart_are_two():
+    names = "tt_025C_1v80,tt_026C_1v80,tt_025C_1v81,ss_025C_1v80"
+    assert [corner.name for corner in command.corners(names, "sky130A")] == names.split(",")
+
+
+# The supply has one spelling, so it cannot name one corner twice
+@pytest.mark.parametrize("name", ["tt_025C_1v8", "tt_025C_1v800", "tt_025C_01v80", "tt_025C_1.80"])
+def test_corner_supply_in_another_spelling(name):
+    with pytest.raises(spice.BadCorner, match=name):
+        spice.corner(name)
+
+
 def test_command_corner_out_of_range(furrow, tmp_path):
     done = furrow("lib", "--corners", "tt_999C_9v99", "--out", tmp_path)
     one_line(done, "tt_999C_9v99", "999 C")

@@ -37,8 +37,10 @@ def corners(text, kit):
             corner = spice.corner(name)
         except spice.BadCorner as error:
             raise BadInput(str(error))
-        if corner in found:
-            raise BadInput(f"corner {name} is given twice in --corners")
+        for other in found:
+            if (other.process, other.temp, other.vdd) == (corner.process, corner.temp, corner.vdd):
+                spelled = "" if other.name == name else f", first as {other.name}"
+                raise BadInput(f"corner {name} is given twice in --corners{spelled}")
         found.append(corner)
     if not found:
         raise BadInput("--corners names no corner")

@@ -184,9 +184,10 @@ its method.
 `furrow lib` checks all its inputs before it extracts or simulates anything.
 A corner is PROCESS_TEMPC_VOLTS with a process of tt ss ff sf fs that the
 kit's models hold. Its temperature must lie from -55 to 150 C and its supply
-from 1.20 to 2.00 V. A corner given twice is a bad input. --cell needs an
---out other than lib, so that a run of some cells never replaces a whole
-library. --out and --work must be folders that can be written or made. Each
+from 1.20 to 2.00 V. A corner given twice is a bad input, also when its two
+spellings differ, such as tt_025C_1v80 and tt_25C_1v80, since corners are
+compared by their process, temperature and supply. --cell needs an --out other
+than lib, so that a run of some cells never replaces a whole library. --out and --work must be folders that can be written or made. Each
 cell needs its LEF, layout and schematic under --views, and each LEF a SIZE
 of two positive numbers. The extraction reads the views of --views, so the
 command also runs from another folder.
