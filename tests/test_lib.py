@@ -8,6 +8,8 @@ import shutil
 import subprocess
 import sys
 
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 from liberty.parser import parse_liberty
 
@@ -16,6 +18,7 @@ from conftest import CASES, ROOT
 from furrow.lib import bench, families, liberty, spice
 from furrow.lib import command
 from furrow.lib.command import cpu_seconds
+from furrow.cli import parser
 from furrow.lib.model import Arc, Cell, Pin, Table
 
 LIB = ROOT / "lib"
@@ -265,6 +268,43 @@ def test_command_from_another_folder_without_views(furrow, tmp_path):
     done = furrow("lib", "--cell", "rf_wlbuf_4", "--corners", "tt_025C_1v80", "--out", "out",
                   env=env, cwd=tmp_path)
     one_line(done, f"--views {tmp_path / 'views'} is no folder")
+
+
+@pytest.mark.parametrize("asked, jobs, size", [
+    (256, 1, 1),
+    (1, 256, 1),
+    (4, 20, 4),
+    (20, 4, 4),
+    (5, 5, 5),
+    (6, 5, 5),
+    (5, 6, 5),
+])
+def test_pool_no_larger_than_the_jobs(asked, jobs, size):
+    assert command.workers(asked, jobs) == size
+
+
+def test_command_pool_of_one_job(tmp_path, monkeypatch, capsys):
+    """-j 256 with one job sizes the pool to one worker. The extraction, the
+    pool and the job are stand-ins, and the job fails, so no library is
+    written."""
+    sizes = []
+
+    class Pool(ThreadPoolExecutor):
+        def __init__(self, max_workers):
+            sizes.append(max_workers)
+            super().__init__(max_workers)
+
+    def job(cell, corner, *rest):
+        raise families.CharacterisationError(f"{cell} is a stand-in")
+
+    monkeypatch.setattr(command, "extract", lambda cells, *rest: {cell: tmp_path / cell for cell in cells})
+    monkeypatch.setattr(command, "ProcessPoolExecutor", Pool)
+    monkeypatch.setattr(command, "characterise", job)
+    arguments = parser().parse_args(["lib", "-j", "256", "--cell", "rf_wlbuf_4", "--corners", "tt_025C_1v80",
+                                     "--out", str(tmp_path / "out"), "--work", str(tmp_path / "work")])
+    assert command.run(arguments, print) == command.MISSED
+    assert sizes == [1]
+    assert not any((tmp_path / "out").iterdir())
 
 
 # ----------------------------------------------------------------------------

@@ -176,6 +176,11 @@ def view_files(folder, cells, needed):
     return {cell: folder / "lef" / f"{cell}.lef" for cell in cells}
 
 
+def workers(asked, jobs):
+    """Processes of the pool: -j, but no more than there are jobs."""
+    return min(asked, jobs)
+
+
 def run(arguments, say):
     """Every input is checked before the extraction and the jobs start."""
     try:
@@ -197,7 +202,7 @@ def run(arguments, say):
     jobs = [(cell, corner) for corner in chosen for cell in cells]
     results, failed, spent = {}, [], {}
     columns = [TextColumn("furrow lib"), BarColumn(), MofNCompleteColumn(), TextColumn("jobs"), TimeElapsedColumn()]
-    with Progress(*columns, transient=False) as progress, ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+    with Progress(*columns, transient=False) as progress, ProcessPoolExecutor(max_workers=workers(arguments.jobs, len(jobs))) as pool:
         task = progress.add_task("jobs", total=len(jobs))
         futures = {pool.submit(characterise, cell, corner, netlists_for(cell, extracted), sizes[cell],
                                work / corner.name / cell, arguments.timeout): (cell, corner) for cell, corner in jobs}

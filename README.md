@@ -251,7 +251,8 @@ process with one thread, started with sign-off's `set ng_nomodcheck`. The
 process loads the models once and runs every trial of the cell through
 `alter`, so a job's rounds share one start-up. `-j N` sets the number of jobs
 at once, the cores that the process may run on unless given, so that
-`taskset -c 0,1` gives two. A progress bar counts the jobs done, and each job
+`taskset -c 0,1` gives two. The pool of worker processes is never larger than
+the number of jobs. A progress bar counts the jobs done, and each job
 prints the processor time of its own work and its ngspice in core-minutes.
 Thresholds and units are those of sky130_fd_sc_hd, so furrow and hd cells
 time together: delay at 50%, slew from 20% to 80%, time in ns and capacitance
