@@ -4,6 +4,7 @@
 
 import argparse
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -12,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from furrow import views  # noqa: E402
 from furrow.lib import spice  # noqa: E402
 
 OURS = "rf_wlbuf_4"
@@ -30,7 +32,8 @@ VALUE = re.compile(r"^\s*(d_[a-z0-9_]+)\s*=\s*(\S+)(?:\s+targ=.*)?\s*$")
 
 
 class CompareError(Exception):
-    """A netlist, a simulation or a printed delay that is missing or garbled."""
+    """A tool, a netlist, a simulation or a printed delay that is missing or
+    garbled."""
 
 
 @dataclass(frozen=True)
@@ -127,10 +130,15 @@ def run(header, netlists, vdd, folder):
     return delays(said, names)
 
 
-def measure(corner, netlists, folder):
+def kit_header(corner):
+    """The kit's models and temperature of a corner, and its supply."""
     found = spice.corner(corner)
-    header = f"{spice.models(found.process)}\n.temp {found.temp:g}"
-    return run(header, netlists, found.vdd, folder / corner)
+    return f"{spice.models(found.process)}\n.temp {found.temp:g}", found.vdd
+
+
+def measure(corner, netlists, folder):
+    header, vdd = kit_header(corner)
+    return run(header, netlists, vdd, folder / corner)
 
 
 def main(argv=None):
@@ -141,11 +149,14 @@ def main(argv=None):
     corners = arguments.corner or list(CORNERS)
     try:
         for corner in corners:
-            spice.corner(corner)
-    except spice.BadCorner as error:
+            kit_header(corner)
+        for tool in ("signoff", "ngspice"):
+            if shutil.which(tool) is None:
+                raise CompareError(f"{tool} is not on PATH")
+        folder = views.writable((ROOT / arguments.work).resolve(), "--work")
+    except (spice.BadCorner, spice.SpiceError, CompareError, views.BadInput) as error:
         print(f"compare_wlbuf: {error}", file=sys.stderr)
         return 2
-    folder = (ROOT / arguments.work).resolve()
     try:
         netlists = extract(folder / "extracted")
         worst_ratio = 0.0

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import shutil
 
 import pytest
 
@@ -82,3 +83,72 @@ def test_no_slower_than_buf_4(tmp_path):
     for corner in compare.CORNERS:
         table = compare.ratios(compare.measure(corner, netlists, tmp_path))
         assert not compare.slower(table[compare.worst(table)]), corner
+
+
+# ----------------------------------------------------------------------------
+# bad input, refused on one line before the extraction
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def refused(monkeypatch, capsys):
+    """The bench's exit code and its stderr lines, with an extraction that
+    fails the test if it is reached."""
+
+    def extract(folder):
+        raise AssertionError(f"extracted into {folder}")
+
+    monkeypatch.setattr(compare, "extract", extract)
+
+    def run(*arguments):
+        code = compare.main([str(argument) for argument in arguments])
+        return code, capsys.readouterr().err.strip().splitlines()
+
+    return run
+
+
+def test_work_a_file(refused, tmp_path):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("kept")
+    code, said = refused("--work", blocker)
+    assert code == 2 and said == [f"compare_wlbuf: --work {blocker} is a file, not a folder"]
+    assert blocker.read_text() == "kept"
+
+
+def test_work_under_a_file(refused, tmp_path):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("kept")
+    code, said = refused("--work", blocker / "run")
+    assert code == 2 and len(said) == 1 and f"--work {blocker / 'run'} cannot be written" in said[0]
+    assert blocker.read_text() == "kept"
+
+
+def test_pdk_root_missing(refused, tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    code, said = refused("--work", tmp_path / "run")
+    assert code == 2 and len(said) == 1 and "PDK_ROOT is not set" in said[0]
+    assert not (tmp_path / "run").exists()
+
+
+def test_pdk_root_without_the_kit(refused, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kits"))
+    code, said = refused("--work", tmp_path / "run")
+    assert code == 2 and len(said) == 1 and str(tmp_path / "kits") in said[0]
+    assert not (tmp_path / "run").exists()
+
+
+def test_wrong_corner(refused, tmp_path):
+    code, said = refused("--corner", "xx_025C_1v80", "--work", tmp_path / "run")
+    assert code == 2 and len(said) == 1 and "xx_025C_1v80" in said[0]
+    assert not (tmp_path / "run").exists()
+
+
+# PATH holds the other tool alone, since both share a folder on this machine
+@pytest.mark.parametrize("tool, other", [("signoff", "ngspice"), ("ngspice", "signoff")])
+def test_tool_missing(refused, tmp_path, monkeypatch, tool, other):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / other).symlink_to(shutil.which(other))
+    monkeypatch.setenv("PATH", str(tools))
+    code, said = refused("--work", tmp_path / "run")
+    assert code == 2 and said == [f"compare_wlbuf: {tool} is not on PATH"]
+    assert not (tmp_path / "run").exists()
