@@ -52,17 +52,23 @@ def lookup(family, drive_text):
         raise BadInput(f"{family} is a cell, not a family")
     try:
         drive = table.parse_drive(drive_text)
-        return table.at_drive(found, drive)
+        sized = table.at_drive(found, drive)
     except table.TableError as error:
         raise BadInput(str(error))
+    if drive not in found.drives:
+        raise BadInput(f"drive {drive} of {family} is not one of its table's drives "
+                       f"{' '.join(map(str, found.drives))}")
+    return sized
 
 
-def make(sized):
-    """Layout, schematic, model and LEF of one sized table.
+def make(sized, layout=None):
+    """Layout, schematic, model and LEF of one sized table, from its layout
+    when one is given.
 
     TableError when the cell cannot be drawn, MagicError when Magic fails."""
     line = command(sized.family, sized.drive)
-    layout = recipe_layout(sized)
+    if layout is None:
+        layout = recipe_layout(sized)
     mag_text = layout.mag_text()
     texts = {
         "mag": mag_text,

@@ -41,7 +41,7 @@ def test_gen_first_lines(furrow, tmp_path):
 
 
 # A listed miss: rf_rmerge4_2 is not drawn yet, and stands on the pending list.
-NOT_DRAWN = pytest.mark.xfail(raises=table.TableError, strict=True,
+NOT_DRAWN = pytest.mark.xfail(raises=table.NotBuilt, strict=True,
                               reason="rf_rmerge4_2 is not drawn yet")
 
 
@@ -84,6 +84,26 @@ def test_bad_request(furrow, tmp_path, family, drive, named):
     assert named in done.stderr
     assert len(done.stderr.splitlines()) == 1
     assert not out.exists() or not any(out.iterdir())
+
+
+# Each table lists the drives it makes; another drive is refused before it is
+# drawn, even one that the recipe could draw.
+@pytest.mark.parametrize("family, drive, listed", [
+    ("rf_bit_wl",    "2", "1"),
+    ("rf_pchg_keep", "3", "2 4"),
+    ("rf_pchg_keep", "1", "2 4"),
+    ("rf_rdpd",      "3", "1 2"),
+    ("rf_wlbuf",     "2", "4 8"),
+    ("rf_wlbuf",     "3", "4 8"),
+    ("rf_wlbuf",     "5", "4 8"),
+])
+def test_drive_not_in_the_table(furrow, tmp_path, family, drive, listed):
+    out = tmp_path / "out"
+    done = furrow("gen", family, "--drive", drive, "--out", out)
+    assert done.returncode == 2
+    assert done.stderr.splitlines() == [f"furrow gen: drive {drive} of {family} is not one of its "
+                                        f"table's drives {listed}"]
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("family", ["../cells/rf_rdpd", "cells/rf_rdpd", "rf_rdpd.toml",
@@ -158,7 +178,17 @@ def test_case_tables_leave_nothing(furrow, tmp_path, family, code, words):
     assert done.returncode == code
     assert words in done.stderr
     assert len(done.stderr.splitlines()) == 1
-    assert not out.exists() or not any(out.iterdir())
+    assert not out.exists()
+
+
+# rf_rmerge4's table lists drive 2, which its recipe does not draw yet
+def test_drive_not_built_yet(furrow, tmp_path):
+    out = tmp_path / "out"
+    done = furrow("gen", "rf_rmerge4", "--drive", "2", "--out", out)
+    assert done.returncode == 2
+    assert done.stderr.splitlines() == ["furrow gen: drive 2 of rf_rmerge4 is not built yet, "
+                                        "since its recipe draws drive 1 only"]
+    assert not out.exists()
 
 
 # rf_rmerge4_1 within 16 sites (7.36 um), beside or4_1's 6

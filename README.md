@@ -149,10 +149,12 @@ The commands below are installed in the venv as `furrow`.
 | `furrow lib`                            | lib/CORNER/furrow_CORNER.lib for every library cell    |
 | `furrow block`                          | build/block/6_final.odb and .gds, and reports/block.md |
 
-CELL is FAMILY_N, such as rf_rdpd_1. `furrow gen` writes its four files under
-temporary names and renames them only when all four are ready, so a failed run
-leaves no CELL file in DIR. `furrow views` makes every library cell listed in
-furrow/views.py and goes on past a cell that fails.
+CELL is FAMILY_N, such as rf_rdpd_1. `furrow gen` draws the layout before it
+makes DIR, so a refused drive or a layout that cannot be drawn leaves no DIR.
+It writes its four files under temporary names and renames them only when all
+four are ready, so a failed run leaves no CELL file in DIR. `furrow views`
+makes every library cell listed in furrow/views.py and goes on past a cell
+that fails.
 
 The exit codes are the same for both commands.
 
@@ -163,9 +165,12 @@ The exit codes are the same for both commands.
 | 2    | a bad input, named in one line on stderr                                 |
 
 A bad input is an unknown family, a drive that is not a whole number from 1,
-a drive that the table cannot scale to, an --out folder that cannot be written,
-or Magic missing from PATH. A family is the bare name of a table in cells/, so
-a path such as ../cells/rf_rdpd is a bad input. A drive whose cell would be
+a drive that the family's table does not list in its drives, a drive that the
+table cannot scale to, an --out folder that cannot be written, or Magic missing
+from PATH. A drive that the table lists and its recipe does not draw yet, such
+as drive 2 of rf_rmerge4, is also a bad input, and its line says that the drive
+is not built yet. A family is the bare name of a table in cells/, so a path
+such as ../cells/rf_rdpd is a bad input. A drive whose cell would be
 wider than 50 um is refused before it is drawn. `furrow views` also refuses a
 --gds folder that cannot be written.
 
@@ -179,9 +184,10 @@ its method.
 `furrow lib` checks all its inputs before it extracts or simulates anything.
 A corner is PROCESS_TEMPC_VOLTS with a process of tt ss ff sf fs that the
 kit's models hold. Its temperature must lie from -55 to 150 C and its supply
-from 1.20 to 2.00 V. A corner given twice is a bad input. --cell needs an
---out other than lib, so that a run of some cells never replaces a whole
-library. --out and --work must be folders that can be written or made. Each
+from 1.20 to 2.00 V. A corner given twice is a bad input, also when its two
+spellings differ, such as tt_025C_1v80 and tt_25C_1v80, since corners are
+compared by their process, temperature and supply. --cell needs an --out other
+than lib, so that a run of some cells never replaces a whole library. --out and --work must be folders that can be written or made. Each
 cell needs its LEF, layout and schematic under --views, and each LEF a SIZE
 of two positive numbers. The extraction reads the views of --views, so the
 command also runs from another folder.
@@ -245,7 +251,8 @@ process with one thread, started with sign-off's `set ng_nomodcheck`. The
 process loads the models once and runs every trial of the cell through
 `alter`, so a job's rounds share one start-up. `-j N` sets the number of jobs
 at once, the cores that the process may run on unless given, so that
-`taskset -c 0,1` gives two. A progress bar counts the jobs done, and each job
+`taskset -c 0,1` gives two. The pool of worker processes is never larger than
+the number of jobs. A progress bar counts the jobs done, and each job
 prints the processor time of its own work and its ngspice in core-minutes.
 Thresholds and units are those of sky130_fd_sc_hd, so furrow and hd cells
 time together: delay at 50%, slew from 20% to 80%, time in ns and capacitance
