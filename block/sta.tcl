@@ -70,35 +70,29 @@ foreach merge [lsort $merges] {
     }
 }
 
-# the bits and the checks at and through each D pin
-set bits {}
-foreach cell [get_cells -filter "ref_name == rf_bit_wl_1"] {
-    lappend bits [get_full_name $cell]
-}
-section bits
-foreach bit [lsort $bits] {
-    puts $bit
-}
-foreach bit [lsort $bits] {
-    section "pin $bit/D"
-    report_checks -unconstrained -path_delay min_max -through [get_pins $bit/D] \
-        -format end -digits 3
+# Each instance of a master, sorted, then the checks of one pin of each,
+# through the pin or to it.
+proc listed {name master pattern pin way} {
+    set instances {}
+    foreach cell [get_cells -filter "ref_name == $master" $pattern] {
+        lappend instances [get_full_name $cell]
+    }
+    section $name
+    foreach instance [lsort $instances] {
+        puts $instance
+    }
+    foreach instance [lsort $instances] {
+        section "pin $instance/$pin"
+        report_checks -unconstrained -path_delay min_max $way [get_pins $instance/$pin] \
+            -format end -digits 3
+    }
 }
 
+# the bits and the checks at and through each D pin
+listed bits rf_bit_wl_1 * D -through
+
 # the read select gates and the checks of rdec at each, against pchb
-set gates {}
-foreach cell [get_cells -filter "ref_name == sky130_fd_sc_hd__and2_1" u_rgate*] {
-    lappend gates [get_full_name $cell]
-}
-section gates
-foreach gate [lsort $gates] {
-    puts $gate
-}
-foreach gate [lsort $gates] {
-    section "pin $gate/B"
-    report_checks -unconstrained -path_delay min_max -to [get_pins $gate/B] \
-        -format end -digits 3
-}
+listed gates sky130_fd_sc_hd__and2_1 u_rgate* B -to
 
 # the decoder's clock gating checks of waddr by we
 section gating

@@ -16,7 +16,8 @@ author. Section 4 holds the review of the plan as changed in the first landing. 
 of the order of work in the architecture, section 12. Section 5 holds the review of the plan's
 changed sections, numbered as in that review. Section 6 holds the review of the changes that the
 characteriser made to the plan, and section 7 the review of the plan's third changes. Section 8
-holds faults that sign-off's own checks found in a landing, with no review behind them. A figure
+holds faults that sign-off's own checks found in a landing, with no review behind them, and
+section 9 faults that a probe of the routed block found in its timing and testbench. A figure
 names the run that made it.
 
 2. First review of the plan
@@ -504,3 +505,75 @@ of its own. It reported five faults, each accepted, and the table gives their fi
        inside hvtp.4, holes merged under the higher top in both orders, a hole near a side);
        test_pins.py, ``test_hvtp_crosses_the_row_edge`` on each committed cell; and the abutment
        check of ``signoff run`` in .ci/run.
+
+9. Faults found in the block's timing
+=====================================
+
+A probe of the routed rf8x4 of the fourth landing found that the block's timing passed a read
+address that moves while the bitlines evaluate, that its testbench ran at a pace of its own, and
+that the timing step accepted a netlist or SPEF that was not whole. Findings 29 to 32 are the
+plan's fourth review, which the wordline driver and rf_dslv4t_1 issues take up, so these follow
+from 33.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - block/rf8x4.sdc gave re and raddr 2 ns of input delay on a virtual io clock whose edges
+       lined up with pchb rising, so they could change while pchb was high and the local
+       bitlines evaluated. The read select was ``(pchb & re) ? (8'b1 << raddr) : 8'b0``, so
+       such a change moved RWL in the evaluate, and a bitline once discharged stays low until
+       the next precharge. OpenSTA inferred no clock gating check where pchb met raddr, since
+       the gated output reaches no clock pin, and nothing else held raddr steady while pchb
+       was high.
+     - high
+     - re and raddr change from 0.2 to 0.6 ns after pchb falls. A named
+       sky130_fd_sc_hd__and2_1 of each word, u_rgate0 to u_rgate7, gates rdec with pchb, and
+       the SDC gives each data checks of rdec at B against pchb at A, whose margins ask rdec
+       to settle before pchb rises and hold until it falls. The paths from re and raddr on
+       through the gates are false once the checks hold. ``furrow block`` fails when a read
+       select has no check of its corner's kind or a negative slack, setup at ss_n40C_1v60
+       and hold at ff_n40C_1v95. rdata is taken as evalb rises, and the flow buffers its
+       ports with buf_2, since clkdlybuf4s50_1 took 1.05 ns of the 1.5 ns window at
+       ss_n40C_1v60.
+     - The fault read_address_in_evaluate in ``signoff run``, which puts re and raddr back on
+       the io clock; test_block.py's ``test_a_read_address_in_evaluate_fails_hold`` (hold
+       slacks of -6.43 to -6.46 ns at the eight gates on the committed netlist) and the read
+       select tests beside it. In the committed block report the read selects meet setup by
+       0.146 ns and hold by 0.243 ns.
+   * - 34
+     - The testbench stepped its clocks 20 ns apart, far slower than the SDC's 10 ns cycle,
+       and read each word in a cycle of its own, so it could show no fault of the block's
+       timing. A gate-level run of the probe at the SDC's cycle with re and raddr moving 2 ns
+       into each cycle read 906 of 1491 words wrong, where the bench of the fourth landing
+       passed.
+     - high
+     - The bench runs at the SDC's 10 ns cycle with its clock edges and input windows, checks
+       rdata in every cycle, and adds fixed patterns (a word written twice in a row, read in
+       the cycle after its write, written in the cycle after its read, a write while another
+       word evaluates, waddr and wdata moving with we low, evalb toggling with re low) and a
+       thousand cycles from a fixed seed. It prints its counts by pattern, and the reader
+       fails when they do not add up to the verdict.
+     - test_block.py's ``test_a_read_address_moving_in_evaluate_reads_wrong``, a copy of the
+       bench with re and raddr moving 2 ns into each cycle (704 of 1176 cycles wrong on the
+       source netlist in this landing's run), and the verdict tests beside it.
+   * - 35
+     - ``furrow block --timing-only`` timed whatever it found. It exited 0 with no SPEF (with
+       0.191 ns of setup slack at u_merge0/E, against 0.103 ns with the whole SPEF), with a
+       SPEF of 10 of 115 nets, and with one rf_bit_wl_1 deleted from the routed netlist.
+     - medium
+     - The timing step reads the SPEF always and lists every driver that
+       report_parasitic_annotation leaves out, with the loads on its net, and fails on one with
+       a load. It counts the named instances of each master in the routed netlist against
+       block/rf8x4.v and fails on a difference, and the numbers of merge cells, bits and read
+       select gates that the report must cover come from the source.
+     - test_block.py's ``test_timing_only_without_parasitics_fails``,
+       ``test_timing_only_with_part_of_the_parasitics_fails``,
+       ``test_timing_only_of_a_netlist_short_of_a_bit_fails`` and the parasitics tests of the
+       report reader.

@@ -359,24 +359,12 @@ class Timing:
 
     def open_data(self):
         """D pins of the bits without both a setup and a hold check."""
-        found = []
-        for pin, checks in sorted(self.data.items()):
-            kinds = {check.kind for check in checks
-                     if check.endpoint == pin and math.isfinite(check.slack)}
-            if pin in self.unconstrained or kinds != set(KINDS):
-                found.append(pin)
-        return found
+        return unchecked(self.data, self.unconstrained)
 
     def open_reads(self):
         """B pins of the read select gates without both a setup and a hold
         check."""
-        found = []
-        for pin, checks in sorted(self.reads.items()):
-            kinds = {check.kind for check in checks
-                     if check.endpoint == pin and math.isfinite(check.slack)}
-            if pin in self.unconstrained or kinds != set(KINDS):
-                found.append(pin)
-        return found
+        return unchecked(self.reads, self.unconstrained)
 
     def misses(self, kinds=KINDS):
         """Checks of the kinds at the merge inputs, the D pins, the read
@@ -393,6 +381,18 @@ class Timing:
         late += [(pulse.slack, f"PCHB {pulse.sense} pulse width at {pulse.pin}")
                  for pulse in self.pulses if pulse.violated]
         return [f"{what} misses by {-slack:.3f} ns" for slack, what in sorted(late)]
+
+
+def unchecked(paths, unconstrained):
+    """The pins of paths that lack a setup or a hold check ending at them, or
+    that check_setup lists as unconstrained."""
+    found = []
+    for pin, checks in sorted(paths.items()):
+        kinds = {check.kind for check in checks
+                 if check.endpoint == pin and math.isfinite(check.slack)}
+        if pin in unconstrained or kinds != set(KINDS):
+            found.append(pin)
+    return found
 
 
 def ends(paths, kind):

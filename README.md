@@ -186,24 +186,32 @@ A corner is PROCESS_TEMPC_VOLTS with a process of tt ss ff sf fs that the
 kit's models hold. Its temperature must lie from -55 to 150 C and its supply
 from 1.20 to 2.00 V. A corner given twice is a bad input, also when its two
 spellings differ, such as tt_025C_1v80 and tt_25C_1v80, since corners are
-compared by their process, temperature and supply. --cell needs an --out other
-than lib, so that a run of some cells never replaces a whole library. --out and --work must be folders that can be written or made. Each
-cell needs its LEF, layout and schematic under --views, and each LEF a SIZE
-of two positive numbers. The extraction reads the views of --views, so the
+compared by their process, temperature and supply. --cell needs an --out
+other than lib, so that a run of some cells never replaces a whole library.
+--out and --work must be folders that can be written or made. Each cell needs
+its LEF, layout and schematic under --views, and each LEF a SIZE of two
+positive numbers. The extraction reads the views of --views, so the
 command also runs from another folder.
 
 `furrow block` routes the register file of section 7 and its comparison file,
 runs the testbench on each routed netlist and writes the report. It exits 1
 when a stage fails, when rf8x4 lacks a library cell or leaves a routing
-violation, when a read returns a wrong bit, when a pin of rf_rmerge4_1 or D of
-rf_bit_wl_1 is unconstrained, when a setup check at one has negative slack at
-ss_n40C_1v60 or a hold check at ff_n40C_1v95, or when a report cannot be read,
-and 2 on a bad option, an --out that cannot be written or a missing tool,
-file, Liberty or $FLOW_HOME. Each
-flow stage prints a line when it starts and its wall time when it ends, and a
-failed stage names its log. `furrow block --count ODB` only counts the masters
-of a routed database and exits 1 when a library cell is missing from it, and
-`furrow block --timing-only` times the rf8x4 already routed in build/block.
+violation, when the testbench finds rdata wrong in any cycle, when the routed
+netlist holds a different number of named instances of any master than
+block/rf8x4.v, when the SPEF leaves a loaded net without parasitics, when a
+pin of rf_rmerge4_1, D of rf_bit_wl_1 or B of a read select gate is
+unconstrained, when a setup check at one has negative slack at ss_n40C_1v60
+or a hold check at ff_n40C_1v95, or when a report cannot be read. It exits 2
+on a bad option, an --out or --report that cannot be written, or a missing
+tool, file, Liberty or $FLOW_HOME, before any work. Each flow stage prints a
+line when it starts and its wall time when it ends, and a failed stage names
+its log. These lines and the run's NUM_CORES also go to furrow_block.log in
+the run folder, while the report holds figures of the design alone, so a run
+on a clean clone writes the committed report again unchanged. `furrow block
+--count ODB` only counts the masters of a routed database and exits 1 when a
+library cell is missing from it, and `furrow block --timing-only` times the
+rf8x4 already routed in build/block, with the same checks of its netlist,
+SPEF and slacks.
 
 ## 5. Views
 
@@ -329,71 +337,104 @@ run is below in core-minutes, 7.3 in all for twenty jobs, and the run took
 
 rf8x4 is a register file of eight words of four bits built from the library
 cells. Its source netlist block/rf8x4.v is written by
-`python3 -m furrow.block.sources block` and holds the decoders as RTL and the
-cells as named instances. The ports are below.
+`python3 -m furrow.block.sources block` (or another folder in place of block)
+and holds the decoders as RTL and the cells as named instances. The ports are
+below.
 
-| port        | direction | function                                               |
-|-------------|-----------|--------------------------------------------------------|
-| we          | input     | writes wdata to word waddr while high                  |
-| waddr[2:0]  | input     | word written                                           |
-| wdata[3:0]  | input     | data written                                           |
-| re          | input     | read enable, U of each rf_rmerge4_1                    |
-| raddr[2:0]  | input     | word read while pchb is high                           |
-| pchb        | input     | precharges the bitlines and rf_rmerge4_1 while low     |
-| evalb       | input     | drives rdata while low; never low while pchb is low    |
-| rdata[3:0]  | output    | word read, low while evalb is high                     |
+| port        | direction | function                                                  |
+|-------------|-----------|-----------------------------------------------------------|
+| we          | input     | writes wdata to word waddr while high                     |
+| waddr[2:0]  | input     | word written; changes only while we is low                |
+| wdata[3:0]  | input     | data written; changes only while we is low                |
+| re          | input     | read enable, U of each rf_rmerge4_1; changes only while pchb is low |
+| raddr[2:0]  | input     | word read; changes only while pchb is low                 |
+| pchb        | input     | precharges the bitlines and rf_rmerge4_1 while low        |
+| evalb       | input     | drives rdata while low; never low while pchb is low       |
+| rdata[3:0]  | output    | word read, low while evalb is high                        |
 
 Each bit is one rf_bit_wl_1 and one rf_rdpd_1. Each column has two local
 bitlines of four words, each held by one rf_pchg_keep_2, whose Y outputs meet
 in N and E of one rf_rmerge4_1. rf_wlbuf_4 drives each write and read
-wordline. block/hd8x4.v is the same file
-from sky130_fd_sc_hd__dlxtp_1 and sky130_fd_sc_hd__ebufn_2 alone.
+wordline. The decoder makes rdec from re and raddr, and a named
+sky130_fd_sc_hd__and2_1 of each word, u_rgate0 to u_rgate7, gates it with
+pchb into the word's read select, so that the SDC can check rdec against pchb
+at a pin of fixed name. block/hd8x4.v is the same file from
+sky130_fd_sc_hd__dlxtp_1 and sky130_fd_sc_hd__ebufn_2 alone, with its read
+enables gated by evalb in the RTL.
 
 `furrow block` takes both through OpenROAD-flow-scripts on the sky130hd
 platform at 70% core utilisation, with OR_SEED 1, and simulates each routed
-netlist with tests/cases/rf8x4_tb.v in Icarus Verilog. The testbench writes
-every word with its own pattern, reads each back, and does the same with all
-zeros, all ones and a checkerboard. Its write cycles follow the block SDC, with
-waddr and wdata unknown through the window of their input delays. In the run
-that wrote the committed block report (`furrow block --jobs 6`, in the landing
-of the six-site rf_wlbuf_4), rf8x4 and hd8x4 both routed with no violation, and
-the table below is taken from it.
+netlist with tests/cases/rf8x4_tb.v in Icarus Verilog and the kit's
+functional models. The testbench runs at the 10 ns cycle of the block SDC,
+with the clock edges of block/rf8x4.sdc, waddr and wdata unknown through the
+window of their input delays after we falls, and re and raddr unknown through
+theirs after pchb falls. It checks rdata in every cycle, against the word in
+a read cycle and against idle in any other (0 for rf8x4, floating for hd8x4).
+Its fixed patterns are below, and a thousand cycles from a fixed seed follow
+them. The counts are those of the committed block report, the same for both
+files.
+
+| pattern            | what it does                                              | cycles | reads |
+|--------------------|-----------------------------------------------------------|--------|-------|
+| own                | every word written with its own value, then read          | 16     | 8     |
+| zeros              | the same with all zeros                                   | 16     | 8     |
+| ones               | the same with all ones                                    | 16     | 8     |
+| checkerboard       | the same with a checkerboard                              | 16     | 8     |
+| written_twice      | a word written in two cycles in a row keeps the second    | 24     | 8     |
+| read_after_write   | a word read in the cycle after its write                  | 16     | 8     |
+| written_after_read | a word written in the cycle after its read, read again    | 24     | 16    |
+| written_while_read | a write while another word evaluates                      | 16     | 16    |
+| moved_with_we_low  | waddr and wdata move twice more in cycles with we low     | 24     | 16    |
+| evalb_with_re_low  | evalb toggles with re low and rdata stays idle            | 8      | 0     |
+| random             | random writes, reads and moves, never of one word at once | 1000   | 483   |
+
+A copy of the bench that moves re and raddr 2 ns into each cycle, as the
+block's first SDC allowed, gave 704 of its 1176 cycles wrong on the source
+netlist in test_block.py's run of this landing.
+
+In the run that wrote the committed block report (`furrow block` under
+`taskset -c 0,1`, in the landing of the timed read address), rf8x4 and hd8x4
+both routed with no violation, and the table below is taken from it. A run
+with four jobs wrote the same report.
 
 | figure                      | rf8x4  | hd8x4  |
 |-----------------------------|--------|--------|
-| core area, um2              | 1301.2 | 1366.3 |
+| core area, um2              | 1366.3 | 1366.3 |
 | storage and read cells, um2 | 820.79 | 960.92 |
 | area per bit, um2           | 25.65  | 30.03  |
-| routed wire length, um      | 1733   | 1764   |
+| routed wire length, um      | 1852   | 1576   |
 
 The storage and read cells include the word drivers. The furrow bit with its
 read port takes 16.26 um2 against 26.27 um2, but the bitline keepers, the
 merge cells and sixteen rf_wlbuf_4 add 9.39 um2 a bit, so the file as a whole
-saves 15% of that area and 5% of its core. The block of the 8-site
-rf_bit_wl_1, which took WLB as a pin from eight hd inverters, saved 20% and
-13%. The detailed router of the committed run ended with no violation after
-four iterations, with 27, 19 and 9 violations after the first three, where the
-block of the 16-site rf_rmerge4_1 and the 8-site rf_wlbuf_4 had 17, 6 and 1.
+saves 15% of that area. Its core is no smaller than hd8x4's in this run. The
+eight read select gates and the wider gates that synthesis now picks for the
+decoders took rf8x4's core from the 1301.2 um2 of the landing of the six-site
+rf_wlbuf_4 to 1366.3 um2. The detailed router ended with no violation after
+four iterations, with 17, 8 and 11 violations after the first three.
 
 The flow skips repair after global routing (SKIP_INCREMENTAL_REPAIR), because
 OpenROAD's repair_design stops with RSZ-0074 on a net whose pins are all
-inouts, as each local bitline is. The flow reads the furrow Liberty of
-tt_025C_1v80 from lib/, beside the views folder, as ADDITIONAL_LIBS.
-block/pre_cts.tcl keeps the clock tree off pchb, evalb and we, because their
-loads are dont_touch furrow cells whose pins CTS may not disconnect. In the
-run of the committed report the CTS log names all three nets in CTS-0042 and
-finds no clock net to buffer, so rf_wlbuf_4 drives the bits of its word with no
-buffer between. The script also marks dont_touch each inverter that drives a
-furrow cell, since repair_clock_inverters would clone such an inverter of a
-gated clock for each load and stop on ODB-0370. The block of the 8-site
-rf_bit_wl_1 had one for each WLB. This block has none.
+inouts, as each local bitline is. It buffers the ports with
+sky130_fd_sc_hd__buf_2 (BUFFER_PORTS_ARGS), since the resizer's own pick,
+sky130_fd_sc_hd__clkdlybuf4s50_1, took 1.05 ns from raddr at ss_n40C_1v60 of
+the 1.5 ns in which the read address must settle. The flow reads the furrow
+Liberty of tt_025C_1v80 from lib/, beside the views folder, as
+ADDITIONAL_LIBS. block/pre_cts.tcl keeps the clock tree off pchb, evalb and
+we, because their loads are dont_touch furrow cells whose pins CTS may not
+disconnect. In the run of the committed report the CTS log names all three
+nets in CTS-0042 and finds no clock net to buffer, so rf_wlbuf_4 drives the
+bits of its word with no buffer between. The script also marks dont_touch
+each inverter that drives a furrow cell, since repair_clock_inverters would
+clone such an inverter of a gated clock for each load and stop on ODB-0370.
+This block has none.
 
 block/rf8x4.sdc makes pchb, evalb and we clocks of 10 ns, each driven by a
 sky130_fd_sc_hd__clkbuf_8. pchb is low for 1.5 ns of precharge, and evalb is
 low from 1 ns to 7 ns, inside the high phase of pchb. At ss_n40C_1v60 the low
 time of pchb covers the min_pulse_width_low of rf_rmerge4_1's PCHB, 0.602 ns.
 It also covers the PCHB to Y fall of rf_pchg_keep_2 plus the setup of N to
-PCHB on rf_rmerge4_1, 0.584 and 0.449 ns in the timing of the committed
+PCHB on rf_rmerge4_1, 0.570 and 0.451 ns in the timing of the committed
 report, which is the time a merge input needs to fall and x to restore.
 
 we is high from 0 ns to 5 ns, and the decoder gates it with waddr into each
@@ -406,38 +447,66 @@ to rf_rmerge4_1 and rdata stay timed. They are real only when a word is read
 in the cycle that writes it, which the block never does, but a cut would also
 take them out of the checks at N and E.
 
+A bitline once discharged stays low until the next precharge, so a read
+select must not move while pchb is high. re and raddr change from 0.2 ns to
+0.6 ns after pchb falls, their input delays to that edge. OpenSTA infers no
+clock gating check at u_rgate, since its output reaches no clock pin, so the
+SDC gives each gate data checks of rdec at B against pchb at A. OpenSTA takes
+a data check's setup against the last rise of pchb at or before the launch and
+its hold against the next launch, so the setup margin of minus one period
+asks rdec to settle before the next rise of pchb, and the hold margin of one
+period and the 8.5 ns high time asks it to hold until pchb falls. With those
+checks met, RWL moves only on the edges of pchb, which stay timed, and the SDC
+sets the paths from re and raddr on through u_rgate false. rdata has an output
+delay of 0.5 ns to the rise of evalb, which ends the read.
+
 After routing, `furrow block` times rf8x4 in OpenSTA through block/sta.tcl
 twice, on the routed netlist with its SPEF and the block SDC. Setup is checked
 at ss_n40C_1v60 and hold at ff_n40C_1v95, the kit's fastest Liberty, each with
 the sky130_fd_sc_hd and furrow Liberty of that corner. The kit has no
-ff_125C_1v95 Liberty. The command fails when a pin of an rf_rmerge4_1 or D of
-an rf_bit_wl_1 is unconstrained, when the decoder has no clock gating check,
-or when a check has negative slack at its corner. `furrow block --timing-only`
-runs this step alone on the rf8x4 already routed in build/block. In the run of
-the committed report the figures are as below.
+ff_125C_1v95 Liberty. The step lists each driver that
+report_parasitic_annotation finds without parasitics, with the loads on its
+net, and fails on one that has a load. An unused tie output has none. It
+counts the named instances of each master in the routed netlist against
+block/rf8x4.v, and takes the numbers of merge cells, bits and read select
+gates that the timing report must cover from the source. The command fails
+when a pin of an rf_rmerge4_1, D of an rf_bit_wl_1 or B of a u_rgate is
+unconstrained, when the decoder has no clock gating check, when a read select
+has no check of the corner's kind, or when a check has negative slack at its
+corner. `furrow block --timing-only` runs this step alone on the rf8x4 already
+routed in build/block. In the run of the committed report the figures are as
+below.
 
 | figure                                    | corner       | value        | pin           |
 |-------------------------------------------|--------------|--------------|---------------|
-| worst setup slack at D of rf_bit_wl_1, ns | ss_n40C_1v60 | 2.582        | u_bit2_3/D    |
-| worst hold slack at D of rf_bit_wl_1, ns  | ff_n40C_1v95 | 0.731        | u_bit6_1/D    |
-| worst hold slack at D of rf_bit_wl_1, ns  | ss_n40C_1v60 | 0.291        | u_bit6_1/D    |
-| worst setup slack at rf_rmerge4_1, ns     | ss_n40C_1v60 | 0.103        | u_merge2/E    |
-| worst hold slack at rf_rmerge4_1, ns      | ff_n40C_1v95 | 0.194        | u_merge0/E    |
-| worst clock gating setup slack, ns        | ss_n40C_1v60 | 0.800        | _32_/A        |
-| worst clock gating hold slack, ns         | ff_n40C_1v95 | 1.213        | _28_/A        |
-| PCHB low width required and slack, ns     | ss_n40C_1v60 | 0.602, 0.942 | u_merge3/PCHB |
-| PCHB to Y fall that STA used, ns          | ss_n40C_1v60 | 0.584        | u_pchg_lo0/Y  |
+| worst setup slack at D of rf_bit_wl_1, ns | ss_n40C_1v60 | 2.671        | u_bit6_0/D    |
+| worst hold slack at D of rf_bit_wl_1, ns  | ff_n40C_1v95 | 0.716        | u_bit7_1/D    |
+| worst hold slack at D of rf_bit_wl_1, ns  | ss_n40C_1v60 | 0.167        | u_bit7_1/D    |
+| worst setup slack at a read select, ns    | ss_n40C_1v60 | 0.146        | u_rgate2/B    |
+| worst hold slack at a read select, ns     | ff_n40C_1v95 | 0.243        | u_rgate0/B    |
+| worst setup slack at rf_rmerge4_1, ns     | ss_n40C_1v60 | 0.139        | u_merge1/E    |
+| worst hold slack at rf_rmerge4_1, ns      | ff_n40C_1v95 | 0.199        | u_merge0/E    |
+| worst clock gating setup slack, ns        | ss_n40C_1v60 | 1.782        | _09_/B        |
+| worst clock gating hold slack, ns         | ff_n40C_1v95 | 1.069        | _08_/C        |
+| PCHB low width required and slack, ns     | ss_n40C_1v60 | 0.602, 0.942 | u_merge0/PCHB |
+| PCHB to Y fall that STA used, ns          | ss_n40C_1v60 | 0.570        | u_pchg_lo2/Y  |
 
 Hold at D is tighter at ss_n40C_1v60 than at ff_n40C_1v95, because WL reaches
 the bits through the decoder and rf_wlbuf_4 while D comes straight from its
 port, so the report gives it too. OpenSTA checks D against WL only, which is
 the whole check, since rf_bit_wl_1 makes its own WLB and its Liberty hold
-includes that inverter's lag. Tie cells hold W, S and M of
-each rf_rmerge4_1 at 0, and OpenSTA counts them as constant rather than
-unconstrained. No endpoint of the block is unconstrained at either corner.
-OpenSTA 3.1.0 checks PCHB of rf_pchg_keep_2 against a low width of 0, though
-its Liberty gives 0.640 ns, so only rf_rmerge4_1's width is checked there; the
-block's 1.5 ns covers both.
+includes that inverter's lag. Tie cells hold W, S and M of each rf_rmerge4_1
+at 0, and OpenSTA counts them as constant rather than unconstrained. No
+endpoint of the block is unconstrained at either corner, and the SPEF gives
+parasitics for every loaded net. OpenSTA 3.1.0 checks PCHB of rf_pchg_keep_2
+against a low width of 0, though its Liberty gives 0.640 ns, so only
+rf_rmerge4_1's width is checked there; the block's 1.5 ns covers both.
+
+A planted fault, read_address_in_evaluate, puts re and raddr back on a
+virtual clock aligned with pchb rising, with 2 ns of input delay, as the
+block's first SDC had them. `furrow block --timing-only` fails on it with
+hold slacks near -6.4 ns at every read select at ff_n40C_1v95, in
+test_block.py's run on the committed netlist and SPEF.
 
 ## 8. Sign-off
 
