@@ -262,14 +262,20 @@ def test_source_netlist_reads_back(tmp_path):
     bench_counts(found)
 
 
-def test_swapped_read_ports_fail_the_bench(tmp_path):
-    copy = tmp_path / "copy"
+def patched_copy(folder, name, patch):
+    """A copy of block/NAME in folder with a planted fault's patch applied."""
+    copy = folder / "copy"
     (copy / "block").mkdir(parents=True)
-    shutil.copy(ROOT / "block" / "rf8x4.v", copy / "block")
-    patched = subprocess.run(["git", "apply", str(PATCH)], cwd=copy,
+    shutil.copy(ROOT / "block" / name, copy / "block")
+    patched = subprocess.run(["git", "apply", str(patch)], cwd=copy,
                              capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
-    found = sim.simulate("rf8x4", [copy / "block" / "rf8x4.v"] +
+    return copy / "block" / name
+
+
+def test_swapped_read_ports_fail_the_bench(tmp_path):
+    source = patched_copy(tmp_path, "rf8x4.v", PATCH)
+    found = sim.simulate("rf8x4", [source] +
                          sim.furrow_models(ROOT / "views"), tmp_path / "run")
     assert found.wrong > 0
     assert "tb: word 2 read 0101, wrote 0011" in found.lines
@@ -820,35 +826,50 @@ def test_the_worst_negative_hold_slack_is_named(first, second):
     assert len(failures(found)) == 2
 
 
-@pytest.mark.parametrize("first, second", [(0.4, 0.2), (0.2, 0.4)],
-                         ids=["less second", "less first"])
+# two D pins and two read selects, their checks, their slacks above those of
+# the fixture's other pins of the kind, and the words of a miss
+ENDS = {
+    "D": (("u_bit1_2/D", "u_bit6_0/D"), "data_checks", (0.4, 0.2), ""),
+    "read select": (("u_rgate1/B", "u_rgate6/B"), "read_checks", (0.09, 0.04), "read select "),
+}
+
+
+@pytest.mark.parametrize("order", ["less second", "less first"])
 @pytest.mark.parametrize("kind", ["setup", "hold"])
-def test_the_least_d_slack_is_picked(first, second, kind):
+@pytest.mark.parametrize("end", sorted(ENDS))
+def test_the_least_slack_is_picked(end, order, kind):
+    (one, other), checks, values, _ = ENDS[end]
+    first, second = values if order == "less second" else values[::-1]
+
     def change(text):
-        text = with_slack(text, "u_bit1_2/D", kind, first)
-        return with_slack(text, "u_bit6_0/D", kind, second)
+        text = with_slack(text, one, kind, first)
+        return with_slack(text, other, kind, second)
 
     corner = SETUP if kind == "setup" else HOLD
     found = reports(**{kind: change})
-    worst = measure.worst(found[corner].data_checks(kind))
-    assert worst.endpoint == ("u_bit1_2/D" if first < second else "u_bit6_0/D")
+    worst = measure.worst(getattr(found[corner], checks)(kind))
+    assert worst.endpoint == (one if first < second else other)
     assert worst.slack == pytest.approx(min(first, second))
     assert failures(found) == []
 
 
 @pytest.mark.parametrize("slack", [-0.001, -0.25])
 @pytest.mark.parametrize("kind", ["setup", "hold"])
-def test_a_negative_d_slack_fails(slack, kind):
+@pytest.mark.parametrize("end", sorted(ENDS))
+def test_a_negative_slack_fails(end, slack, kind):
+    (pin, _), _, _, said = ENDS[end]
     corner = SETUP if kind == "setup" else HOLD
-    found = reports(**{kind: lambda text: with_slack(text, "u_bit4_2/D", kind, slack)})
-    assert found[corner].open_data() == []
+    found = reports(**{kind: lambda text: with_slack(text, pin, kind, slack)})
+    assert found[corner].open_data() == [] and found[corner].open_reads() == []
     assert failures(found) == \
-        [f"rf8x4 at {corner}: {kind} at u_bit4_2/D misses by {-slack:.3f} ns"]
+        [f"rf8x4 at {corner}: {said}{kind} at {pin} misses by {-slack:.3f} ns"]
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
-def test_a_zero_d_slack_passes(kind):
-    found = reports(**{kind: lambda text: with_slack(text, "u_bit4_2/D", kind, 0.0)})
+@pytest.mark.parametrize("end", sorted(ENDS))
+def test_a_zero_slack_passes(end, kind):
+    (pin, _), _, _, _ = ENDS[end]
+    found = reports(**{kind: lambda text: with_slack(text, pin, kind, 0.0)})
     assert failures(found) == []
 
 
@@ -917,37 +938,6 @@ def test_partly_unannotated_drivers_count():
     assert found.unannotated == ["u_wl3/X"]
 
 
-@pytest.mark.parametrize("first, second", [(0.09, 0.04), (0.04, 0.09)],
-                         ids=["less second", "less first"])
-@pytest.mark.parametrize("kind", ["setup", "hold"])
-def test_the_least_read_select_slack_is_picked(first, second, kind):
-    def change(text):
-        text = with_slack(text, "u_rgate1/B", kind, first)
-        return with_slack(text, "u_rgate6/B", kind, second)
-
-    corner = SETUP if kind == "setup" else HOLD
-    found = reports(**{kind: change})
-    worst = measure.worst(found[corner].read_checks(kind))
-    assert worst.endpoint == ("u_rgate1/B" if first < second else "u_rgate6/B")
-    assert worst.slack == pytest.approx(min(first, second))
-    assert failures(found) == []
-
-
-@pytest.mark.parametrize("slack", [-0.001, -0.25])
-@pytest.mark.parametrize("kind", ["setup", "hold"])
-def test_a_negative_read_select_slack_fails(slack, kind):
-    corner = SETUP if kind == "setup" else HOLD
-    found = reports(**{kind: lambda text: with_slack(text, "u_rgate5/B", kind, slack)})
-    assert failures(found) == \
-        [f"rf8x4 at {corner}: read select {kind} at u_rgate5/B misses by {-slack:.3f} ns"]
-
-
-@pytest.mark.parametrize("kind", ["setup", "hold"])
-def test_a_zero_read_select_slack_passes(kind):
-    found = reports(**{kind: lambda text: with_slack(text, "u_rgate5/B", kind, 0.0)})
-    assert failures(found) == []
-
-
 def without_read_checks(text, kind):
     """Every read select with only the other kind of check."""
     group = "max_delay/setup" if kind == "hold" else "min_delay/hold"
@@ -971,15 +961,9 @@ def test_a_missing_read_select_check_fails(kind):
 
 
 def test_a_read_address_in_evaluate_fails_hold(tmp_path):
-    copy = tmp_path / "copy"
-    (copy / "block").mkdir(parents=True)
-    shutil.copy(ROOT / "block" / "rf8x4.sdc", copy / "block")
-    patched = subprocess.run(["git", "apply", str(READ_ADDRESS_IN_EVALUATE)], cwd=copy,
-                             capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    sdc = patched_copy(tmp_path, "rf8x4.sdc", READ_ADDRESS_IN_EVALUATE)
     liberties = [flow.kit_liberty(HOLD), flow.furrow_liberty(ROOT / "views", HOLD)]
-    found = measure.sta(FINAL_NETLIST, FINAL_SPEF, liberties, copy / "block" / "rf8x4.sdc",
-                        tmp_path / "sta.txt")
+    found = measure.sta(FINAL_NETLIST, FINAL_SPEF, liberties, sdc, tmp_path / "sta.txt")
     said = command.timing_failures({HOLD: found}, COUNTS)
     assert len(said) == 8
     assert all(re.fullmatch(rf"rf8x4 at {HOLD}: read select hold at u_rgate\d/B misses by "
@@ -1050,15 +1034,9 @@ def test_sta_on_a_garbled_netlist_fails(tmp_path):
 
 
 def test_a_dropped_write_clock_leaves_every_d_pin_unconstrained(tmp_path):
-    copy = tmp_path / "copy"
-    (copy / "block").mkdir(parents=True)
-    shutil.copy(ROOT / "block" / "rf8x4.sdc", copy / "block")
-    patched = subprocess.run(["patch", "-p1", "-i", str(WRITE_CLOCK_DROPPED)], cwd=copy,
-                             capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    sdc = patched_copy(tmp_path, "rf8x4.sdc", WRITE_CLOCK_DROPPED)
     liberties = setup_liberties()
-    found = measure.sta(FINAL_NETLIST, FINAL_SPEF, liberties, copy / "block" / "rf8x4.sdc",
-                        tmp_path / "sta.txt")
+    found = measure.sta(FINAL_NETLIST, FINAL_SPEF, liberties, sdc, tmp_path / "sta.txt")
     assert "we" not in found.clocks
     assert found.open_data() == [f"u_bit{word}_{bit}/D" for word in range(8) for bit in range(4)]
     assert found.gating == []
@@ -1071,15 +1049,16 @@ def test_a_dropped_write_clock_leaves_every_d_pin_unconstrained(tmp_path):
 # the timing step alone
 # ----------------------------------------------------------------------------
 
-def test_netlist_counts(tmp_path):
-    counts = measure.netlist_counts(FINAL_NETLIST, ["rf_rmerge4_1", "rf_bit_wl_1", "rf_none"])
-    assert counts == {"rf_rmerge4_1": 4, "rf_bit_wl_1": 32, "rf_none": 0}
+def test_named_masters_of_a_cut_or_missing_netlist_fail(tmp_path):
     cut = tmp_path / "6_final.v"
     cut.write_text(FINAL_NETLIST.read_text().replace("endmodule", ""))
     with pytest.raises(measure.MeasureError, match="endmodule"):
-        measure.netlist_counts(cut, ["rf_bit_wl_1"])
+        measure.named_masters(cut)
     with pytest.raises(measure.MeasureError):
-        measure.netlist_counts(tmp_path / "none.v", ["rf_bit_wl_1"])
+        measure.named_masters(tmp_path / "none.v")
+    cut.write_text("module m;\nendmodule\n")
+    with pytest.raises(measure.MeasureError, match="no named instance"):
+        measure.named_masters(cut)
 
 
 def routed_copy(folder):
@@ -1279,8 +1258,7 @@ def test_the_report_takes_setup_from_ss_and_hold_from_ff(first, second):
         return lambda text: with_slack(text, "u_bit6_1/D", "hold", value)
 
     found = reports(setup=change(first), hold=change(second))
-    block = report.Built("rf8x4", 70, None, None, {}, [], [], {}, None, [], timing=found,
-                         timing_seconds={SETUP: 0.7, HOLD: 0.8})
+    block = report.Built("rf8x4", 70, None, None, {}, [], [], {}, None, [], timing=found)
     text = "\n".join(report.timing(block, "OpenSTA 3.1.0"))
     assert report_row(text, "worst hold slack at D of rf_bit_wl_1", HOLD) == \
         (second, "u_bit6_1/D")

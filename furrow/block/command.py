@@ -24,6 +24,8 @@ ARRAY = {
 # prefix of the named instances; the flow's own start otherwise
 NAMED = ("u_",)
 
+SOURCE = flow.BLOCK / "rf8x4.v"
+
 
 def version(tool, name):
     unknown = f"{name} of unknown version"
@@ -105,22 +107,19 @@ def check_liberties(views_folder):
 
 def timing(design, liberties, say):
     """rf8x4 at each check corner from its routed netlist and parasitics.
-    Gives the reports and the seconds of each corner."""
-    reports, seconds = {}, {}
+    Gives the reports and why the block fails: named instances that differ
+    in number from the source's, counted first so that a cut netlist is
+    named before OpenSTA reads it, then the timing's failures."""
+    netlist = design.results / "6_final.v"
+    failures = [f"rf8x4: {line}" for line in measure.differing(netlist, SOURCE)]
+    reports = {}
     for corner, files in liberties.items():
         started = time.monotonic()
-        reports[corner] = measure.sta(design.results / "6_final.v",
-                                      design.results / "6_final.spef", files,
+        reports[corner] = measure.sta(netlist, design.results / "6_final.spef", files,
                                       flow.BLOCK / "rf8x4.sdc",
                                       design.folder / f"sta_{corner}.txt")
-        seconds[corner] = time.monotonic() - started
-        say(f"furrow block: rf8x4 timing at {corner} {seconds[corner]:.1f} s")
-    return reports, seconds
-
-
-def expected():
-    """Named instances of each master in the block's source."""
-    return measure.named_masters(flow.BLOCK / "rf8x4.v")
+        say(f"furrow block: rf8x4 timing at {corner} {time.monotonic() - started:.1f} s")
+    return reports, failures + timing_failures(reports, measure.named_masters(SOURCE))
 
 
 def timing_failures(reports, counts):
@@ -184,15 +183,12 @@ def timing_only(out, views_folder, say):
         return BAD_INPUT
 
     try:
-        counts = expected()
-        failures = [f"rf8x4: {line}" for line in measure.differing(netlist, flow.BLOCK / "rf8x4.v")]
-        reports, _ = timing(design, liberties, say)
+        reports, failures = timing(design, liberties, say)
     except measure.MeasureError as error:
         say(f"furrow block: {error}")
         return FAILED
     for line in timing_summary(reports):
         print(line)
-    failures += timing_failures(reports, counts)
     for line in failures:
         say(f"furrow block: {line}")
     return FAILED if failures else BUILT
@@ -252,11 +248,8 @@ def build_both(arguments, out, home, views_folder, liberty, liberties, target, s
         for suffix in ("odb", "gds"):
             shutil.copyfile(design.results / f"6_final.{suffix}", out / f"6_final.{suffix}")
         built = finish(design, times, views_folder, say)
-        built.timing, built.timing_seconds = timing(design, liberties, say)
-        netlist = design.results / "6_final.v"
-        for line in ([f"rf8x4: {line}" for line in
-                      measure.differing(netlist, flow.BLOCK / "rf8x4.v")] +
-                     timing_failures(built.timing, expected())):
+        built.timing, failures = timing(design, liberties, say)
+        for line in failures:
             say(f"furrow block: {line}")
             status = FAILED
         absent = measure.missing(built.counts, flow.library_cells())

@@ -101,18 +101,6 @@ def count(odb):
     return parse_counts(run.stdout)
 
 
-def netlist_counts(path, cells):
-    """Instances of each cell in a Verilog netlist."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no {path}")
-    text = path.read_text()
-    if not re.search(r"^\s*endmodule\b", text, re.M):
-        raise MeasureError(f"{path.name} ends before endmodule")
-    return {cell: len(re.findall(rf"^\s*{re.escape(cell)}\s+\S+\s*\(", text, re.M))
-            for cell in cells}
-
-
 def named_masters(path):
     """Instances named u_* in a Verilog netlist, counted by master."""
     path = Path(path)
@@ -641,6 +629,17 @@ def parse_arc(lines):
                slack=slack[0][-1])
 
 
+def pin_checks(found, instances, name):
+    """The checks through one pin of each instance, from its own section."""
+    checks = {}
+    for instance in instances:
+        pin = f"{instance}/{name}"
+        if f"pin {pin}" not in found:
+            raise MeasureError(f"the timing report has no section for {pin}")
+        checks[pin] = parse_ends(pin, found[f"pin {pin}"])
+    return checks
+
+
 def parse_timing(text):
     """Timing figures of sta.tcl's report; MeasureError on anything else."""
     found = sections(text)
@@ -656,19 +655,9 @@ def parse_timing(text):
                 raise MeasureError(f"the timing report has no section for {pin}")
             paths[pin] = parse_ends(pin, found[f"pin {pin}"])
     bits = parse_bits(found["bits"])
-    data = {}
-    for bit in bits:
-        pin = f"{bit}/D"
-        if f"pin {pin}" not in found:
-            raise MeasureError(f"the timing report has no section for {pin}")
-        data[pin] = parse_ends(pin, found[f"pin {pin}"])
+    data = pin_checks(found, bits, "D")
     gates = parse_instances(found["gates"], GATE)
-    reads = {}
-    for gate in gates:
-        pin = f"{gate}/B"
-        if f"pin {pin}" not in found:
-            raise MeasureError(f"the timing report has no section for {pin}")
-        reads[pin] = parse_ends(pin, found[f"pin {pin}"])
+    reads = pin_checks(found, gates, "B")
     extra = [name for name in found
              if name.startswith("pin ") and name[4:] not in paths and name[4:] not in data
              and name[4:] not in reads]

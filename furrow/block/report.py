@@ -28,7 +28,6 @@ class Built:
     array: list
     tried: list = field(default_factory=list)
     timing: dict = None
-    timing_seconds: dict = None
 
 
 def table(header, rows):
