@@ -71,6 +71,18 @@ def without_magic():
     return dict(os.environ, PATH=os.pathsep.join(kept))
 
 
+def refused(furrow, tmp_path, family, drive):
+    """The one line of a request that furrow gen refuses as a bad input,
+    leaving no --out folder."""
+    out = tmp_path / "out"
+    done = furrow("gen", family, "--drive", drive, "--out", out)
+    assert done.returncode == 2
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1, lines
+    assert not out.exists()
+    return lines[0]
+
+
 @pytest.mark.parametrize("family, drive, named", [
     ("rf_nope", "1",   "rf_nope"),
     ("rf_rdpd", "0",   "'0'"),
@@ -78,12 +90,7 @@ def without_magic():
     ("rf_rdpd", "x",   "'x'"),
 ])
 def test_bad_request(furrow, tmp_path, family, drive, named):
-    out = tmp_path / "out"
-    done = furrow("gen", family, "--drive", drive, "--out", out)
-    assert done.returncode == 2
-    assert named in done.stderr
-    assert len(done.stderr.splitlines()) == 1
-    assert not out.exists() or not any(out.iterdir())
+    assert named in refused(furrow, tmp_path, family, drive)
 
 
 # Each table lists the drives it makes; another drive is refused before it is
@@ -98,22 +105,15 @@ def test_bad_request(furrow, tmp_path, family, drive, named):
     ("rf_wlbuf",     "5", "4 8"),
 ])
 def test_drive_not_in_the_table(furrow, tmp_path, family, drive, listed):
-    out = tmp_path / "out"
-    done = furrow("gen", family, "--drive", drive, "--out", out)
-    assert done.returncode == 2
-    assert done.stderr.splitlines() == [f"furrow gen: drive {drive} of {family} is not one of its "
-                                        f"table's drives {listed}"]
-    assert not out.exists()
+    assert refused(furrow, tmp_path, family, drive) == \
+        f"furrow gen: drive {drive} of {family} is not one of its table's drives {listed}"
 
 
 @pytest.mark.parametrize("family", ["../cells/rf_rdpd", "cells/rf_rdpd", "rf_rdpd.toml",
                                     str(ROOT / "cells" / "rf_rdpd"), "~/rf_rdpd", "."])
 def test_family_given_as_a_path(furrow, tmp_path, family):
-    out = tmp_path / "out"
-    done = furrow("gen", family, "--drive", "1", "--out", out)
-    assert done.returncode == 2
-    assert done.stderr.strip() == f"furrow gen: family {family!r} is not a bare name of a table in cells/, such as rf_rdpd"
-    assert not out.exists() or not any(out.iterdir())
+    assert refused(furrow, tmp_path, family, "1") == \
+        f"furrow gen: family {family!r} is not a bare name of a table in cells/, such as rf_rdpd"
 
 
 # A drive too wide to draw is refused at once, before the table is scaled:
@@ -125,12 +125,8 @@ def test_family_given_as_a_path(furrow, tmp_path, family):
     ("rf_rmerge4", "16"),
 ])
 def test_drive_wider_than_the_largest_cell(furrow, tmp_path, family, drive):
-    out = tmp_path / "out"
-    done = furrow("gen", family, "--drive", drive, "--out", out)
-    assert done.returncode == 2
-    assert len(done.stderr.splitlines()) == 1
-    assert f"drive {drive} of {family}" in done.stderr and "50 um" in done.stderr
-    assert not out.exists() or not any(out.iterdir())
+    said = refused(furrow, tmp_path, family, drive)
+    assert f"drive {drive} of {family}" in said and "50 um" in said
 
 
 def test_least_width_bounds_the_drawn_cells():
@@ -183,12 +179,8 @@ def test_case_tables_leave_nothing(furrow, tmp_path, family, code, words):
 
 # rf_rmerge4's table lists drive 2, which its recipe does not draw yet
 def test_drive_not_built_yet(furrow, tmp_path):
-    out = tmp_path / "out"
-    done = furrow("gen", "rf_rmerge4", "--drive", "2", "--out", out)
-    assert done.returncode == 2
-    assert done.stderr.splitlines() == ["furrow gen: drive 2 of rf_rmerge4 is not built yet, "
-                                        "since its recipe draws drive 1 only"]
-    assert not out.exists()
+    assert refused(furrow, tmp_path, "rf_rmerge4", "2") == \
+        "furrow gen: drive 2 of rf_rmerge4 is not built yet, since its recipe draws drive 1 only"
 
 
 # rf_rmerge4_1 within 16 sites (7.36 um), beside or4_1's 6
