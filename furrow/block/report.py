@@ -5,7 +5,7 @@
 import textwrap
 from dataclasses import dataclass, field
 
-from .flow import HOLD_CORNER, SEED, SETUP_CORNER, STAGES
+from .flow import HOLD_CORNER, SEED, SETUP_CORNER
 from .measure import BIT, GATE, KEEPER, MERGE, MERGE_PINS, worst
 
 ABOUT = {
