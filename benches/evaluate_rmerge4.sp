@@ -3,15 +3,16 @@ rf_rmerge4_1 evaluate against the keeper
 * evaluate_rmerge4.sp: one pull-down firing against the keeper
 * ----------------------------------------------------------------------------
 * PCHB is low with EVALB high until 1 ns, so x precharges. PCHB rises, EVALB
-* falls at 1.5 ns with U high, and at 2.5 ns one of N E W S M rises on a
-* straight 0.09875 ns ramp (0.079 ns from 10% to 90%) while the others stay
-* low. Y drives 0.0041 pF. Each input fires alone in its own run.
+* falls at 1.5 ns with U high, and at 2.5 ns one of N E W S M rises while the
+* others stay low. The edge is a straight ramp of 0.079 ns from 20% to 80%,
+* the kit's Liberty thresholds, so 0.1317 ns from rail to rail. Y drives
+* 0.0041 pF. Each input fires alone in its own run.
 * delay_ns is the worst of the five from the input at 50% rising to Y at 50%
 * rising. x_low_pct is the worst of the five values of x, in % of VDD above
 * ground, 1 ns after the input crossed 50%.
 
 .param fire=1
-.param ramp=0.09875n
+.param ramp={0.079e-9/0.6}
 .param edge=2.5n
 
 * supplies and cell
