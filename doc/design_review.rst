@@ -16,9 +16,9 @@ author. Section 4 holds the review of the plan as changed in the first landing. 
 of the order of work in the architecture, section 12. Section 5 holds the review of the plan's
 changed sections, numbered as in that review. Section 6 holds the review of the changes that the
 characteriser made to the plan, and section 7 the review of the plan's third changes. Section 8
-holds faults that sign-off's own checks found in a landing, with no review behind them, and
-section 9 faults that a probe of the routed block found in its timing and testbench. A figure
-names the run that made it.
+holds faults that sign-off's own checks found in a landing, or found once a bench was mended,
+with no review behind them, and section 9 faults that a probe of the routed block found in its
+timing and testbench. A figure names the run that made it.
 
 2. First review of the plan
 ===========================
@@ -500,11 +500,18 @@ of its own. It reported five faults, each accepted, and the table gives their fi
        of two of 0.96 um, and the cell grows from 16 to 18 sites. One x-gated nfet of Y stays
        in place of two, since Y never falls through it in a legal sequence (PCHB and EVALB are
        never both low) and the second only fought the pull-up. In sign-off's spec check of
-       this landing evaluate_rmerge4 is 0.192 ns, and 0.200 ns with two x-gated nfets.
+       that landing, on the sharper edge of finding 36, evaluate_rmerge4 was 0.192 ns, and
+       0.200 ns with two x-gated nfets.
      - test_layout.py, the tests of ``hvt_band`` (a hole 0.005 um too high, an hvt gate 0.005 um
        inside hvtp.4, holes merged under the higher top in both orders, a hole near a side);
        test_pins.py, ``test_hvtp_crosses_the_row_edge`` on each committed cell; and the abutment
        check of ``signoff run`` in .ci/run.
+   * - 36
+     - The evaluate_rmerge4 deck ramped 0.079 ns from 10% to 90%. At the row's 20-80% edge
+       rf_rmerge4_1 gave 0.201 ns.
+     - low
+     - Less wiring on x and Y, and a 0.30 um keeper gate.
+     - Sign-off's spec check, 0.188 ns in this landing.
 
 9. Faults found in the block's timing
 =====================================
@@ -546,7 +553,7 @@ from 33.
        the io clock; test_block.py's ``test_a_read_address_in_evaluate_fails_hold`` (hold
        slacks of -6.43 to -6.46 ns at the eight gates on the committed netlist) and the read
        select tests beside it. In the committed block report the read selects meet setup by
-       0.146 ns and hold by 0.243 ns.
+       0.139 ns and hold by 0.243 ns.
    * - 34
      - The testbench stepped its clocks 20 ns apart, far slower than the SDC's 10 ns cycle,
        and read each word in a cycle of its own, so it could show no fault of the block's

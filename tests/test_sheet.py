@@ -13,6 +13,7 @@ from furrow.layout import sheet
 from furrow.layout import rules as R
 from furrow.layout.mag import Rect
 from furrow.recipes import layout
+from furrow.recipes.rf_rmerge4 import KEEP
 
 from conftest import CASES, ROOT
 
@@ -177,6 +178,24 @@ def test_end_covers_the_farthest_contact(offsets):
     assert right == U(1.62 + 0.30 + 0.085 + 0.06)
 
 
+def test_a_longer_gate_is_drawn_at_its_length():
+    """MNB at L 0.30 um: its gate, the diffusion beside it and its stem follow
+    that length, and MNA's stay at 0.15 um."""
+    found = nand2()
+    devices = [replace(d, l=0.30) if d.name == "MNB" else d for d in found.devices]
+    drawing = sheet.Sheet(replace(found, devices=devices), 8)
+    drawing.run("n", ["Y", ("MNA", 0.9), "mid", ("MNB", 1.40), "VGND"])
+    drawing.poly(1.40, 1.0, 1.5, finger="MNB")
+    drawing.poly(0.9, 1.0, 1.5, finger="MNA")
+    drawing._diffusion()
+    gates = sorted((r.x0, r.x1) for layer, r, _ in drawing.drawn if layer == "gate")
+    assert gates == [(U(0.825), U(0.975)), (U(1.25), U(1.55))]
+    ndiff = sorted((r.x0, r.x1) for layer, r, _ in drawing.drawn if layer == "ndiff")
+    assert ndiff[0][1] == U(1.25) and ndiff[1][0] == U(0.975)
+    stems = sorted((r.x0, r.x1) for layer, r, _ in drawing.drawn if layer == "poly" and r.y0 == U(1.0))
+    assert stems == [(U(0.825), U(0.975)), (U(1.25), U(1.55))]
+
+
 # ----------------------------------------------------------------------------
 # rf_rmerge4_1 and its keeper_removed copy
 # ----------------------------------------------------------------------------
@@ -192,7 +211,7 @@ def keeperless(tmp_path):
 
 def test_a_finger_the_table_lacks_splits_its_diffusion(tmp_path):
     drawn = layout(keeperless(tmp_path)).drawn
-    keeper = 6.23
+    keeper = KEEP
     pdiff = [r for layer, r, _ in drawn if layer == "pdiff"]
     assert not any(r.x0 < U(keeper) < r.x1 for r in pdiff)
     gates = [r for layer, r, _ in drawn if layer == "gate" and r.y1 == U(2.485)]

@@ -71,6 +71,10 @@ class Sheet:
     def gate_net(self, finger):
         return self.fingers[finger].g
 
+    def half(self, finger):
+        """Half the finger's gate length, um."""
+        return self.fingers[finger].l / 2
+
     # ------------------------------------------------------------------
     # diffusion
     # ------------------------------------------------------------------
@@ -144,23 +148,25 @@ class Sheet:
         layer = {"n": "ndiff", "p": "pdiff"}
         regions = []
         for row, piece, nets, left, right, low in self._regions():
-            start = piece[0][1] - GATE_HALF - self._reach(row, piece[0][1] - GATE_HALF, -1, left)
-            end = piece[-1][1] + GATE_HALF + self._reach(row, piece[-1][1] + GATE_HALF, 1, right)
+            first, last = piece[0][1] - self.half(piece[0][0]), piece[-1][1] + self.half(piece[-1][0])
+            start = first - self._reach(row, first, -1, left)
+            end = last + self._reach(row, last, 1, right)
             for index, (name, x, width) in enumerate(piece):
-                x0 = start if index == 0 else piece[index - 1][1] + GATE_HALF
-                x1 = end if index == len(piece) - 1 else piece[index + 1][1] - GATE_HALF
+                half = self.half(name)
+                x0 = start if index == 0 else piece[index - 1][1] + self.half(piece[index - 1][0])
+                x1 = end if index == len(piece) - 1 else piece[index + 1][1] - self.half(piece[index + 1][0])
                 if index and piece[index - 1][2] < width:
                     x0 += POLY_DIFF_SPACE
                 if index < len(piece) - 1 and piece[index + 1][2] < width:
                     x1 -= POLY_DIFF_SPACE
                 self.drawn.append((layer[row], self._band(row, x0, x1, width, low), None))
-                gate = self._band(row, x - GATE_HALF, x + GATE_HALF, width, low)
+                gate = self._band(row, x - half, x + half, width, low)
                 self.drawn.append(("gate", gate, GATE_TYPE[self.fingers[name].model]))
                 if row == "p":
                     self.gates.append((gate.x0, gate.x1, self.fingers[name].model, gate.y1))
                 # the endcap away from the middle band; the recipe draws the other
                 if row == "n":
-                    stem = box(x - GATE_HALF, N_BOTTOM - ENDCAP, x + GATE_HALF, N_BOTTOM + width)
+                    stem = box(x - half, N_BOTTOM - ENDCAP, x + half, N_BOTTOM + width)
                 else:
                     stem = Rect(gate.x0, gate.y0, gate.x1, gate.y1 + um(ENDCAP))
                 self.drawn.append(("poly", stem, None))
@@ -190,11 +196,12 @@ class Sheet:
 
     def poly(self, x, y0, y1, x1=None, finger=None):
         """A poly stem of gate length at x, or a bar from x to x1; with finger,
-        only where the table holds that finger."""
+        only where the table holds that finger, and as long as its gate."""
         if finger is not None and finger not in self.fingers:
             return
+        half = GATE_HALF if finger is None else self.half(finger)
         if x1 is None:
-            self.drawn.append(("poly", box(x - GATE_HALF, y0, x + GATE_HALF, y1), None))
+            self.drawn.append(("poly", box(x - half, y0, x + half, y1), None))
         else:
             self.drawn.append(("poly", box(x, y0, x1, y1), None))
 

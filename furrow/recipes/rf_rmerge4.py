@@ -25,11 +25,16 @@ Y_END = YX3 + 0.21
 P_LOW = (1.63, 1.97)
 P_BAR = (2.465, 2.615)
 
-# x reaches the Y stack's gates through a contact jogged off YX2, clear of
-# the Y riser between the two x gates
-X_JOG = YX2 + 0.13
+# x reaches the Y stack's gates through a contact below YX3, right of the
+# third copy's block bar, and its met1 lands on a riser between the stack's
+# last VPWR and Y contacts, so that no x riser runs beside Y's riser between
+# YX1 and YX2.
+X_PAD = YX3 + 0.06
+X_RISER = YX3 - 0.14
 X_HEIGHT = 1.0
 KINV_JOG = KINV - 0.13
+# the keeper's 0.30 um gate, 0.055 um clear of the x contact on its left
+KEEP = S + 0.05
 
 
 def slot(a, b):
@@ -54,13 +59,13 @@ def _runs(sheet):
               left=0.30)
     sheet.run("p", ["evaluate", ("MPEV", EV), "VPWR", ("MPBE", BE), "block", ("MPBU", BU), "VPWR"],
               left=0.30)
-    sheet.run("n", ["Y", ("MNYB", YB1), "VGND", ("MNYX", YX1), "Y"])
+    sheet.run("n", ["VGND", ("MNYB", YB1), "Y", ("MNYX", YX1), "VGND"])
     sheet.run("p", ["VPWR", ("MPYB_1", YB1), "y_stack_1", ("MPYX_1", YX1), "Y", ("MPYX_2", YX2),
                     "y_stack_2", ("MPYB_2", YB2), "VPWR", ("MPYB_3", YB3), "y_stack_3", ("MPYX_3", YX3),
                     "Y"], low=True)
     sheet.run("n", ["x", ("MNM", M), "VGND", ("MNN", N), "x", ("MNE", E), "VGND", ("MNW", W), "x",
                     ("MNS", S), "VGND", ("MNKINV", KINV), "keep"])
-    sheet.run("p", ["VPWR", ("MPPRE", W), "x", ("MPKEEP", S), "VPWR", ("MPKINV", KINV), "keep"])
+    sheet.run("p", ["VPWR", ("MPPRE", W), "x", ("MPKEEP", KEEP), "VPWR", ("MPKINV", KINV), "keep"])
 
     sheet.contact("n", EV - 0.21, 0.51)
     sheet.contact("p", EV - 0.21, 2.21)
@@ -70,9 +75,9 @@ def _runs(sheet):
     sheet.contact("n", BU + 0.21, 0.51)
     sheet.power(BU + 0.21)
 
-    sheet.contact("n", YB1 - 0.21, 0.51)
-    sheet.ground(slot(YB1, YX1))
-    sheet.contact("n", slot(YX1, YX2), 0.51)
+    sheet.ground(YB1 - 0.21)
+    sheet.contact("n", slot(YB1, YX1), 0.51)
+    sheet.ground(slot(YX1, YX2))
     for x in (YB1 - 0.21, slot(YX1, YX2), slot(YB2, YB3), Y_END):
         for y in P_LOW:
             sheet.contact("p", x, y)
@@ -106,15 +111,15 @@ def _gates(sheet):
     sheet.pin("MNBU", 1.15, 1.53)
 
     sheet.pad("MNYB", YB1, 1.165)
-    sheet.poly(YX1 - 0.075, X_HEIGHT - 0.075, X_HEIGHT + 0.075, X_JOG, finger="MNYX")
-    sheet.pad("MNYX", X_JOG, X_HEIGHT)
+    sheet.poly(YX1 - 0.075, X_HEIGHT - 0.075, X_HEIGHT + 0.075, YX2 + 0.075, finger="MNYX")
     sheet.poly(YB2, 1.0, 1.485, finger="MPYB_2")
     sheet.pad("MPYB_2", YB2, 1.165)
     # the third copy: its block gate on a bar from the second's contact, its x
     # gate on a bar over the stack from the second x gate
     sheet.poly(YB3, 1.0, 1.485, finger="MPYB_3")
     sheet.poly(YB2, 1.0, 1.33, x1=YB3 + 0.075, finger="MPYB_3")
-    sheet.poly(YX3, 1.355, 1.485, finger="MPYX_3")
+    sheet.poly(YX3, X_HEIGHT, 1.485, finger="MPYX_3")
+    sheet.pad("MPYX_3", X_PAD, X_HEIGHT)
     for x in YX2, YX3:
         sheet.poly(x, 2.125, P_BAR[1], finger="MPYX_3")
     sheet.poly(YX2 - 0.075, P_BAR[0], P_BAR[1], x1=YX3 + 0.075, finger="MPYX_3")
@@ -129,7 +134,7 @@ def _gates(sheet):
     sheet.poly(W, 1.535, 2.025, finger="MPPRE")
     sheet.pad("MPPRE", W, 1.70)
     sheet.pin("MPPRE", 5.29 + PULL, 1.87)
-    sheet.poly(S, 1.535, 2.065, finger="MPKEEP")
+    sheet.poly(KEEP, 1.535, 2.065, finger="MPKEEP")
     sheet.pad("MPKEEP", S, 1.70)
     sheet.pad("MNKINV", KINV_JOG, 1.20)
 
@@ -156,9 +161,10 @@ def _wires(sheet):
 
     # Y: the pull-downs' drains along the n row, one riser to the pfets
     out = slot(YX1, YX2)
-    sheet.li("Y", YB1 - 0.295, 0.345, YB1 - 0.125, 0.785)
-    sheet.li("Y", YB1 - 0.295, 0.615, out + 0.085, 0.785)
-    sheet.li("Y", out - 0.085, 0.345, out + 0.085, P_LOW[1] + 0.165)
+    drain = slot(YB1, YX1)
+    sheet.li("Y", drain - 0.085, 0.345, drain + 0.085, 0.785)
+    sheet.li("Y", drain - 0.085, 0.615, out + 0.085, 0.785)
+    sheet.li("Y", out - 0.085, 0.615, out + 0.085, P_LOW[1] + 0.165)
     sheet.li("Y", Y_END - 0.085, 1.445, Y_END + 0.085, P_LOW[1] + 0.165)
     sheet.via("Y", out, 1.53)
     sheet.via("Y", Y_END, 1.53)
@@ -171,16 +177,18 @@ def _wires(sheet):
 
     # x: one li1 lane over the pull-downs to the Y stack and the keeper's
     # inverter, and met1 from the precharge pfet's drain to the lane's riser
-    sheet.li("x", X_JOG - 0.085, 0.615, KINV_JOG + 0.085, 0.785)
-    sheet.li("x", X_JOG - 0.085, 0.615, X_JOG + 0.085, 2.295)
+    sheet.li("x", X_PAD - 0.085, 0.615, KINV_JOG + 0.085, 0.785)
+    sheet.li("x", X_PAD - 0.085, 0.615, X_PAD + 0.085, X_HEIGHT)
+    sheet.li("x", X_RISER - 0.085, X_HEIGHT - 0.085, X_PAD + 0.085, X_HEIGHT + 0.085)
+    sheet.li("x", X_RISER - 0.085, X_HEIGHT - 0.085, X_RISER + 0.085, 2.295)
     sheet.li("x", KINV_JOG - 0.085, 0.615, KINV_JOG + 0.085, 1.20)
     for x in (M - 0.21, slot(N, E), slot(W, S)):
         sheet.li("x", x - 0.085, 0.345, x + 0.085, 0.785)
     drain = slot(W, S)
     sheet.li("x", drain - 0.165, 2.125, drain + 0.165, 2.295)
-    sheet.via("x", X_JOG, 2.21)
+    sheet.via("x", X_RISER, 2.21)
     sheet.via("x", drain, 2.21)
-    sheet.met1("x", X_JOG, 2.14, drain, 2.28)
+    sheet.met1("x", X_RISER, 2.14, drain, 2.28)
     sheet.probe("x")
 
     # keep: a riser at the right edge and a line back to the keeper's gate

@@ -7,7 +7,7 @@ XMNE x E VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNW x W VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNS x S VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNM x M VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPKEEP x keep VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMPKEEP x keep VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.3
 XMPKINV keep x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMNKINV keep x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPEV evaluate EVALB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

@@ -23,7 +23,7 @@ rect 1319 405 1349 497
 rect 87 413 117 497
 rect 171 413 201 497
 rect 255 413 285 497
-rect 1415 413 1445 497
+rect 1410 413 1470 497
 rect 1537 413 1567 497
 << scpmos >>
 rect 457 297 487 425
@@ -37,9 +37,9 @@ rect 27 47 87 85
 rect 117 47 171 55
 rect 201 47 255 131
 rect 285 47 341 85
-rect 401 47 457 85
-rect 487 47 541 55
-rect 571 47 627 85
+rect 401 47 457 55
+rect 487 47 541 85
+rect 571 47 627 55
 rect 999 47 1055 85
 rect 1085 47 1139 55
 rect 1169 47 1223 85
@@ -49,8 +49,10 @@ rect 1445 47 1537 55
 rect 1567 47 1623 85
 rect 117 55 127 89
 rect 161 55 171 89
-rect 487 55 497 89
-rect 531 55 541 89
+rect 401 55 413 89
+rect 447 55 457 89
+rect 571 55 581 89
+rect 615 55 627 89
 rect 1085 55 1095 89
 rect 1129 55 1139 89
 rect 1253 55 1269 89
@@ -61,10 +63,8 @@ rect 27 85 43 119
 rect 77 85 87 119
 rect 285 85 295 119
 rect 329 85 341 119
-rect 401 85 413 119
-rect 447 85 457 119
-rect 571 85 581 119
-rect 615 85 627 119
+rect 487 85 497 119
+rect 531 85 541 119
 rect 999 85 1011 119
 rect 1045 85 1055 119
 rect 1169 85 1179 119
@@ -74,14 +74,14 @@ rect 1399 85 1415 119
 rect 1567 85 1577 119
 rect 1611 85 1623 119
 rect 117 89 171 131
-rect 487 89 541 131
+rect 401 89 457 131
+rect 571 89 627 131
 rect 1085 89 1139 177
 rect 1253 89 1319 177
 rect 1445 89 1537 131
 rect 27 119 87 131
 rect 285 119 341 131
-rect 401 119 457 131
-rect 571 119 627 131
+rect 487 119 541 131
 rect 999 119 1055 177
 rect 1169 119 1223 177
 rect 1349 119 1415 177
@@ -116,7 +116,7 @@ rect 821 377 831 411
 rect 933 377 943 411
 rect 977 377 989 411
 rect 1263 405 1319 451
-rect 1349 405 1400 413
+rect 1349 405 1395 413
 rect 401 411 457 425
 rect 571 411 625 425
 rect 777 411 831 425
@@ -125,8 +125,8 @@ rect 27 413 87 425
 rect 117 413 171 425
 rect 201 413 255 425
 rect 285 413 341 425
-rect 1349 413 1415 425
-rect 1445 413 1537 451
+rect 1349 413 1410 425
+rect 1470 413 1537 451
 rect 1567 413 1623 425
 rect 27 425 43 459
 rect 77 425 87 459
@@ -137,31 +137,31 @@ rect 245 425 255 459
 rect 285 425 295 459
 rect 329 425 341 459
 rect 1349 425 1365 459
-rect 1399 425 1415 459
+rect 1399 425 1410 459
 rect 1567 425 1577 459
 rect 1611 425 1623 459
 rect 1263 451 1275 485
 rect 1309 451 1319 485
-rect 1445 451 1493 485
+rect 1470 451 1493 485
 rect 1527 451 1537 485
 rect 27 459 87 497
 rect 117 459 171 497
 rect 201 459 255 497
 rect 285 459 341 497
-rect 1349 459 1415 497
+rect 1349 459 1410 497
 rect 1567 459 1623 497
 rect 1263 485 1319 497
-rect 1445 485 1537 497
+rect 1470 485 1537 497
 << ndiffc >>
 rect 127 55 161 89
-rect 497 55 531 89
+rect 413 55 447 89
+rect 581 55 615 89
 rect 1095 55 1129 89
 rect 1269 55 1303 89
 rect 1474 55 1508 89
 rect 43 85 77 119
 rect 295 85 329 119
-rect 413 85 447 119
-rect 581 85 615 119
+rect 497 85 531 119
 rect 1011 85 1045 119
 rect 1179 85 1213 119
 rect 1365 85 1399 119
@@ -202,7 +202,7 @@ rect 457 131 487 200
 rect 541 131 571 185
 rect 1537 131 1567 207
 rect 159 153 213 169
-rect 639 167 693 183
+rect 903 167 957 183
 rect 159 169 169 203
 rect 203 169 213 203
 rect 1055 177 1085 205
@@ -210,9 +210,9 @@ rect 1139 177 1169 341
 rect 1223 177 1253 205
 rect 1319 177 1349 199
 rect 1415 177 1445 199
-rect 639 183 649 185
-rect 683 183 693 217
-rect 541 185 649 215
+rect 903 183 913 217
+rect 947 183 957 217
+rect 541 185 655 215
 rect 1307 199 1361 215
 rect 1403 199 1457 215
 rect 445 200 499 216
@@ -222,7 +222,7 @@ rect 1043 205 1097 221
 rect 1211 205 1265 221
 rect 1499 207 1567 223
 rect 541 215 571 297
-rect 625 215 649 217
+rect 625 215 655 297
 rect 1307 215 1317 249
 rect 1351 215 1361 249
 rect 1403 215 1413 249
@@ -231,7 +231,7 @@ rect 445 216 455 250
 rect 489 216 499 250
 rect 735 216 745 250
 rect 779 216 861 250
-rect 625 217 693 233
+rect 903 217 957 233
 rect 171 219 201 413
 rect 1043 221 1053 255
 rect 1087 221 1097 255
@@ -239,7 +239,7 @@ rect 1211 221 1221 255
 rect 1255 221 1265 255
 rect 1499 223 1509 257
 rect 1543 223 1567 257
-rect 625 233 655 297
+rect 903 233 933 297
 rect 1307 249 1361 265
 rect 1403 249 1457 265
 rect 445 250 499 266
@@ -251,7 +251,6 @@ rect 1499 257 1567 273
 rect 457 266 487 297
 rect 747 266 777 297
 rect 831 266 861 297
-rect 903 271 933 297
 rect 243 272 253 306
 rect 287 272 297 306
 rect 75 273 129 289
@@ -260,21 +259,21 @@ rect 75 289 85 323
 rect 119 289 129 323
 rect 243 306 297 322
 rect 1307 307 1361 323
-rect 1403 307 1457 323
+rect 1403 307 1470 323
 rect 255 322 285 413
 rect 75 323 129 339
 rect 1307 323 1317 357
 rect 1351 323 1361 357
 rect 1403 323 1413 357
-rect 1447 323 1457 357
+rect 1447 323 1470 357
 rect 87 339 117 413
 rect 1127 341 1181 357
 rect 1127 357 1137 391
 rect 1171 357 1181 391
 rect 1307 357 1361 373
-rect 1403 357 1457 373
+rect 1403 357 1470 373
 rect 1319 373 1349 405
-rect 1415 373 1445 413
+rect 1410 373 1470 413
 rect 1127 391 1181 407
 rect 457 425 487 451
 rect 541 425 571 451
@@ -287,11 +286,11 @@ rect 87 497 117 523
 rect 171 497 201 523
 rect 255 497 285 523
 rect 1319 497 1349 523
-rect 1415 497 1445 523
+rect 1410 497 1470 523
 rect 1537 497 1567 523
 << polycont >>
 rect 169 169 203 203
-rect 649 183 683 217
+rect 913 183 947 217
 rect 1317 215 1351 249
 rect 1413 215 1447 249
 rect 455 216 489 250
@@ -325,14 +324,17 @@ rect 1443 -17 1501 17
 rect 1535 -17 1593 17
 rect 1627 -17 1656 17
 rect 127 17 161 55
-rect 497 17 531 55
+rect 413 17 447 55
+rect 581 17 615 55
 rect 1095 17 1129 55
 rect 1269 17 1303 55
 rect 1474 17 1508 55
 rect 111 55 127 89
 rect 161 55 177 89
-rect 481 55 497 89
-rect 531 55 547 89
+rect 397 55 413 89
+rect 447 55 463 89
+rect 565 55 581 89
+rect 615 55 631 89
 rect 1079 55 1095 89
 rect 1129 55 1145 89
 rect 1253 55 1269 89
@@ -341,8 +343,7 @@ rect 1458 55 1474 89
 rect 1508 55 1524 89
 rect 17 69 77 85
 rect 295 69 355 85
-rect 413 69 447 85
-rect 581 69 615 85
+rect 497 69 531 85
 rect 1011 69 1045 85
 rect 1179 69 1213 85
 rect 1365 69 1399 85
@@ -352,22 +353,23 @@ rect 329 85 355 119
 rect 1611 85 1639 119
 rect 17 119 77 135
 rect 295 119 355 135
-rect 413 119 447 123
-rect 581 119 615 123
+rect 497 119 531 123
 rect 1011 119 1045 123
 rect 1179 119 1213 123
 rect 1365 119 1399 123
 rect 1577 119 1639 135
-rect 413 123 615 157
-rect 649 123 1543 157
+rect 497 123 615 157
+rect 913 123 1543 149
 rect 17 135 51 169
 rect 321 135 355 221
 rect 1605 135 1639 323
+rect 879 149 1543 157
 rect 169 152 203 169
 rect 581 157 615 289
-rect 649 157 683 183
+rect 879 157 947 183
 rect 1509 157 1543 223
 rect 17 169 169 203
+rect 873 183 913 217
 rect 1317 198 1351 215
 rect 1413 198 1447 215
 rect 455 199 489 216
@@ -376,11 +378,12 @@ rect 17 203 51 409
 rect 169 203 203 220
 rect 1053 204 1087 221
 rect 1221 204 1255 221
-rect 649 217 683 425
+rect 873 217 947 234
 rect 321 221 455 255
 rect 1041 221 1053 255
 rect 1255 221 1259 255
 rect 1409 221 1413 249
+rect 873 234 907 425
 rect 1317 249 1351 266
 rect 1409 249 1447 255
 rect 253 255 287 272
@@ -484,7 +487,7 @@ rect 455 221 489 255
 rect 745 221 779 255
 rect 581 289 615 323
 rect 943 289 977 323
-rect 649 425 683 459
+rect 873 425 907 459
 rect 1365 425 1399 459
 rect 29 527 63 561
 rect 121 527 155 561
@@ -548,16 +551,16 @@ rect 615 320 627 323
 rect 931 320 943 323
 rect 569 323 627 329
 rect 931 323 989 329
-rect 637 419 695 425
+rect 861 419 919 425
 rect 1353 419 1411 425
-rect 637 425 649 459
-rect 683 425 695 428
+rect 861 425 873 459
+rect 907 425 919 428
 rect 1353 425 1365 428
 rect 1399 425 1411 459
-rect 683 428 1365 456
-rect 683 456 695 459
+rect 907 428 1365 456
+rect 907 456 919 459
 rect 1353 456 1365 459
-rect 637 459 695 465
+rect 861 459 919 465
 rect 1353 459 1411 465
 rect 0 496 1656 527
 rect 0 527 29 561

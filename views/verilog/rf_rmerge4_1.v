@@ -30,22 +30,22 @@ module rf_rmerge4_1 (
 
     // furrow_tt_025C_1v80, each table at its middle index, a release at its first
     specify
-        (N => Y) = 0.171967;                        // cell_rise[2][2]
-        (E => Y) = 0.171998;                        // cell_rise[2][2]
-        (W => Y) = 0.17199;                         // cell_rise[2][2]
-        (S => Y) = 0.172179;                        // cell_rise[2][2]
-        (M => Y) = 0.17201;                         // cell_rise[2][2]
-        (U => Y) = (0.18831, 0.29329);              // cell_rise[2][2], cell_fall[2][2]
-        (EVALB => Y) = (0.285283, 0.31011);         // cell_rise[2][2], cell_fall[2][2]
-        $setup(negedge N, posedge PCHB, 0.205244);  // setup_rising fall_constraint[1][1]
+        (N => Y) = 0.161564;                        // cell_rise[2][2]
+        (E => Y) = 0.16159;                         // cell_rise[2][2]
+        (W => Y) = 0.161581;                        // cell_rise[2][2]
+        (S => Y) = 0.16182;                         // cell_rise[2][2]
+        (M => Y) = 0.161746;                        // cell_rise[2][2]
+        (U => Y) = (0.18519, 0.28977);              // cell_rise[2][2], cell_fall[2][2]
+        (EVALB => Y) = (0.282186, 0.30657);         // cell_rise[2][2], cell_fall[2][2]
+        $setup(negedge N, posedge PCHB, 0.215397);  // setup_rising fall_constraint[1][1]
         $hold(negedge PCHB, negedge N, 0);          // hold_falling fall_constraint
-        $setup(negedge E, posedge PCHB, 0.205304);  // setup_rising fall_constraint[1][1]
+        $setup(negedge E, posedge PCHB, 0.215464);  // setup_rising fall_constraint[1][1]
         $hold(negedge PCHB, negedge E, 0);          // hold_falling fall_constraint
-        $setup(negedge W, posedge PCHB, 0.205053);  // setup_rising fall_constraint[1][1]
+        $setup(negedge W, posedge PCHB, 0.21536);   // setup_rising fall_constraint[1][1]
         $hold(negedge PCHB, negedge W, 0);          // hold_falling fall_constraint
-        $setup(negedge S, posedge PCHB, 0.206007);  // setup_rising fall_constraint[1][1]
+        $setup(negedge S, posedge PCHB, 0.216387);  // setup_rising fall_constraint[1][1]
         $hold(negedge PCHB, negedge S, 0);          // hold_falling fall_constraint
-        $setup(negedge M, posedge PCHB, 0.205235);  // setup_rising fall_constraint[1][1]
+        $setup(negedge M, posedge PCHB, 0.216079);  // setup_rising fall_constraint[1][1]
         $hold(negedge PCHB, negedge M, 0);          // hold_falling fall_constraint
     endspecify
 

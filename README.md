@@ -12,8 +12,8 @@ layout, a CDL netlist, a LEF abstract and a behavioural Verilog model.
 The library holds the five cells below, the first five of the register-file
 family. Each is generated from its topology table in cells/. The areas and
 figures in this section come from `signoff run signoff/furrow.toml` on the
-extracted layouts, as run by .ci/run in the landing of the six-site
-rf_wlbuf_4 and the 18-site rf_rmerge4_1.
+extracted layouts, as run by .ci/run in the landing that measures
+evaluate_rmerge4 at the row's own input edge.
 
 | cell           | function                                         | sites | area, um2 | kit cell compared, um2      |
 |----------------|--------------------------------------------------|-------|-----------|-----------------------------|
@@ -76,36 +76,47 @@ fails on a ratio above 1.00.
 rf_rmerge4_1 is drawn at fixed places in its recipe. Its nineteen devices
 stand in fifteen gate columns, the pull-downs share diffusion with each other
 and with the keeper's inverter, and the precharge and keeper pfets stand over
-two of them. x runs on one li1 lane across the pull-downs. block and the pfet
-drain of x each cross the Y riser on one met1 line along the row, and Y joins
-its last drain on a third. The Y stack's pfet_01v8 stand on the nwell's lowest
-line in three copies of 0.64 um, so that the hvtp hole over them closes
-0.415 um below the row edge, and hvtp crosses every cell's width there. The
-16-site drawing's two 0.96 um copies opened hvtp up to the row edge, and two
-such holes met corner to corner across the rail in sign-off's abutment check
-(design review, finding 28). Y keeps one x-gated nfet, since it never falls
-through it in a legal sequence. The table below gives the cell's figures
-beside those of the earlier drawings, each from sign-off on its own extracted
-layout; wiring is the sum of the extracted capacitances.
+two of them. x runs on one li1 lane across the pull-downs and enters the Y
+stack's gates below its third x gate, where a riser between the stack's last
+VPWR and Y contacts takes it up to the met1 line from the precharge pfet's
+drain. block crosses the Y riser on met1, and Y joins its last drain on a
+second met1 line. The two Y pull-downs share their Y drain. The Y stack's
+pfet_01v8 stand on the nwell's lowest line in three copies of 0.64 um, so that
+the hvtp hole over them closes 0.415 um below the row edge, and hvtp crosses
+every cell's width there. The 16-site drawing's two 0.96 um copies opened hvtp
+up to the row edge, and two such holes met corner to corner across the rail in
+sign-off's abutment check (design review, finding 28). Y keeps one x-gated
+nfet, since it never falls through it in a legal sequence. The keeper's gate
+is 0.30 um long, so that one pull-down overcomes it sooner at ss_n40C_1v60.
 
-| drawing                            | sites | wiring, fF | evaluate_rmerge4, ns |
-|------------------------------------|-------|------------|----------------------|
-| first landing                      | 24    | 12.4       | 0.184                |
-| column generator                   | 19    | 10.87      | 0.191                |
-| fixed places, hvtp to the row edge | 16    | 9.31       | 0.178                |
-| fixed places, this landing         | 18    | 10.74      | 0.192                |
+The table below gives the cell's figures, in its last row, beside those of
+the earlier drawings. Each comes from this landing's runs of `signoff extract` and of the
+evaluate bench through `signoff sim` at ss_n40C_1v60 on the drawing's own
+committed views. The bench's input edge is the row's, 0.079 ns from 20% to
+80%, and Y drives 0.0041 pF. Wiring is the sum of the extracted capacitances.
 
-The cells meet their specification rows as below.
+| drawing                                   | sites | keeper L, um | wiring, fF | evaluate_rmerge4, ns |
+|-------------------------------------------|-------|--------------|------------|----------------------|
+| first landing                             | 24    | 1.00         | 12.40      | 0.193                |
+| column generator                          | 19    | 0.15         | 10.87      | 0.201                |
+| fixed places, hvtp to the row edge        | 16    | 0.15         | 9.31       | 0.187                |
+| fixed places, hvtp closed                 | 18    | 0.15         | 10.74      | 0.201                |
+| fixed places, x and Y rewired             | 18    | 0.30         | 10.48      | 0.188                |
 
-| row                  | figure       | bound    | corner        |
-|----------------------|--------------|----------|---------------|
-| hold_rmerge4         | 0.047 %      | max 10   | ff_125C_1v95  |
-| hold_rmerge4_noise   | 0.089 %      | max 10   | ff_125C_1v95  |
-| hold_pchg            | 0.0016 %     | max 10   | ff_125C_1v95  |
-| hold_pchg_noise      | 0.37 %       | max 10   | ff_125C_1v95  |
-| evaluate_rmerge4     | 0.192 ns     | max 0.20 | ss_n40C_1v60  |
-| evaluate_rmerge4_low | 0.0000028 %  | max 10   | ss_n40C_1v60  |
-| write_bit            | 0.35 ns      | max 0.71 | ss_n40C_1v60  |
+The cells meet their specification rows as below. The evaluate rows drive
+one input on a straight ramp of 0.079 ns from 20% to 80% into Y loaded with
+0.0041 pF, and the worst of the five inputs is S, at 0.18837 ns against
+0.18804 to 0.18826 ns from the other four.
+
+| row                  | figure       | bound    | corner        | input edge, load                 |
+|----------------------|--------------|----------|---------------|----------------------------------|
+| hold_rmerge4         | 0.049 %      | max 10   | ff_125C_1v95  | inputs at ground, Y unloaded     |
+| hold_rmerge4_noise   | 0.091 %      | max 10   | ff_125C_1v95  | 0.15*VDD step, Y unloaded        |
+| hold_pchg            | 0.0016 %     | max 10   | ff_125C_1v95  | RWL at ground                    |
+| hold_pchg_noise      | 0.37 %       | max 10   | ff_125C_1v95  | 0.15*VDD step on RWL             |
+| evaluate_rmerge4     | 0.188 ns     | max 0.20 | ss_n40C_1v60  | 0.079 ns 20-80%, Y 0.0041 pF     |
+| evaluate_rmerge4_low | 0.0000017 %  | max 10   | ss_n40C_1v60  | 0.079 ns 20-80%, Y 0.0041 pF     |
+| write_bit            | 0.35 ns      | max 0.71 | ss_n40C_1v60  | 0.0988 ns ramps, Q on one A pin  |
 
 The hold rows take the worse of two bitline loads: eight rf_rdpd_1, and two
 per word, which is the circuit of rf_rdpd_2. Both carry 4 fF of wiring.
@@ -117,8 +128,8 @@ run records the timing that a block must give the cells, as below.
 
 | figure                                                  | ff_125C_1v95 | ff_n40C_1v95 | tt_025C_1v80 | ss_n40C_1v60 |
 |---------------------------------------------------------|--------------|--------------|--------------|--------------|
-| PCHB low time that restores x, ns (precharge_rmerge4)   | 0.22         | 0.24         | 0.33         | 0.60         |
-| last input falling to PCHB rising, ns (release_rmerge4) | 0.16         | 0.16         | 0.23         | 0.46         |
+| PCHB low time that restores x, ns (precharge_rmerge4)   | 0.23         | 0.24         | 0.33         | 0.60         |
+| last input falling to PCHB rising, ns (release_rmerge4) | 0.17         | 0.17         | 0.24         | 0.47         |
 | PCHB low time that restores BL, ns (precharge_pchg)     | 0.29         | 0.29         | 0.36         | 0.64         |
 
 Every signal pin holds an mcon place on a crossing of the sky130hd platform's
@@ -319,19 +330,19 @@ from N, E, W, S or M, the evaluation that spent it, so a read cycle counts it
 once. rf_rdpd_1 has no power tables, since no current of its own comes from
 VPWR, and rf_pchg_keep_2's BL to Y energy is taken with PCHB high.
 
-The committed libraries come from `furrow lib -j 4` in the landing of the
-timed write port, and .ci/run writes them again under build/liberty, which
-sign-off's rebuilt check compares with lib/. Each job's processor time in that
-run is below in core-minutes, 7.3 in all for twenty jobs, and the run took
-126 s of wall time on four jobs at once.
+The committed libraries come from `furrow lib -j 4` in the landing that
+measures evaluate_rmerge4 at the row's edge, and .ci/run writes them again
+under build/liberty, which sign-off's rebuilt check compares with lib/. Each
+job's processor time in that run is below in core-minutes, 9.7 in all for
+twenty jobs, and the run took 166 s of wall time on four jobs at once.
 
 | cell           | tt_025C_1v80 | ss_n40C_1v60 | ff_125C_1v95 | ff_n40C_1v95 |
 |----------------|--------------|--------------|--------------|--------------|
-| rf_bit_wl_1    | 0.67         | 0.65         | 0.66         | 0.61         |
-| rf_pchg_keep_2 | 0.47         | 0.44         | 0.42         | 0.46         |
-| rf_rdpd_1      | 0.13         | 0.12         | 0.12         | 0.12         |
-| rf_rmerge4_1   | 0.59         | 0.53         | 0.55         | 0.57         |
-| rf_wlbuf_4     | 0.03         | 0.03         | 0.03         | 0.03         |
+| rf_bit_wl_1    | 0.90         | 0.76         | 0.79         | 0.82         |
+| rf_pchg_keep_2 | 0.58         | 0.56         | 0.63         | 0.67         |
+| rf_rdpd_1      | 0.17         | 0.13         | 0.16         | 0.19         |
+| rf_rmerge4_1   | 0.70         | 0.87         | 0.79         | 0.79         |
+| rf_wlbuf_4     | 0.04         | 0.05         | 0.03         | 0.05         |
 
 ## 7. Block
 
@@ -392,17 +403,17 @@ A copy of the bench that moves re and raddr 2 ns into each cycle, as the
 block's first SDC allowed, gave 704 of its 1176 cycles wrong on the source
 netlist in test_block.py's run of this landing.
 
-In the run that wrote the committed block report (`furrow block` under
-`taskset -c 0,1`, in the landing of the timed read address), rf8x4 and hd8x4
-both routed with no violation, and the table below is taken from it. A run
-with four jobs wrote the same report.
+In the run that wrote the committed block report (`furrow block` on eight
+cores, in the landing that measures evaluate_rmerge4 at the row's edge),
+rf8x4 and hd8x4 both routed with no violation, and the table below is taken
+from it.
 
 | figure                      | rf8x4  | hd8x4  |
 |-----------------------------|--------|--------|
 | core area, um2              | 1366.3 | 1366.3 |
 | storage and read cells, um2 | 820.79 | 960.92 |
 | area per bit, um2           | 25.65  | 30.03  |
-| routed wire length, um      | 1852   | 1576   |
+| routed wire length, um      | 1845   | 1576   |
 
 The storage and read cells include the word drivers. The furrow bit with its
 read port takes 16.26 um2 against 26.27 um2, but the bitline keepers, the
@@ -411,7 +422,7 @@ saves 15% of that area. Its core is no smaller than hd8x4's in this run. The
 eight read select gates and the wider gates that synthesis now picks for the
 decoders took rf8x4's core from the 1301.2 um2 of the landing of the six-site
 rf_wlbuf_4 to 1366.3 um2. The detailed router ended with no violation after
-four iterations, with 17, 8 and 11 violations after the first three.
+four iterations, with 25, 10 and 5 violations after the first three.
 
 The flow skips repair after global routing (SKIP_INCREMENTAL_REPAIR), because
 OpenROAD's repair_design stops with RSZ-0074 on a net whose pins are all
@@ -432,9 +443,9 @@ This block has none.
 block/rf8x4.sdc makes pchb, evalb and we clocks of 10 ns, each driven by a
 sky130_fd_sc_hd__clkbuf_8. pchb is low for 1.5 ns of precharge, and evalb is
 low from 1 ns to 7 ns, inside the high phase of pchb. At ss_n40C_1v60 the low
-time of pchb covers the min_pulse_width_low of rf_rmerge4_1's PCHB, 0.602 ns.
+time of pchb covers the min_pulse_width_low of rf_rmerge4_1's PCHB, 0.600 ns.
 It also covers the PCHB to Y fall of rf_pchg_keep_2 plus the setup of N to
-PCHB on rf_rmerge4_1, 0.570 and 0.451 ns in the timing of the committed
+PCHB on rf_rmerge4_1, 0.575 and 0.455 ns in the timing of the committed
 report, which is the time a merge input needs to fall and x to restore.
 
 we is high from 0 ns to 5 ns, and the decoder gates it with waddr into each
@@ -479,17 +490,17 @@ below.
 
 | figure                                    | corner       | value        | pin           |
 |-------------------------------------------|--------------|--------------|---------------|
-| worst setup slack at D of rf_bit_wl_1, ns | ss_n40C_1v60 | 2.671        | u_bit6_0/D    |
-| worst hold slack at D of rf_bit_wl_1, ns  | ff_n40C_1v95 | 0.716        | u_bit7_1/D    |
-| worst hold slack at D of rf_bit_wl_1, ns  | ss_n40C_1v60 | 0.167        | u_bit7_1/D    |
-| worst setup slack at a read select, ns    | ss_n40C_1v60 | 0.146        | u_rgate2/B    |
+| worst setup slack at D of rf_bit_wl_1, ns | ss_n40C_1v60 | 2.668        | u_bit6_2/D    |
+| worst hold slack at D of rf_bit_wl_1, ns  | ff_n40C_1v95 | 0.717        | u_bit7_0/D    |
+| worst hold slack at D of rf_bit_wl_1, ns  | ss_n40C_1v60 | 0.169        | u_bit7_0/D    |
+| worst setup slack at a read select, ns    | ss_n40C_1v60 | 0.139        | u_rgate4/B    |
 | worst hold slack at a read select, ns     | ff_n40C_1v95 | 0.243        | u_rgate0/B    |
-| worst setup slack at rf_rmerge4_1, ns     | ss_n40C_1v60 | 0.139        | u_merge1/E    |
-| worst hold slack at rf_rmerge4_1, ns      | ff_n40C_1v95 | 0.199        | u_merge0/E    |
-| worst clock gating setup slack, ns        | ss_n40C_1v60 | 1.782        | _09_/B        |
+| worst setup slack at rf_rmerge4_1, ns     | ss_n40C_1v60 | 0.129        | u_merge1/E    |
+| worst hold slack at rf_rmerge4_1, ns      | ff_n40C_1v95 | 0.195        | u_merge0/E    |
+| worst clock gating setup slack, ns        | ss_n40C_1v60 | 1.784        | _09_/B        |
 | worst clock gating hold slack, ns         | ff_n40C_1v95 | 1.069        | _08_/C        |
-| PCHB low width required and slack, ns     | ss_n40C_1v60 | 0.602, 0.942 | u_merge0/PCHB |
-| PCHB to Y fall that STA used, ns          | ss_n40C_1v60 | 0.570        | u_pchg_lo2/Y  |
+| PCHB low width required and slack, ns     | ss_n40C_1v60 | 0.600, 0.944 | u_merge0/PCHB |
+| PCHB to Y fall that STA used, ns          | ss_n40C_1v60 | 0.575        | u_pchg_lo2/Y  |
 
 Hold at D is tighter at ss_n40C_1v60 than at ff_n40C_1v95, because WL reaches
 the bits through the decoder and rf_wlbuf_4 while D comes straight from its

@@ -27,7 +27,7 @@ divides their area by the 32 bits.
 | storage and read cells, um2      | 820.79       | 960.92       |
 | area per bit, um2                | 25.65        | 30.03        |
 | core area per bit, um2           | 42.70        | 42.70        |
-| routed wire length, um           | 1852         | 1576         |
+| routed wire length, um           | 1845         | 1576         |
 | DRC count after detailed routing | 0            | 0            |
 | testbench cycles, reads, wrong   | 1176, 579, 0 | 1176, 579, 0 |
 
@@ -52,7 +52,7 @@ The detailed router's violation count after each iteration is given below.
 
 | block | iterations | violations after each |
 |-------|------------|-----------------------|
-| rf8x4 | 4          | 17, 8, 11, 0          |
+| rf8x4 | 4          | 25, 10, 5, 0          |
 | hd8x4 | 4          | 11, 11, 9, 0          |
 
 The router gave no warning on a named instance of rf8x4, pin access included.
@@ -97,24 +97,24 @@ precharge path from rf_pchg_keep_2 that sets the low time of pchb, in ns and pF.
 
 | figure                                | corner       | value | pin             |
 |---------------------------------------|--------------|-------|-----------------|
-| worst setup slack at D of rf_bit_wl_1 | ss_n40C_1v60 | 2.671 | u_bit6_0/D      |
-| worst hold slack at D of rf_bit_wl_1  | ff_n40C_1v95 | 0.716 | u_bit7_1/D      |
-| worst hold slack at D of rf_bit_wl_1  | ss_n40C_1v60 | 0.167 | u_bit7_1/D      |
-| worst setup slack at a read select    | ss_n40C_1v60 | 0.146 | u_rgate2/B      |
+| worst setup slack at D of rf_bit_wl_1 | ss_n40C_1v60 | 2.668 | u_bit6_2/D      |
+| worst hold slack at D of rf_bit_wl_1  | ff_n40C_1v95 | 0.717 | u_bit7_0/D      |
+| worst hold slack at D of rf_bit_wl_1  | ss_n40C_1v60 | 0.169 | u_bit7_0/D      |
+| worst setup slack at a read select    | ss_n40C_1v60 | 0.139 | u_rgate4/B      |
 | worst hold slack at a read select     | ff_n40C_1v95 | 0.243 | u_rgate0/B      |
-| worst setup slack at rf_rmerge4_1     | ss_n40C_1v60 | 0.139 | u_merge1/E      |
-| worst hold slack at rf_rmerge4_1      | ff_n40C_1v95 | 0.199 | u_merge0/E      |
-| worst clock gating setup slack        | ss_n40C_1v60 | 1.782 | _09_/B          |
+| worst setup slack at rf_rmerge4_1     | ss_n40C_1v60 | 0.129 | u_merge1/E      |
+| worst hold slack at rf_rmerge4_1      | ff_n40C_1v95 | 0.195 | u_merge0/E      |
+| worst clock gating setup slack        | ss_n40C_1v60 | 1.784 | _09_/B          |
 | worst clock gating hold slack         | ff_n40C_1v95 | 1.069 | _08_/C          |
 | pchb low time in the SDC              |              | 1.500 | pchb            |
-| PCHB min_pulse_width_low              | ss_n40C_1v60 | 0.602 | u_merge0/PCHB   |
+| PCHB min_pulse_width_low              | ss_n40C_1v60 | 0.600 | u_merge0/PCHB   |
 | PCHB low pulse width                  | ss_n40C_1v60 | 1.544 | u_merge0/PCHB   |
-| PCHB low pulse width slack            | ss_n40C_1v60 | 0.942 | u_merge0/PCHB   |
+| PCHB low pulse width slack            | ss_n40C_1v60 | 0.944 | u_merge0/PCHB   |
 | rf_pchg_keep_2 PCHB transition        | ss_n40C_1v60 | 0.086 | u_pchg_lo2/PCHB |
-| rf_pchg_keep_2 Y load                 | ss_n40C_1v60 | 0.004 | u_pchg_lo2/Y    |
-| rf_pchg_keep_2 PCHB to Y fall         | ss_n40C_1v60 | 0.570 | u_pchg_lo2/Y    |
-| rf_rmerge4_1 setup to PCHB rising     | ss_n40C_1v60 | 0.451 | u_merge2/N      |
-| slack of the precharge path           | ss_n40C_1v60 | 0.523 | u_merge2/N      |
+| rf_pchg_keep_2 Y load                 | ss_n40C_1v60 | 0.005 | u_pchg_lo2/Y    |
+| rf_pchg_keep_2 PCHB to Y fall         | ss_n40C_1v60 | 0.575 | u_pchg_lo2/Y    |
+| rf_rmerge4_1 setup to PCHB rising     | ss_n40C_1v60 | 0.455 | u_merge2/N      |
+| slack of the precharge path           | ss_n40C_1v60 | 0.515 | u_merge2/N      |
 
 Setup fails the block only at ss_n40C_1v60 and hold only at ff_n40C_1v95. The table
 also gives the hold at D at ss_n40C_1v60, where WL reaches the bits later through
