@@ -34,9 +34,9 @@ VM  M     0 pwl(0 0 {edge} 0 {edge+ramp} {vdd*(fire==5)})
 .tran 2p 5n
 
 .control
-* one run per input
-let worst_delay = 0
-let worst_low = 0
+* one run per input; the first run's figures replace these
+let worst_delay = -1e9
+let worst_low = -1e9
 foreach input 1 2 3 4 5
   alterparam fire = $input
   reset
