@@ -211,11 +211,10 @@ def keeperless(tmp_path):
 
 def test_a_finger_the_table_lacks_splits_its_diffusion(tmp_path):
     drawn = layout(keeperless(tmp_path)).drawn
-    keeper = KEEP
     pdiff = [r for layer, r, _ in drawn if layer == "pdiff"]
-    assert not any(r.x0 < U(keeper) < r.x1 for r in pdiff)
+    assert not any(r.x0 < U(KEEP) < r.x1 for r in pdiff)
     gates = [r for layer, r, _ in drawn if layer == "gate" and r.y1 == U(2.485)]
-    assert not any(r.x0 < U(keeper) < r.x1 for r in gates)
+    assert not any(r.x0 < U(KEEP) < r.x1 for r in gates)
 
 
 def test_rmerge4_gate_nets_follow_the_table(tmp_path):

@@ -148,13 +148,13 @@ class Sheet:
         layer = {"n": "ndiff", "p": "pdiff"}
         regions = []
         for row, piece, nets, left, right, low in self._regions():
-            first, last = piece[0][1] - self.half(piece[0][0]), piece[-1][1] + self.half(piece[-1][0])
-            start = first - self._reach(row, first, -1, left)
-            end = last + self._reach(row, last, 1, right)
+            sides = [(x - self.half(name), x + self.half(name)) for name, x, _ in piece]
+            start = sides[0][0] - self._reach(row, sides[0][0], -1, left)
+            end = sides[-1][1] + self._reach(row, sides[-1][1], 1, right)
             for index, (name, x, width) in enumerate(piece):
                 half = self.half(name)
-                x0 = start if index == 0 else piece[index - 1][1] + self.half(piece[index - 1][0])
-                x1 = end if index == len(piece) - 1 else piece[index + 1][1] - self.half(piece[index + 1][0])
+                x0 = start if index == 0 else sides[index - 1][1]
+                x1 = end if index == len(piece) - 1 else sides[index + 1][0]
                 if index and piece[index - 1][2] < width:
                     x0 += POLY_DIFF_SPACE
                 if index < len(piece) - 1 and piece[index + 1][2] < width:
