@@ -152,3 +152,26 @@ def test_crossover_needs_one_gate():
     order = [("MNA", "MPA_1"), (None, "MPB_1", {"cross": True}), (None, "MPA_2"), (None, "MPB_2")]
     with pytest.raises(table.TableError, match="crossover"):
         place.place(t, order)
+
+
+# Two pfets of unequal width on one diffusion stand 0.325 um apart, so that
+# the wider diffusion steps down 0.25 um past its gate (poly.7) and 0.075 um
+# before the other (poly.4); pfets of one width keep the contact's 0.27 um.
+@pytest.mark.parametrize("widths", [{"MPA": 0.55}, {"MPB": 0.55}])
+def test_unequal_neighbours_leave_room_for_the_step(widths):
+    from furrow.layout import rules as R
+    t = sized(widths)
+    found = place.place(t, split(t))
+    gates = [(found.centres[j] - R.units(0.075), found.centres[j] + R.units(0.075))
+             for j, (_, p) in enumerate(found.columns) if p]
+    gaps = [b[0] - a[1] for a, b in zip(gates, gates[1:])]
+    assert gaps == [R.units(0.325), R.units(0.27), R.units(0.325)]
+
+    top = R.P_TOP - R.units(0.55)
+    wide = sorted((r.x0, r.x1) for layer, r, _ in found.drawn if layer == "pdiff" and r.y0 == top)
+    steps = [(edge, (left, right)) for x0, x1 in wide for edge in (x0, x1)
+             for left, right in zip([g[1] for g in gates], [g[0] for g in gates[1:]])
+             if left < edge < right]
+    assert len(steps) == 2
+    for edge, (left, right) in steps:
+        assert sorted((edge - left, right - edge)) == [R.units(0.075), R.units(0.25)]

@@ -141,12 +141,12 @@ def test_finger_left_out_fails():
         drawing.finish()
 
 
-def diffusion(widths, order):
+def diffusion(widths, order, pitch=0.475):
     drawing = sheet.Sheet(nand2(widths), 8)
-    fingers = [("MNA", 0.9), ("MNB", 1.32)]
+    fingers = [("MNA", 0.9), ("MNB", 0.9 + pitch)]
     nets = ["Y", "mid", "VGND"]
     if order == "reversed":
-        fingers = [("MNB", 0.9), ("MNA", 1.32)]
+        fingers = [("MNB", 0.9), ("MNA", 0.9 + pitch)]
         nets = ["VGND", "mid", "Y"]
     drawing.run("n", [nets[0], fingers[0], nets[1], fingers[1], nets[2]])
     drawing._diffusion()
@@ -155,16 +155,30 @@ def diffusion(widths, order):
 
 @pytest.mark.parametrize("order", ["as drawn", "reversed"])
 def test_wider_finger_steps_down_before_the_narrower_gate(order):
-    """The 0.65 um finger's diffusion stops 0.075 um short of the 0.42 um gate,
-    whichever side the wider finger stands on."""
+    """The 0.65 um finger's diffusion stops 0.075 um short of the 0.42 um gate
+    0.325 um away, so 0.25 um past its own, whichever side it stands on."""
     rects = diffusion({"MNA": 0.65}, order)
     wide = [r for r in rects if r.y1 == U(0.235 + 0.65)]
-    narrow_gate = (1.32 - 0.075) if order == "as drawn" else (0.9 + 0.075)
     assert len(wide) == 1
     if order == "as drawn":
-        assert wide[0].x1 == U(narrow_gate - 0.075)
+        assert wide[0].x1 == U(1.375 - 0.075 - 0.075)
+        assert wide[0].x1 - U(0.975) == U(0.25)
     else:
-        assert wide[0].x0 == U(narrow_gate + 0.075)
+        assert wide[0].x0 == U(0.975 + 0.075)
+        assert U(1.375 - 0.075) - wide[0].x0 == U(0.25)
+
+
+@pytest.mark.parametrize("order", ["as drawn", "reversed"])
+def test_a_step_nearer_than_poly7_allows_is_refused(order):
+    """Gates 0.32 um apart leave under 0.25 um between the step and the wider
+    gate once the step keeps poly.4 to the narrower one."""
+    with pytest.raises(table.FitError, match="0.320 um apart.*0.325 um"):
+        diffusion({"MNA": 0.65}, order, pitch=0.47)
+
+
+def test_equal_widths_may_stand_closer():
+    rects = diffusion({}, "as drawn", pitch=0.42)
+    assert len(rects) == 2
 
 
 @pytest.mark.parametrize("offsets", [(0.21, 0.30), (0.30, 0.21)])

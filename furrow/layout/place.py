@@ -337,9 +337,13 @@ def _centre(j, columns, centres, chosen, option, shared, risers, bare, nets_here
             need = max(need, R.DIFF_EDGE + R.END_REGION + extra + half)
             continue
         before = columns[k][0 if row == "n" else 1]
-        gap = R.SHARED_GAP if k in shared[row] and k == j - 1 else R.BREAK_GAP
-        if gap == R.SHARED_GAP and nets_here[row][k] in bare:
+        sharing = k in shared[row] and k == j - 1
+        gap = R.SHARED_GAP if sharing else R.BREAK_GAP
+        if sharing and nets_here[row][k] in bare:
             gap = R.POLY_SPACE
+        if sharing and before.width != finger.width:
+            # the wider diffusion steps down 0.25 um past its gate and 0.075 um before the other's
+            gap = max(gap, R.STEP_GAP)
         if row == "p" and _hvt(before) != _hvt(finger):
             gap = max(gap, 2 * R.HVTP_TO_PFET)
         if gap == R.BREAK_GAP:

@@ -35,6 +35,8 @@ LICON_IN_DIFF = 0.04       # licon.5a
 POLY_LICON_TO_NDIFF = 0.19   # licon.14
 POLY_LICON_TO_PDIFF = 0.235  # licon.9 with psdm.5a
 NPC_SIDE = 0.37            # npc.2 to a neighbour's npc drawn to the shared side
+SOURCE_DRAIN = 0.25        # poly.7
+STEP_GAP = SOURCE_DRAIN + POLY_DIFF_SPACE
 
 
 def um(value):
@@ -149,6 +151,14 @@ class Sheet:
         regions = []
         for row, piece, nets, left, right, low in self._regions():
             sides = [(x - self.half(name), x + self.half(name)) for name, x, _ in piece]
+            for index in range(1, len(piece)):
+                (first, _, before), (second, _, after) = piece[index - 1], piece[index]
+                gap = sides[index][0] - sides[index - 1][1]
+                if before != after and gap < STEP_GAP - 1e-6:
+                    raise FitError(f"{self.table.cell}: {first} and {second} are {gap:.3f} um apart, "
+                                   f"and a diffusion that steps from {max(before, after):g} to "
+                                   f"{min(before, after):g} um between gates needs {STEP_GAP:g} um "
+                                   f"(poly.7, poly.4)")
             start = sides[0][0] - self._reach(row, sides[0][0], -1, left)
             end = sides[-1][1] + self._reach(row, sides[-1][1], 1, right)
             for index, (name, x, width) in enumerate(piece):

@@ -33,8 +33,10 @@ X_PAD = YX3 + 0.06
 X_RISER = YX3 - 0.14
 X_HEIGHT = 1.0
 KINV_JOG = KINV - 0.13
-# the keeper's 0.30 um gate, 0.055 um clear of the x contact on its left
-KEEP = S + 0.05
+# The keeper's 0.30 um gate stands 0.325 um from the precharge gate, so that
+# x's diffusion steps from 0.46 to 0.42 um wide 0.25 um past the one and
+# 0.075 um before the other (poly.7, poly.4).
+KEEP = S + 0.07
 
 
 def slot(a, b):

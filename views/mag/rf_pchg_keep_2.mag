@@ -7,54 +7,54 @@ rect -38 261 866 582
 << pwell >>
 rect 0 0 828 261
 << scnmos >>
-rect 172 47 202 131
+rect 184 47 214 131
 << scpmoshvt >>
-rect 172 297 202 497
-rect 308 297 338 497
+rect 184 297 214 497
+rect 296 297 326 497
 rect 88 329 118 497
 rect 392 329 592 497
 rect 634 329 664 497
 << ndiff >>
-rect 116 47 172 64
-rect 202 47 284 85
-rect 116 64 128 98
-rect 162 64 172 98
-rect 202 85 238 119
+rect 128 47 184 64
+rect 214 47 284 85
+rect 128 64 140 98
+rect 174 64 184 98
+rect 214 85 238 119
 rect 272 85 284 119
-rect 116 98 172 131
-rect 202 119 284 131
+rect 128 98 184 131
+rect 214 119 284 131
 << pdiff >>
-rect 133 297 172 329
-rect 202 297 308 357
-rect 338 297 377 329
+rect 133 297 184 329
+rect 214 297 296 357
+rect 326 297 377 329
 rect 32 329 88 357
-rect 118 329 172 446
-rect 338 329 392 446
+rect 118 329 184 446
+rect 326 329 392 446
 rect 592 329 634 497
 rect 664 329 720 425
 rect 32 357 44 391
 rect 78 357 88 391
-rect 202 357 238 391
-rect 272 357 308 391
+rect 214 357 238 391
+rect 272 357 296 391
 rect 32 391 88 425
-rect 202 391 308 425
+rect 214 391 296 425
 rect 32 425 44 459
 rect 78 425 88 459
-rect 202 425 238 459
-rect 272 425 308 459
+rect 214 425 238 459
+rect 272 425 296 459
 rect 664 425 674 459
 rect 708 425 720 459
-rect 118 446 128 480
-rect 162 446 172 480
-rect 338 446 348 480
-rect 382 446 392 480
+rect 118 446 134 480
+rect 168 446 184 480
+rect 326 446 342 480
+rect 376 446 392 480
 rect 32 459 88 497
-rect 202 459 308 497
+rect 214 459 296 497
 rect 664 459 720 497
-rect 118 480 172 497
-rect 338 480 392 497
+rect 118 480 184 497
+rect 326 480 392 497
 << ndiffc >>
-rect 128 64 162 98
+rect 140 64 174 98
 rect 238 85 272 119
 << pdiffc >>
 rect 44 357 78 391
@@ -62,15 +62,15 @@ rect 238 357 272 391
 rect 44 425 78 459
 rect 238 425 272 459
 rect 674 425 708 459
-rect 128 446 162 480
-rect 348 446 382 480
+rect 134 446 168 480
+rect 342 446 376 480
 << poly >>
-rect 172 21 202 47
+rect 184 21 214 47
 rect 622 69 676 85
 rect 622 85 632 119
 rect 666 85 676 119
 rect 622 119 676 135
-rect 172 131 202 170
+rect 184 131 214 170
 rect 634 135 664 329
 rect 160 170 350 186
 rect 160 186 170 220
@@ -83,14 +83,14 @@ rect 108 216 118 250
 rect 392 216 475 250
 rect 509 216 592 250
 rect 160 220 350 236
-rect 172 236 202 297
-rect 308 236 338 297
+rect 184 236 214 297
+rect 296 236 326 297
 rect 64 250 118 266
 rect 392 250 592 329
 rect 88 266 118 329
 rect 88 497 118 523
-rect 172 497 202 523
-rect 308 497 338 523
+rect 184 497 214 523
+rect 296 497 326 523
 rect 392 497 592 523
 rect 634 497 664 523
 << polycont >>
@@ -110,11 +110,11 @@ rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 765 17
 rect 799 -17 828 17
-rect 128 17 162 64
+rect 140 17 174 64
 rect 475 17 509 216
 rect 632 68 666 85
 rect 238 69 272 85
-rect 128 98 162 114
+rect 140 98 174 114
 rect 238 119 272 357
 rect 632 119 666 136
 rect 170 169 204 186
@@ -133,13 +133,13 @@ rect 78 357 204 391
 rect 44 391 78 425
 rect 238 391 272 425
 rect 213 425 238 459
-rect 128 430 162 446
-rect 348 430 382 446
+rect 134 430 168 446
+rect 342 430 376 446
 rect 44 459 78 475
 rect 238 459 272 475
 rect 674 459 708 475
-rect 128 480 162 527
-rect 348 480 382 527
+rect 134 480 168 527
+rect 342 480 376 527
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561

@@ -23,7 +23,7 @@ rect 1319 405 1349 497
 rect 87 413 117 497
 rect 171 413 201 497
 rect 255 413 285 497
-rect 1410 413 1470 497
+rect 1414 413 1474 497
 rect 1537 413 1567 497
 << scpmos >>
 rect 457 297 487 425
@@ -116,7 +116,7 @@ rect 821 377 831 411
 rect 933 377 943 411
 rect 977 377 989 411
 rect 1263 405 1319 451
-rect 1349 405 1395 413
+rect 1349 405 1399 413
 rect 401 411 457 425
 rect 571 411 625 425
 rect 777 411 831 425
@@ -125,8 +125,8 @@ rect 27 413 87 425
 rect 117 413 171 425
 rect 201 413 255 425
 rect 285 413 341 425
-rect 1349 413 1410 425
-rect 1470 413 1537 451
+rect 1349 413 1414 425
+rect 1474 413 1537 451
 rect 1567 413 1623 425
 rect 27 425 43 459
 rect 77 425 87 459
@@ -137,21 +137,21 @@ rect 245 425 255 459
 rect 285 425 295 459
 rect 329 425 341 459
 rect 1349 425 1365 459
-rect 1399 425 1410 459
+rect 1399 425 1414 459
 rect 1567 425 1577 459
 rect 1611 425 1623 459
 rect 1263 451 1275 485
 rect 1309 451 1319 485
-rect 1470 451 1493 485
+rect 1474 451 1493 485
 rect 1527 451 1537 485
 rect 27 459 87 497
 rect 117 459 171 497
 rect 201 459 255 497
 rect 285 459 341 497
-rect 1349 459 1410 497
+rect 1349 459 1414 497
 rect 1567 459 1623 497
 rect 1263 485 1319 497
-rect 1470 485 1537 497
+rect 1474 485 1537 497
 << ndiffc >>
 rect 127 55 161 89
 rect 413 55 447 89
@@ -259,21 +259,21 @@ rect 75 289 85 323
 rect 119 289 129 323
 rect 243 306 297 322
 rect 1307 307 1361 323
-rect 1403 307 1470 323
+rect 1403 307 1474 323
 rect 255 322 285 413
 rect 75 323 129 339
 rect 1307 323 1317 357
 rect 1351 323 1361 357
 rect 1403 323 1413 357
-rect 1447 323 1470 357
+rect 1447 323 1474 357
 rect 87 339 117 413
 rect 1127 341 1181 357
 rect 1127 357 1137 391
 rect 1171 357 1181 391
 rect 1307 357 1361 373
-rect 1403 357 1470 373
+rect 1403 357 1474 373
 rect 1319 373 1349 405
-rect 1410 373 1470 413
+rect 1414 373 1474 413
 rect 1127 391 1181 407
 rect 457 425 487 451
 rect 541 425 571 451
@@ -286,7 +286,7 @@ rect 87 497 117 523
 rect 171 497 201 523
 rect 255 497 285 523
 rect 1319 497 1349 523
-rect 1410 497 1470 523
+rect 1414 497 1474 523
 rect 1537 497 1567 523
 << polycont >>
 rect 169 169 203 203

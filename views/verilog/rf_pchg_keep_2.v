@@ -18,8 +18,8 @@ module rf_pchg_keep_2 (
 
     // furrow_tt_025C_1v80, each table at its middle index, a release at its first
     specify
-        (BL => Y) = (0.108204, 0.111886);  // cell_rise[2][2], cell_fall[2][2]
-        (PCHB => Y) = 0.347894;            // cell_fall[2][2]
+        (BL => Y) = (0.107674, 0.111121);  // cell_rise[2][2], cell_fall[2][2]
+        (PCHB => Y) = 0.346888;            // cell_fall[2][2]
     endspecify
 
 endmodule

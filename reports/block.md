@@ -103,7 +103,7 @@ precharge path from rf_pchg_keep_2 that sets the low time of pchb, in ns and pF.
 | worst setup slack at a read select    | ss_n40C_1v60 | 0.139 | u_rgate4/B      |
 | worst hold slack at a read select     | ff_n40C_1v95 | 0.243 | u_rgate0/B      |
 | worst setup slack at rf_rmerge4_1     | ss_n40C_1v60 | 0.129 | u_merge1/E      |
-| worst hold slack at rf_rmerge4_1      | ff_n40C_1v95 | 0.195 | u_merge0/E      |
+| worst hold slack at rf_rmerge4_1      | ff_n40C_1v95 | 0.194 | u_merge0/E      |
 | worst clock gating setup slack        | ss_n40C_1v60 | 1.784 | _09_/B          |
 | worst clock gating hold slack         | ff_n40C_1v95 | 1.069 | _08_/C          |
 | pchb low time in the SDC              |              | 1.500 | pchb            |
@@ -112,8 +112,8 @@ precharge path from rf_pchg_keep_2 that sets the low time of pchb, in ns and pF.
 | PCHB low pulse width slack            | ss_n40C_1v60 | 0.944 | u_merge0/PCHB   |
 | rf_pchg_keep_2 PCHB transition        | ss_n40C_1v60 | 0.086 | u_pchg_lo2/PCHB |
 | rf_pchg_keep_2 Y load                 | ss_n40C_1v60 | 0.005 | u_pchg_lo2/Y    |
-| rf_pchg_keep_2 PCHB to Y fall         | ss_n40C_1v60 | 0.575 | u_pchg_lo2/Y    |
-| rf_rmerge4_1 setup to PCHB rising     | ss_n40C_1v60 | 0.455 | u_merge2/N      |
+| rf_pchg_keep_2 PCHB to Y fall         | ss_n40C_1v60 | 0.573 | u_pchg_lo2/Y    |
+| rf_rmerge4_1 setup to PCHB rising     | ss_n40C_1v60 | 0.456 | u_merge2/N      |
 | slack of the precharge path           | ss_n40C_1v60 | 0.515 | u_merge2/N      |
 
 Setup fails the block only at ss_n40C_1v60 and hold only at ff_n40C_1v95. The table
