@@ -17,8 +17,9 @@ of the order of work in the architecture, section 12. Section 5 holds the review
 changed sections, numbered as in that review. Section 6 holds the review of the changes that the
 characteriser made to the plan, and section 7 the review of the plan's third changes. Section 8
 holds faults that sign-off's own checks found in a landing, or found once a bench was mended,
-with no review behind them, and section 9 faults that a probe of the routed block found in its
-timing and testbench. A figure names the run that made it.
+with no review behind them, section 9 faults that a probe of the routed block found in its
+timing and testbench, and section 10 faults against the kit's rules that sign-off does not
+check. A figure names the run that made it.
 
 2. First review of the plan
 ===========================
@@ -511,7 +512,8 @@ of its own. It reported five faults, each accepted, and the table gives their fi
        rf_rmerge4_1 gave 0.201 ns.
      - low
      - Less wiring on x and Y, and a 0.30 um keeper gate.
-     - Sign-off's spec check, 0.188 ns in this landing.
+     - Sign-off's spec check, 0.188 ns in the landing that made the fix and again in the
+       landing of finding 37, where the keeper moved 0.02 um.
 
 9. Faults found in the block's timing
 =====================================
@@ -584,3 +586,38 @@ from 33.
        ``test_timing_only_with_part_of_the_parasitics_fails``,
        ``test_timing_only_of_a_netlist_short_of_a_bit_fails`` and the parasitics tests of the
        report reader.
+
+10. Faults against rules that sign-off does not check
+=====================================================
+
+A KLayout run of the kit's rules found these in a landing. The KLayout deck that ``signoff``
+runs here has no poly.7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - poly.7 asks 0.25 um of diffusion beyond a gate, also where a diffusion steps from one
+       width to another. rf_pchg_keep_2's 1.0 um inverter pfets shared contacts with 0.84 um
+       pfets 0.27 um away, and the placer stepped the diffusion 0.075 um before the narrower
+       gate (poly.4), 0.195 um past the wider one. rf_rmerge4_1's keeper gate stood 0.305 um
+       from the 0.46 um precharge gate, whose diffusion stepped 0.23 um past it. The cells had
+       2 and 1 such places, rf8x4 20, and sign-off's abutment array 79.
+     - high
+     - Gates of unequal width on one diffusion stand 0.325 um apart, 0.25 um for the wider
+       diffusion and 0.075 um before the other gate: the placer keeps it, and the drawing of
+       rf_rmerge4_1 refuses less, with its keeper 0.02 um further right. ``furrow gen``,
+       ``furrow views`` and ``furrow block`` measure poly.7 on Magic's and the flow's GDS as
+       the kit's deck states it and fail on any place.
+     - test_sourcedrain.py (0.245 and 0.25 um on either side of a gate and of a step, the kit
+       deck's own line on the same cases and on each library cell, a missing, garbled, cut or
+       layerless GDS); test_layout.py's ``test_unequal_neighbours_leave_room_for_the_step`` and
+       test_sheet.py's step tests in both orders; the fault step_gap_dropped in
+       ``signoff run``. In this landing the cells, rf8x4 and sign-off's abutment array have no
+       place.

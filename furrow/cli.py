@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from . import magic, views
+from . import magic, sourcedrain, views
 from .recipes import layout
 from .table import FitError, NotBuilt, TableError
 
@@ -57,7 +57,7 @@ def gen(arguments):
     try:
         made = views.make(sized, drawn)
         views.place(views.flat(made, out))
-    except (TableError, magic.MagicError, OSError) as error:
+    except (TableError, magic.MagicError, sourcedrain.RuleError, OSError) as error:
         say(f"furrow gen: {sized.cell}: {error}")
         return NOT_DRAWN
     print(f"furrow gen: {sized.cell} written to {out}")
@@ -80,7 +80,7 @@ def library(arguments):
             sized = views.lookup(family, str(drive))
             made = views.make(sized)
             views.place(views.library(made, out, gds))
-        except (views.BadInput, TableError, magic.MagicError, OSError) as error:
+        except (views.BadInput, TableError, magic.MagicError, sourcedrain.RuleError, OSError) as error:
             say(f"furrow views: {cell}: {error}")
             failed.append(cell)
             continue

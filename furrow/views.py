@@ -6,7 +6,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cdl, magic, table, verilog
+from . import cdl, magic, sourcedrain, table, verilog
 from .recipes import layout as recipe_layout
 
 # library cells
@@ -65,7 +65,8 @@ def make(sized, layout=None):
     """Layout, schematic, model and LEF of one sized table, from its layout
     when one is given.
 
-    TableError when the cell cannot be drawn, MagicError when Magic fails."""
+    TableError when the cell cannot be drawn or Magic's GDS breaks poly.7,
+    MagicError when Magic fails, RuleError when the GDS can't be measured."""
     line = command(sized.family, sized.drive)
     if layout is None:
         layout = recipe_layout(sized)
@@ -76,6 +77,11 @@ def make(sized, layout=None):
         "v": verilog.write(sized, line),
     }
     texts["lef"], gds = magic.views(sized.cell, mag_text, line)
+
+    # poly.7, which sign-off's KLayout deck does not run
+    found = sourcedrain.markers_of(gds)
+    if found:
+        raise table.TableError(sourcedrain.describe(found))
     return Views(sized.cell, texts, gds)
 
 

@@ -7,7 +7,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from .. import magic, views
+from .. import magic, sourcedrain, views
 from . import flow, measure, report, sim
 
 BUILT = 0
@@ -247,6 +247,12 @@ def build_both(arguments, out, home, views_folder, liberty, liberties, target, s
                            say)
         for suffix in ("odb", "gds"):
             shutil.copyfile(design.results / f"6_final.{suffix}", out / f"6_final.{suffix}")
+
+        # poly.7, which sign-off's KLayout deck does not run
+        found = sourcedrain.markers(out / "6_final.gds")
+        say(f"furrow block: rf8x4 {sourcedrain.describe(found) if found else 'poly.7: clean'}")
+        if found:
+            status = FAILED
         built = finish(design, times, views_folder, say)
         built.timing, failures = timing(design, liberties, say)
         for line in failures:
@@ -278,7 +284,7 @@ def build_both(arguments, out, home, views_folder, liberty, liberties, target, s
         built = finish(design, times, views_folder, say)
         built.tried = tried
         blocks.append(built)
-    except (flow.FlowError, measure.MeasureError, sim.SimError) as error:
+    except (flow.FlowError, measure.MeasureError, sim.SimError, sourcedrain.RuleError) as error:
         say(f"furrow block: {error}")
         return FAILED
     except (flow.BadInput, magic.MagicError) as error:

@@ -12,8 +12,8 @@ layout, a CDL netlist, a LEF abstract and a behavioural Verilog model.
 The library holds the five cells below, the first five of the register-file
 family. Each is generated from its topology table in cells/. The areas and
 figures in this section come from `signoff run signoff/furrow.toml` on the
-extracted layouts, as run by .ci/run in the landing that measures
-evaluate_rmerge4 at the row's own input edge.
+extracted layouts, as run by .ci/run in the landing that keeps poly.7 in
+every cell (section 8).
 
 | cell           | function                                         | sites | area, um2 | kit cell compared, um2      |
 |----------------|--------------------------------------------------|-------|-----------|-----------------------------|
@@ -88,12 +88,16 @@ up to the row edge, and two such holes met corner to corner across the rail in
 sign-off's abutment check (design review, finding 28). Y keeps one x-gated
 nfet, since it never falls through it in a legal sequence. The keeper's gate
 is 0.30 um long, so that one pull-down overcomes it sooner at ss_n40C_1v60.
+It stands 0.325 um from the 0.46 um precharge pfet, so that x's diffusion
+steps down to the keeper's 0.42 um 0.25 um past the precharge gate (poly.7).
 
 The table below gives the cell's figures, in its last row, beside those of
-the earlier drawings. Each comes from this landing's runs of `signoff extract` and of the
+the earlier drawings. Each comes from runs of `signoff extract` and of the
 evaluate bench through `signoff sim` at ss_n40C_1v60 on the drawing's own
-committed views. The bench's input edge is the row's, 0.079 ns from 20% to
-80%, and Y drives 0.0041 pF. Wiring is the sum of the extracted capacitances.
+committed views, the last row from this landing's sign-off run and the others
+from the runs of the landing that measured evaluate_rmerge4 at the row's edge.
+The bench's input edge is the row's, 0.079 ns from 20% to 80%, and Y drives
+0.0041 pF. Wiring is the sum of the extracted capacitances.
 
 | drawing                                   | sites | keeper L, um | wiring, fF | evaluate_rmerge4, ns |
 |-------------------------------------------|-------|--------------|------------|----------------------|
@@ -102,11 +106,12 @@ committed views. The bench's input edge is the row's, 0.079 ns from 20% to
 | fixed places, hvtp to the row edge        | 16    | 0.15         | 9.31       | 0.187                |
 | fixed places, hvtp closed                 | 18    | 0.15         | 10.74      | 0.201                |
 | fixed places, x and Y rewired             | 18    | 0.30         | 10.48      | 0.188                |
+| keeper moved 0.02 um right for poly.7     | 18    | 0.30         | 10.49      | 0.188                |
 
 The cells meet their specification rows as below. The evaluate rows drive
 one input on a straight ramp of 0.079 ns from 20% to 80% into Y loaded with
-0.0041 pF, and the worst of the five inputs is S, at 0.18837 ns against
-0.18804 to 0.18826 ns from the other four.
+0.0041 pF, and the worst of the five inputs is S, at 0.18844 ns against
+0.18812 to 0.18834 ns from the other four.
 
 | row                  | figure       | bound    | corner        | input edge, load                 |
 |----------------------|--------------|----------|---------------|----------------------------------|
@@ -169,11 +174,11 @@ that fails.
 
 The exit codes are the same for both commands.
 
-| code | meaning                                                                  |
-|------|--------------------------------------------------------------------------|
-| 0    | every view written                                                       |
-| 1    | a cell cannot be drawn, or Magic failed or wrote no view                 |
-| 2    | a bad input, named in one line on stderr                                 |
+| code | meaning                                                                         |
+|------|---------------------------------------------------------------------------------|
+| 0    | every view written                                                              |
+| 1    | a cell cannot be drawn, Magic failed or wrote no view, or its GDS breaks poly.7 |
+| 2    | a bad input, named in one line on stderr                                        |
 
 A bad input is an unknown family, a drive that is not a whole number from 1,
 a drive that the family's table does not list in its drives, a drive that the
@@ -209,7 +214,7 @@ runs the testbench on each routed netlist and writes the report. It exits 1
 when a stage fails, when rf8x4 lacks a library cell or leaves a routing
 violation, when the testbench finds rdata wrong in any cycle, when the routed
 netlist holds a different number of named instances of any master than
-block/rf8x4.v, when the SPEF leaves a loaded net without parasitics, when a
+block/rf8x4.v, when its routed GDS breaks poly.7 (section 8), when the SPEF leaves a loaded net without parasitics, when a
 pin of rf_rmerge4_1, D of rf_bit_wl_1 or B of a read select gate is
 unconstrained, when a setup check at one has negative slack at ss_n40C_1v60
 or a hold check at ff_n40C_1v95, or when a report cannot be read. It exits 2
@@ -330,19 +335,19 @@ from N, E, W, S or M, the evaluation that spent it, so a read cycle counts it
 once. rf_rdpd_1 has no power tables, since no current of its own comes from
 VPWR, and rf_pchg_keep_2's BL to Y energy is taken with PCHB high.
 
-The committed libraries come from `furrow lib -j 4` in the landing that
-measures evaluate_rmerge4 at the row's edge, and .ci/run writes them again
-under build/liberty, which sign-off's rebuilt check compares with lib/. Each
-job's processor time in that run is below in core-minutes, 9.7 in all for
-twenty jobs, and the run took 166 s of wall time on four jobs at once.
+The committed libraries come from `furrow lib -j 8` in the landing that keeps
+poly.7 in every cell, and .ci/run writes them again under build/liberty, which
+sign-off's rebuilt check compares with lib/. Each job's processor time in that
+run is below in core-minutes, 9.95 in all for twenty jobs, and the run took
+109 s of wall time on eight jobs at once.
 
 | cell           | tt_025C_1v80 | ss_n40C_1v60 | ff_125C_1v95 | ff_n40C_1v95 |
 |----------------|--------------|--------------|--------------|--------------|
-| rf_bit_wl_1    | 0.90         | 0.76         | 0.79         | 0.82         |
-| rf_pchg_keep_2 | 0.58         | 0.56         | 0.63         | 0.67         |
-| rf_rdpd_1      | 0.17         | 0.13         | 0.16         | 0.19         |
-| rf_rmerge4_1   | 0.70         | 0.87         | 0.79         | 0.79         |
-| rf_wlbuf_4     | 0.04         | 0.05         | 0.03         | 0.05         |
+| rf_bit_wl_1    | 0.81         | 0.82         | 0.83         | 0.98         |
+| rf_pchg_keep_2 | 0.67         | 0.63         | 0.69         | 0.67         |
+| rf_rdpd_1      | 0.14         | 0.12         | 0.14         | 0.14         |
+| rf_rmerge4_1   | 0.79         | 0.77         | 0.75         | 0.85         |
+| rf_wlbuf_4     | 0.04         | 0.04         | 0.03         | 0.04         |
 
 ## 7. Block
 
@@ -445,7 +450,7 @@ sky130_fd_sc_hd__clkbuf_8. pchb is low for 1.5 ns of precharge, and evalb is
 low from 1 ns to 7 ns, inside the high phase of pchb. At ss_n40C_1v60 the low
 time of pchb covers the min_pulse_width_low of rf_rmerge4_1's PCHB, 0.600 ns.
 It also covers the PCHB to Y fall of rf_pchg_keep_2 plus the setup of N to
-PCHB on rf_rmerge4_1, 0.575 and 0.455 ns in the timing of the committed
+PCHB on rf_rmerge4_1, 0.573 and 0.456 ns in the timing of the committed
 report, which is the time a merge input needs to fall and x to restore.
 
 we is high from 0 ns to 5 ns, and the decoder gates it with waddr into each
@@ -496,11 +501,11 @@ below.
 | worst setup slack at a read select, ns    | ss_n40C_1v60 | 0.139        | u_rgate4/B    |
 | worst hold slack at a read select, ns     | ff_n40C_1v95 | 0.243        | u_rgate0/B    |
 | worst setup slack at rf_rmerge4_1, ns     | ss_n40C_1v60 | 0.129        | u_merge1/E    |
-| worst hold slack at rf_rmerge4_1, ns      | ff_n40C_1v95 | 0.195        | u_merge0/E    |
+| worst hold slack at rf_rmerge4_1, ns      | ff_n40C_1v95 | 0.194        | u_merge0/E    |
 | worst clock gating setup slack, ns        | ss_n40C_1v60 | 1.784        | _09_/B        |
 | worst clock gating hold slack, ns         | ff_n40C_1v95 | 1.069        | _08_/C        |
 | PCHB low width required and slack, ns     | ss_n40C_1v60 | 0.600, 0.944 | u_merge0/PCHB |
-| PCHB to Y fall that STA used, ns          | ss_n40C_1v60 | 0.575        | u_pchg_lo2/Y  |
+| PCHB to Y fall that STA used, ns          | ss_n40C_1v60 | 0.573        | u_pchg_lo2/Y  |
 
 Hold at D is tighter at ss_n40C_1v60 than at ff_n40C_1v95, because WL reaches
 the bits through the decoder and rf_wlbuf_4 while D comes straight from its
@@ -527,6 +532,41 @@ signoff/furrow.toml. A library is signed off only when the last line of
 of signoff/pending, and while they stand the verdict is SIGNOFF OPEN, which
 .ci/run accepts. .ci/run prints signoff/pending last.
 
+The KLayout deck that `signoff` runs here has no poly.7, the least length of
+diffusion beyond a gate, 0.25 um. furrow/sourcedrain.py measures it on GDS as
+the kit's KLayout deck states it, as diffusion edges within 0.25 um of a gate
+edge in projection. `furrow gen` and `furrow views` refuse a cell whose GDS
+from Magic has such a place, and `furrow block` fails when rf8x4's routed GDS
+has one. test_sourcedrain.py runs the kit deck's own poly.7 line in KLayout
+beside it on hand-drawn cases and on each library cell, and the counts agree.
+The planted fault step_gap_dropped in `signoff run` takes the placer's room for
+a width step away, and `furrow gen` then refuses rf_pchg_keep_2 at two places.
+
+A KLayout run of the kit's rules on the landing before this one found the
+items below, which sign-off does not show. The table gives each one's count
+then and in this landing's runs. None of them is a known issue now.
+
+| item                               | before | now | run                                                      |
+|------------------------------------|--------|-----|----------------------------------------------------------|
+| furrow:drc:rf_pchg_keep_2/poly.7   | 2      | 0   | `furrow views` in .ci/run, and test_sourcedrain.py       |
+| furrow:drc:rf_rmerge4_1/poly.7     | 1      | 0   | `furrow views` in .ci/run, and test_sourcedrain.py       |
+| furrow:abutment:rows_2.72um/poly.7 | 79     | 0   | furrow/sourcedrain.py once, on sign-off's abutment array |
+| furrow:routed:drc/poly.7           | 20     | 0   | `furrow block` in .ci/run, on rf8x4                      |
+
+The abutment array is the one that `signoff run` placed in this landing, and
+.ci/run does not measure it again. Each cell keeps its diffusion at least 0.135 um
+inside its sides, so abutment joins no diffusion across a side. rf8x4 holds 8
+rf_pchg_keep_2 and 4 rf_rmerge4_1, whose 2 and 1 places each made its 20.
+
+rf_pchg_keep_2's two inverter pfets are 1.0 um wide beside pfets of 0.84 um,
+and rf_rmerge4_1's precharge pfet 0.46 um beside its 0.42 um keeper. Where two
+gates of unequal width share a diffusion, the wider one's diffusion steps down
+0.25 um past its gate and 0.075 um before the other's (poly.4), so the placer
+keeps such gates 0.325 um apart and the drawing of rf_rmerge4_1 refuses them
+closer. The inverter's gates moved in by 0.06 um each, so the Y drain between
+them narrowed from 0.53 to 0.41 um, and the keeper of rf_rmerge4_1 moved 0.02 um
+right. Neither cell changed its width.
+
 ## 9. Machine tools
 
 The project uses the tools below from the machine and installs none of them.
@@ -542,6 +582,7 @@ The project uses the tools below from the machine and installs none of them.
 | Yosys, OpenROAD | synthesis, place and route of the block     |
 | Icarus Verilog  | the block's testbench                       |
 | OpenSTA (`sta`) | timing of the block at two corners         |
+| KLayout         | the kit's poly.7 line, run in the tests    |
 
 Magic runs in batch with the kit's start-up file
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc.
@@ -555,5 +596,6 @@ from PyPI at the pinned versions.
 | package          | version | used for                                          |
 |------------------|---------|---------------------------------------------------|
 | rich             | 15.0.0  | the progress bar of `furrow lib`                  |
+| klayout          | 0.30.8  | poly.7 on the GDS of each cell and of rf8x4       |
 | liberty-parser   | 0.0.29  | reading Liberty for the models' specify delays and in tests |
 | pytest (test)    | 9.2.0   | the tests                                         |
