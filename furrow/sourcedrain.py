@@ -8,9 +8,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .layout import rules as R
+
 # poly.7 of the kit's periphery rules, measured as its KLayout deck does:
 # diffusion edges within 0.25 um of a gate edge, in projection
-LIMIT_UM = 0.25
+LIMIT_UM = R.SOURCE_DRAIN * R.UNIT_UM
 DIFF = (65, 20)
 POLY = (66, 20)
 

@@ -189,10 +189,10 @@ def test_the_kit_deck_counts_the_same(tmp_path, case):
 
 @pytest.mark.parametrize("family, drive", views.CELLS)
 def test_each_library_cell_keeps_poly7(tmp_path, family, drive):
+    """views.make refuses a cell with a place, and the kit's line finds none."""
     made = views.make(views.lookup(family, str(drive)))
     path = tmp_path / f"{made.cell}.gds"
     path.write_bytes(made.gds)
-    assert sourcedrain.markers(path) == []
     assert kit_count(path, tmp_path) == 0
 
 

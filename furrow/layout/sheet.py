@@ -35,8 +35,7 @@ LICON_IN_DIFF = 0.04       # licon.5a
 POLY_LICON_TO_NDIFF = 0.19   # licon.14
 POLY_LICON_TO_PDIFF = 0.235  # licon.9 with psdm.5a
 NPC_SIDE = 0.37            # npc.2 to a neighbour's npc drawn to the shared side
-SOURCE_DRAIN = 0.25        # poly.7
-STEP_GAP = SOURCE_DRAIN + POLY_DIFF_SPACE
+STEP_GAP = R.STEP_GAP * R.UNIT_UM   # poly.7 and poly.4 about a width step
 
 
 def um(value):
